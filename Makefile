@@ -1,0 +1,46 @@
+# scabgr: the whole macro at typical, the tests, and the sign-off runs
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: setup top test pytest signoff netlists sim clean
+
+# tools that the benches call
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# generated netlists
+netlists: spice/out_branch.spice build/ctrl/scabgr_ctrl.vvp benches/ctrl_path_stim.inc benches/top_stim.inc benches/testmode_stim.inc
+
+spice/out_branch.spice: spice/gen_out_branch.py
+	$(PYTHON) spice/gen_out_branch.py
+
+# the whole macro at typical: controller, supply ramp, reset, trim pins
+top: netlists
+	signoff sim signoff/scabgr.toml top --corner tt
+
+# one bench at one corner while designing: make sim BENCH=line CORNER=ss_cold
+sim: netlists
+	signoff sim signoff/scabgr.toml $(BENCH) --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration whole, then the open items; fails if any run failed
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: setup
+	$(MAKE) pytest signoff
+
+clean:
+	rm -rf build
+
+# controller for d_cosim, and the generated stimulus of the benches
+build/ctrl/scabgr_ctrl.vvp: rtl/scabgr_ctrl.sv
+	mkdir -p build/ctrl && iverilog -g2012 -o $@ $<
+
+benches/%_stim.inc: benches/%_stim.py scabgr/stimulus.py
+	$(PYTHON) $<

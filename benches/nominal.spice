@@ -1,0 +1,2 @@
+* nominal VREF: the tt zero-TC voltage at code 0, from the tc bench at tt
+.param vref_nominal=1.228676

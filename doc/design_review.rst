@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed twice before any circuit existed. Each finding below gives the case that
+failed on paper, its severity, what was built to fix it, and the bench and row of
+``signoff/scabgr.toml`` that now covers it. Rows marked *project* are the project's own rows in
+that file; the others are the specification's. Figures quoted here are schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - M2 drained into the PMOS diode node, so its VDS moved with VDD and DIBL shifted VREF by
+       4 to 5 mV from 2.7 to 3.6 V.
+     - high
+     - Both pair devices are cascoded (``xmc1``, ``xmc2`` in ``ptat_core``), M1's diode is taken
+       from its cascode drain, and the cascode gates sit I0 x Rb (about 0.25 V) above the gate line.
+     - ``line`` bench, row ``line`` at every corner (0.15 mV at tt, 0.21 mV at ss_cold); row
+       ``core_saturation`` (*project*) at 2.7 V, 110 mV of least margin at ss_cold.
+   * - 2
+     - The untrimmed budget took a mirror error as e x VT instead of e x (VT + ID/gm), and with the
+       pnp beta and resistor heads ss_cold reached 2.6 % at 3 sigma.
+     - high
+     - PMOS mirrors of W x L = 1600 um2 (w=100 l=16), NMOS pair W/L = 25 with W x L = 1600 um2,
+       all resistors from one unit (w=3 l=7.76) heads included.
+     - ``untrimmed`` bench, row ``vref_untrimmed`` (30 samples at each corner); 1.22 % at tt.
+   * - 3
+     - At ss_cold the pin never crosses 2.7 V behind the 10 ohm source, so settling had no start.
+     - high
+     - Settling is counted from the source, ahead of its impedance, reaching min(2.7 V, corner VDD);
+       that moment is printed as ``supply_start_us``.
+     - ``startup`` bench, row ``startup`` at both ramps and every corner; the test
+       ``test_settle_after_supply_ramp`` and ``test_supply_start_ramp_ending_at_level`` in ``tests/test_measure.py``.
+   * - 4
+     - Body effect of the pair (its sources on the emitters) left no headroom for the cascodes at
+       ss_cold.
+     - medium
+     - Pair, cascodes and the cascode-bias sink share one isolated p-well tied to Q1's emitter;
+       L = 8 um; PMOS overdrive 0.14 V at ss_cold.
+     - ``line`` and ``startup`` at ss_cold (run once, results in the README); row
+       ``core_saturation`` (*project*).
+   * - 5
+     - su_off only clamped the gate lines, so VREF and VBE decayed for milliseconds and the release
+       was timed from 0.84 V.
+     - high
+     - su_off also discharges the string top and VREF through 5 V NMOS switches in ``startup`` and
+       pulls the sense node low, so the injector restarts the core on release.
+     - ``testmode`` bench, rows ``vref_clamped``, ``bias_channel_clamped`` and
+       ``release_settle`` (*project*).
+   * - 6
+     - A registered trim multiplexer left the trim at 0000 after reset until a latch.
+     - high
+     - The TRIM pins are VDD-domain pins that reach the tree through ``trim_select`` with no
+       register; the word's trim_val acts only while trim_ovr is set.
+     - ``top`` bench with the pins at -5, rows ``vref_typical`` and ``trim_pins_span``
+       (*project*). The controller's own case lives in ctrl_sim, which is not built yet.
+   * - 7
+     - With VDD up and RST_N already high, VDDL rising handed random flip-flop states to the
+       analog side.
+     - medium
+     - ``vddl_detect`` holds every control line at 0 until the shifted RST_N has been low with
+       VDDL up (see also cases 3 below).
+     - ``testmode`` row ``vddl_cycle_keeps_reset_state`` (*project*); ``ctrl_path`` row
+       ``control_lines`` (*project*).
+   * - 8
+     - Trimming to 1.230 V instead of the zero-TC voltage tilted the tt curve to 31 ppm/C.
+     - medium
+     - Code 0 sits on unit 102 of the string, the tt zero-TC tap; the nominal is the tc bench's
+       VREF at code 0 and tt, 1.228676 V, in ``benches/nominal.spice``.
+     - ``tc`` bench, rows ``tc_box`` and ``tc_box_typical`` (19.5 ppm/C at tt).
+   * - 9
+     - 1.5 uA a side with Cc of 4 pF put the GBW at 1.3 to 1.6 MHz and left 55 degrees at ff_hot.
+     - medium
+     - Cc = 5 pF with 1.5 uA a side (0.87 MHz at tt), Rz = 25 kohm, and an output pole more than
+       2.5 times the GBW at every corner.
+     - ``loop`` bench, row ``buffer_pm`` at every corner (69 degrees at ff_hot).
+   * - 10
+     - The CPU and current tables did not add up.
+     - low
+     - Tables redone; the vddl_detect pull-up draws 55 nA with VDDL up.
+     - Row ``supply_current`` (33.4 uA at tt) and the CI run time.
+
+Second review
+-------------
+
+Each case below held for the plan as it was written. The shortest run that shows it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 1
+     - With VDDL up before VDD (or through a VDD dropout), the hold latch had no defined power-up
+       state, could come up holding, and the test port and trim pins were then ignored.
+     - high
+     - The latch is set-dominant on the raw VDDL-low signal and powers up released, by 200 fF MIM
+       caps on its two nodes. Without the caps, ``ctrl_path`` at ff_hot showed the hold set after a
+       1 ms VDD ramp with VDDL up.
+     - ``testmode`` rows ``testport_after_vddl_first`` and ``vdd_dropout`` (*project*), with the
+       TRIM pins at -5; ``ctrl_path`` row ``control_lines``.
+   * - 2
+     - The hold forced the trim lines to 0, so with VDDL down a trimmed part ran untrimmed and its
+       start-up settled to the wrong value.
+     - high
+     - TRIM[3:0] are in the VDD domain and ``trim_select`` picks pins or trim_val after the level
+       shifters; the hold forces trim_ovr to 0, so the pins act with VDDL down.
+     - ``startup`` bench runs with VDDL at 0 and the pins at -5, so its final value is the trimmed
+       one; ``ctrl_path`` row ``control_lines``.
+   * - 3
+     - The hold forced the shifted RST_N low, which released the hold as soon as VDDL came back,
+       without a reset.
+     - high
+     - The RST_N shifter is forced to 1 by the raw VDDL-low signal, never by the hold.
+       With the old connection, ``testmode`` gave ``vddl_cycle_err_pct`` = -100 % (VREF clamped
+       by the stale su_off) at tt.
+     - ``testmode`` row ``vddl_cycle_keeps_reset_state`` (*project*), which loads su_off = 1
+       before VDDL is cycled with RST_N high.
+   * - 4
+     - No row judged the test port's channels or the path from the TRIM pins to VREF.
+     - medium
+     - Project rows on each channel, the clamp, the release and the trim path.
+     - *project* rows ``trim_pins_span``, ``atest_vbe``, ``atest_ptat``, ``atest_bias``,
+       ``vref_clamped``, ``bias_channel_clamped``, ``release_settle``, ``control_lines``.

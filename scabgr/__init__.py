@@ -1,0 +1,1 @@
+"""scabgr measurement library."""

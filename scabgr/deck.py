@@ -1,0 +1,90 @@
+"""Decks for the command benches: the kit header, the cells under test and our bench files, run in ngspice."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FAILURES = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
+                      r"unable to open|undefined parameter|too (few|many) parameters|could not find a valid modelname", re.I | re.M)
+
+
+def environment_path(name):
+    """A path that signoff hands to a command bench."""
+    value = os.environ.get(name)
+    if not value or not Path(value).is_file():
+        raise SystemExit(f"{name} is not set to a file; run this bench through signoff")
+    return Path(value)
+
+
+def defined_subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def flatten(path, skip):
+    """The text of a bench file with our own includes read in, less files that define a subcircuit in skip."""
+    text = Path(path).read_text()
+    if defined_subcircuits(text) & skip:
+        return ""
+    lines = []
+    for line in text.split("\n"):
+        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        if match:
+            lines.append(flatten(Path(path).parent / match[1], skip))
+        elif not re.match(r"\s*\.end\s*$", line, re.I):
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def build(bench_file, control, title):
+    """A whole deck: header, netlist of the cells, the bench file and a control block."""
+    header, netlist = environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST")
+    skip = defined_subcircuits(netlist.read_text())
+    body = flatten(ROOT / bench_file, skip)
+    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', body, ".control", control, ".endc", ".end", ""])
+
+
+def run(deck_text, name, folder=None):
+    """Runs ngspice on a deck in the run folder and returns its log; exits non-zero on any simulator error."""
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", "."))
+    deck = folder / f"{name}.sp"
+    log, errors = folder / f"{name}.log", folder / f"{name}.err"
+    deck.write_text(deck_text)
+
+    # stderr apart, since its notes land in the middle of printed numbers otherwise
+    with open(log, "w") as out, open(errors, "w") as err:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=err)
+    text = log.read_text(errors="replace")
+    found = FAILURES.search(text + "\n" + errors.read_text(errors="replace"))
+    if done.returncode != 0 or found:
+        raise SystemExit(f"ngspice failed on {deck} (exit {done.returncode}): {found[0] if found else 'see ' + str(log)}")
+    return text
+
+
+def printed(text, name):
+    """Every value that ngspice printed as 'name = number'."""
+    values = [float(value) for value in re.findall(rf"(?im)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)]
+    if not values:
+        raise SystemExit(f"ngspice printed no {name}")
+    return values
+
+
+def nominal():
+    """The nominal VREF from benches/nominal.spice."""
+    match = re.search(r"(?m)^\.param\s+vref_nominal\s*=\s*([\d.eE+-]+)", (ROOT / "benches/nominal.spice").read_text())
+    if not match:
+        raise SystemExit("benches/nominal.spice holds no vref_nominal")
+    return float(match[1])
+
+
+def trim_bits(code):
+    """TRIM[3:0] of a two's complement code, bit 0 first."""
+    if not -8 <= code <= 7:
+        raise ValueError(f"trim code {code} is outside -8..7")
+    return [(code & 0xF) >> bit & 1 for bit in range(4)]
+
+
+def set_code(code, vdd):
+    """Control lines that move the TRIM pin sources to a code without a reset, so a mismatch sample stays drawn."""
+    return "\n".join(f"alter vtrim{bit} dc = {vdd * value:g}" for bit, value in enumerate(trim_bits(code)))

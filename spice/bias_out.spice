@@ -1,0 +1,34 @@
+* bias_out: four 5 uA PTAT outputs and the switched test copy
+
+.subckt bias_out vdd vss pg pcas ibias0 ibias1 ibias2 ibias3 tcopy ten tenb
+
+* output copies of I0: the core's unit mirror, with an L = 4 cascode because
+* the kit's L = 2 pfet draws up to 5% extra drain current from impact
+* ionization at ss_cold when the output sits near 0.3 V
+xm0 y0 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+xc0 ibias0 pcas y0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23.2 as=23.2 pd=86 ps=86
+xm1 y1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+xc1 ibias1 pcas y1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23.2 as=23.2 pd=86 ps=86
+xm2 y2 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+xc2 ibias2 pcas y2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23.2 as=23.2 pd=86 ps=86
+xm3 y3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+xc3 ibias3 pcas y3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23.2 as=23.2 pd=86 ps=86
+
+* test copy, same devices
+xm4 y4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+xc4 tsw pcas y4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23.2 as=23.2 pd=86 ps=86
+
+* output switch of the test copy
+* Its gates stay on pg and pcas like the four outputs. The copy's devices
+* leave or enter triode as ten changes and move charge on pg and pcas, so the
+* outputs jump by about +23% when ten rises and -8% when it falls, for 3 us.
+xsn tcopy ten tsw vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=5 ps=5
+xsp tcopy tenb tsw vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=7 ps=7
+
+* wire loads
+cw_ibias0 ibias0 vss 50f
+cw_ibias1 ibias1 vss 50f
+cw_ibias2 ibias2 vss 50f
+cw_ibias3 ibias3 vss 50f
+
+.ends bias_out

@@ -1,0 +1,64 @@
+* ptat_core: self-biased delta-VBE cell, I0 = VT*ln(8)/R, 5 uA a leg at 27 C
+
+.subckt ptat_core vdd vss pg pcas ng ncas
+
+* pnp array, 3x3 with q1 at the centre
+xq1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2a vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2b vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2c vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2d vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2e vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2f vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2g vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* R: 11 string units, the same unit as Rcor so the ratio holds over corners
+xr1 s2 r1 vss sky130_fd_pr__res_high_po w=3 l=7.76
+xr2 r1 r2 vss sky130_fd_pr__res_high_po w=3 l=7.76
+xr3 r2 r3 vss sky130_fd_pr__res_high_po w=3 l=7.76
+xr4 r3 r4 vss sky130_fd_pr__res_high_po w=3 l=7.76
+xr5 r4 r5 vss sky130_fd_pr__res_high_po w=3 l=7.76
+xr6 r5 r6 vss sky130_fd_pr__res_high_po w=3 l=7.76
+xr7 r6 r7 vss sky130_fd_pr__res_high_po w=3 l=7.76
+xr8 r7 r8 vss sky130_fd_pr__res_high_po w=3 l=7.76
+xr9 r8 r9 vss sky130_fd_pr__res_high_po w=3 l=7.76
+xr10 r9 r10 vss sky130_fd_pr__res_high_po w=3 l=7.76
+xr11 r10 e2 vss sky130_fd_pr__res_high_po w=3 l=7.76
+
+* NMOS pair in an isolated p-well tied to e1 (no body effect)
+* W*L = 1600 um2 for 2.9 mV of offset at VREF (1 sigma), W/L = 25 for weak inversion
+xm1 d1 ng e1 e1 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=8 ad=58 as=58 pd=216 ps=216
+xm2 d2 ng s2 e1 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=8 ad=58 as=58 pd=216 ps=216
+
+* NMOS cascodes, same well; wide so their VGS stays near the pair's
+xmc1 ng ncas d1 e1 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=4 ad=29 as=29 pd=116 ps=116
+xmc2 pg ncas d2 e1 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=4 ad=29 as=29 pd=116 ps=116
+
+* cascode gate shift: I0*Rb = 0.25 V above the gate line, 51 string units in one body
+xrb ncas ng vss sky130_fd_pr__res_high_po w=1 l=156
+
+* isolated p-well to deep n-well junction, about 3000 um2 of well; a capacitor,
+* because the kit's pw2dn diode leaks microamps in reverse in ngspice
+cw_pwell e1 vdd 0.7p
+
+* PMOS mirror, W*L = 1600 um2 and Vov 0.14 V at ss_cold
+xmp1 y1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+xmp2 y2 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+
+* PMOS cascodes, wide for headroom; L = 4 because the ss model of the 2 to 4 um bin
+* gives several percent of impact-ionisation current at 2 V
+xmpc1 ncas pcas y1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23 as=23 pd=86 ps=86
+xmpc2 pg pcas y2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23 as=23 pd=86 ps=86
+
+* PMOS cascode bias leg: a weak diode sets pcas one Vov below the cascodes' need
+xmpb pcas pcas vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.4 as=1.2 pd=9 ps=9
+xmnb pcas ng eb e1 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=8 nf=2 ad=14.5 as=14.5 pd=58 ps=58
+xqb vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* wire loads
+cw_pg pg vss 100f
+cw_pcas pcas vss 60f
+cw_ng ng vss 60f
+
+.ends ptat_core

@@ -1,0 +1,40 @@
+* vref_buffer: unity-gain two-stage Miller buffer for VREF, 10 pF load
+
+.subckt vref_buffer vdd vss pg pcas inp fb vref
+
+* tail, 0.6 I0 (3 uA at tt)
+* No cascode here: the tail keeps only about 0.36 V of VSD at ss_cold.
+xm5 tail pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=16 nf=3 ad=17.4 as=17.4 pd=66 ps=66
+
+* input pair, own n-well tied to the tail
+* W/L = 100 for weak inversion. W*L = 900 um2 because at 400 um2 the kit's
+* pfet pair alone gave 0.76 mV of offset (1 sigma), more than its Avt predicts.
+xm1 d1 fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=300 l=3 nf=3 ad=87 as=87 pd=306 ps=306
+xm2 d2 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=300 l=3 nf=3 ad=87 as=87 pd=306 ps=306
+
+* mirror load
+* W*L = 420 um2 for about 0.5 mV of offset; the mirror pole sits near 2.5 MHz
+xm3 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=70 l=6 ad=20.3 as=20.3 pd=72 ps=72
+xm4 d2 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=70 l=6 ad=20.3 as=20.3 pd=72 ps=72
+
+* second stage
+* W/L = 100 at L = 1 gives gm2 of 230 uS with 0.18 pF on d2, and its VGS at 12 uA
+* matches the load's at 1.5 uA to within 10 mV
+xm6 vref d2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=2 ad=29 as=29 pd=104 ps=104
+
+* output current source, 2.4 I0 (12 uA at tt)
+xm7 y7 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=16 nf=12 ad=69.6 as=69.6 pd=264 ps=264
+xm8 vref pcas y7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=110 ps=110
+
+* Miller compensation
+* Cc = 5 pF for a GBW near 0.9 MHz. Rz of about 25 kohm puts the zero in the
+* left half plane near 1.5 MHz, where it takes back the phase lost to the mirror
+* pole and to the trim tree, whose 100 kohm drives the pair's gate capacitance.
+xrz d2 cz vss sky130_fd_pr__res_high_po w=1 l=75
+xcc cz vref sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* well and wire loads
+cw_well tail vss 300f
+cw_fb fb vss 50f
+
+.ends vref_buffer

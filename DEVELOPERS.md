@@ -1,0 +1,23 @@
+# Working on scabgr
+
+## Circuits
+
+Every block is one hand-written subcircuit under spice/, with kit devices only and the reason for each size beside the device. The string of out_branch is typed out by spice/gen_out_branch.py: edit the script and run `make netlists`. Give every MOS its junction areas, keep estimated wire loads on the long nets, and never put m= on a subcircuit of our own.
+
+PMOS devices that see more than about 1 V of VSD must stay out of the 2 to 4 um length bin, whose ss model draws percent-level impact-ionisation current (see doc/notes.md).
+
+## Benches
+
+Decks in benches/ include macro_static.spice (VDDL down, TRIM pins from parameters) or macro_loads.spice with the controller in ctrl_cosim.spice. The tester sequences of top, testmode and ctrl_path are typed out by their *_stim.py scripts into *_stim.inc, which are committed; `make netlists` remakes them and compiles the controller for d_cosim. Run one bench at one corner while designing: `make sim BENCH=startup CORNER=ss_cold`.
+
+The nominal VREF in benches/nominal.spice is the tc bench's vref_code0_v at tt. It changes only when the circuit moves the zero-TC point, and then every error figure moves with it.
+
+## Measurements and their tests
+
+A measurement in scabgr/ is product code. Its tests in tests/ use small inputs that we write into tests/cases/, and each measurement has:
+
+- a signal with a known answer, tight enough to catch a factor of 2, a swapped edge or a swapped sign;
+- unequal values in both orders wherever it picks a worst or a best;
+- a missing or garbled input, which must raise.
+
+A test that fails stays in, listed as a miss in signoff/pending with its reason. Files taken from elsewhere go in tests/fixtures/.
