@@ -46,3 +46,14 @@ def word(sel=0, trim_ovr=0, trim_val=0, su_off=0):
     if not (0 <= sel <= 3 and trim_ovr in (0, 1) and -8 <= trim_val <= 7 and su_off in (0, 1)):
         raise ValueError("test word field out of range")
     return sel | trim_ovr << 2 | (trim_val & 0xF) << 3 | su_off << 7
+
+
+def sources(waves):
+    """SPICE voltage sources for {name: (node, wave)}: one PWL line each, to ground."""
+    return [f"v{name} {node} 0 pwl({wave.pwl()})" for name, (node, wave) in waves.items()]
+
+
+def tester_sources(vdd, vddl, sck, sdi, slatch, rst_n):
+    """The supplies and the serial pins of the benches that run the controller."""
+    return sources({"vdd": ("vdd_src", vdd), "vddl": ("vddl_src", vddl), "sck": ("sck_src", sck),
+                    "sdi": ("sdi_src", sdi), "slatch": ("slatch_src", slatch), "rst_n": ("rst_n_src", rst_n)})

@@ -1,0 +1,55 @@
+import pytest
+
+from scabgr import deck
+
+
+def test_trim_bits_two_complement():
+    assert deck.trim_bits(-5) == [1, 1, 0, 1]
+    assert deck.trim_bits(3) == [1, 1, 0, 0]
+    assert deck.trim_bits(-8) == [0, 0, 0, 1]
+    assert deck.trim_bits(7) == [1, 1, 1, 0]
+
+
+@pytest.mark.parametrize("code", [-9, 8])
+def test_trim_bits_out_of_range(code):
+    with pytest.raises(ValueError):
+        deck.trim_bits(code)
+
+
+def test_set_code_moves_only_the_pin_sources():
+    lines = deck.set_code(-5, 3.3).split("\n")
+    assert lines == ["alter vtrim0 dc = 3.3", "alter vtrim1 dc = 3.3", "alter vtrim2 dc = 0", "alter vtrim3 dc = 3.3"]
+
+
+def test_printed_in_order():
+    text = "trim_vref = 1.2\nnoise\ntrim_vref = 1.25e+00\nother = 3\n"
+    assert deck.printed(text, "trim_vref") == [1.2, 1.25]
+
+
+def test_printed_missing_name_fails():
+    with pytest.raises(SystemExit):
+        deck.printed("other = 3\n", "trim_vref")
+
+
+def test_printed_garbled_value_fails():
+    with pytest.raises(ValueError):
+        deck.printed("trim_vref = 1.2.3\n", "trim_vref")
+
+
+def test_flatten_skips_cells_under_test(tmp_path):
+    (tmp_path / "cell.spice").write_text(".subckt core a b\nr1 a b 1k\n.ends core\n")
+    (tmp_path / "top.spice").write_text("* top\n.include cell.spice\nx1 n1 n2 core\n.end\n")
+    text = deck.flatten(tmp_path / "top.spice", {"core"})
+    assert "x1 n1 n2 core" in text
+    assert ".subckt" not in text and ".end\n" not in text
+    assert ".subckt core" in deck.flatten(tmp_path / "top.spice", set())
+
+
+def test_build_needs_signoff_files(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit):
+        deck.build("benches/macro_static.spice", "op", "title")
+
+
+def test_nominal_is_near_the_bandgap():
+    assert 1.15 < deck.nominal() < 1.30

@@ -50,7 +50,7 @@ Every figure below is from the schematic (transistor level, no layout yet), made
 | buffer_pm (deg) | at least 55 | 74.5 | 78.4 | 69.4 | loop |
 | psrr_10k, stretch (dB) | at least 60 | 40.7 | 38.6 | 41.7 | psrr |
 | trim_pins_span (codes) | 7.8 to 8.2 | 8.000 | 8.002 | 7.999 | top |
-| release_settle (us) | at most 50 | 6.7 | | 5.7 | testmode |
+| release_settle (us) | at most 50 | 6.7 | 7.5 | 5.7 | testmode |
 | control_lines (wrong levels) | 0 | 0 | 0 | 0 | ctrl_path |
 
 The PSRR stretch row is missed. Its loss comes from the PMOS gate line of the core, whose VSG moves with VDD above a few hundred hertz, and it is not yet understood. The model, the controller's own benches, the drawn core and the planted faults are not built yet. They and every unmet row stand in `signoff/pending`, which CI prints.
