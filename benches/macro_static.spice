@@ -23,3 +23,6 @@ rtrim3 trimsrc3 trim3 10k
 
 * the core's working state, since its zero-current state is a solution too
 .nodeset v(xdut.ng)=1.5 v(xdut.pg)={vdd-1.25}
+
+* VREF is judged to microvolts, below ngspice's default tolerances
+.option reltol=1e-5 vntol=1e-8

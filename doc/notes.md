@@ -65,3 +65,7 @@ Sixteen temperature sweeps of the whole macro, one a code, took 4.6 minutes at o
 ## Supply rejection below its stretch target
 
 PSRR at 10 kHz is 38.6 to 41.7 dB against the 60 dB stretch row. The buffer alone rejects 94 to 99 dB, and the loss is already at the tap. The core's VSG on pg follows VDD to -96 dB at DC but only -59 dB at 10 kHz, so the copies' current moves by about 1 %/V there. Moving the p-well capacitance from VDD to VSS gained 3.5 dB and a capacitor from pg to VDD changed nothing, so the coupling path is still open.
+
+## Operating points that depend on the start
+
+With ngspice's default tolerances (reltol 1e-3), the operating point of the whole macro moved by up to 170 uV with the initial guess, because the level shifters' latches float with VDDL down and settle anywhere in DC. The same tc run gave 19.5 ppm/C or 21.6 ppm/C. The static benches now run with reltol 1e-5 and vntol 10 nV, which gives the same curve to 0.2 uV from either start.
