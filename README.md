@@ -32,17 +32,17 @@ A self-biased delta-VBE cell makes I0 = VT ln(8)/R with no op-amp. A copy of I0 
 
 ## Results
 
-Every figure below is from the schematic (transistor level, no layout yet), made by `signoff sim signoff/scabgr.toml BENCH --corner CORNER` on 2026-12-25, one bench and one corner a run. Rows with samples come from 30 fixed-seed mismatch samples; the others are nominal. The sign-off run of CI judges the same rows again.
+Every figure below is from the schematic (transistor level, no layout yet), taken from the sign-off run that `make test` starts (`signoff run signoff/scabgr.toml`, 2026-12-25), which writes them to build/signoff/scabgr/spec/values.csv. Rows with samples come from 30 fixed-seed mismatch samples a corner, and the worst end of the 3 sigma range is given; the other rows are nominal.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | vref_typical, vref_corners (V, pins at -5) | 1.14 to 1.26 | 1.2039 | 1.2065 | 1.1915 | top |
 | ibias_typical (uA) | 4.5 to 5.5, tt | 5.086 | | | top |
 | ibias_ptat (%) | -20 to 20 | 1.73 | -8.11 | 13.13 | top |
-| supply_current (uA) | at most 60, tt | 33.4 | | 49.0 (not judged) | top |
-| vref_untrimmed, 3 sigma (%) | -2.5 to 2.5 | 1.22 | -1.37 | -1.58 | untrimmed |
-| vref_trimmed at 27 C, 3 sigma (%) | -0.6 to 0.6 | 0.45 | -0.45 | 0.41 | trim |
-| tc_box (ppm/C) | at most 60 | 19.5 | 20.4 | 21.6 | tc |
+| supply_current (uA) | at most 60, tt | 33.4 | | | top |
+| vref_untrimmed, 3 sigma (%) | -2.5 to 2.5 | 1.23 | -1.37 | -1.58 | untrimmed |
+| vref_trimmed at 27 C, 3 sigma (%) | -0.6 to 0.6 | 0.45 | -0.45 | 0.42 | trim |
+| tc_box (ppm/C) | at most 60 | 19.5 | 20.4 | 19.9 | tc |
 | tc_box_typical, stretch (ppm/C) | at most 25 | 19.5 | | | tc |
 | line (mV, 2.7 to 3.6 V) | at most 3 | 0.15 | 0.21 | 0.12 | line |
 | startup, 10 us ramp (us) | at most 50 | 4.5 | 5.5 | 2.5 | startup |
