@@ -35,7 +35,7 @@ xm2 d2 ng s2 e1 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=8 ad=58 as=58 pd=216 p
 xmc1 ng ncas d1 e1 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=4 ad=29 as=29 pd=116 ps=116
 xmc2 pg ncas d2 e1 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=4 ad=29 as=29 pd=116 ps=116
 
-* cascode gate shift: I0*Rb = 0.25 V above the gate line, 51 string units in one body
+* cascode gate shift: Rb of 51 kohm in one body puts the cascode gates I0*Rb = 0.25 V above the gate line
 xrb ncas ng vss sky130_fd_pr__res_high_po w=1 l=156
 
 * isolated p-well to deep n-well junction, about 3000 um2 of well; a capacitor,
