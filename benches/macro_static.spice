@@ -21,8 +21,7 @@ rtrim3 trimsrc3 trim3 10k
 
 .include ctrl_idle.spice
 
-* the core's working state, since its zero-current state is a solution too
-.nodeset v(xdut.ng)=1.5 v(xdut.pg)={vdd-1.25}
-
 * VREF is judged to microvolts, below ngspice's default tolerances
 .option reltol=1e-5 vntol=1e-8
+
+.include core_on.spice

@@ -1,6 +1,6 @@
 * ptat_core: self-biased delta-VBE cell, I0 = VT*ln(8)/R, 5 uA a leg at 27 C
 
-.subckt ptat_core vdd vss pg pcas ng ncas
+.subckt ptat_core vdd vss pg pcas ng ncas pl
 
 * pnp array, 3x3 with q1 at the centre
 xq1 vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -38,9 +38,13 @@ xmc2 pg ncas d2 e1 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=4 ad=29 as=29 pd=11
 * cascode gate shift: Rb of 51 kohm in one body puts the cascode gates I0*Rb = 0.25 V above the gate line
 xrb ncas ng vss sky130_fd_pr__res_high_po w=1 l=156
 
-* isolated p-well to deep n-well junction, about 3000 um2 of well; a capacitor,
-* because the kit's pw2dn diode leaks microamps in reverse in ngspice
-cw_pwell e1 vdd 0.7p
+* deep n-well under the pair
+* The p-well (e1) sees about 0.7 pF of junction to the deep n-well, which the
+* extraction carries. The well is fed from VDD through a PMOS diode that carries
+* only its leakage, so with the MIM it filters the supply ripple that would reach
+* e1. It sits between VDD and one threshold below, always above e1.
+xmdnw dnw dnw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xcdnw dnw vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * PMOS mirror, W*L = 1600 um2 and Vov 0.14 V at ss_cold
 xmp1 y1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
@@ -48,17 +52,15 @@ xmp2 y2 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=1
 
 * PMOS cascodes, wide for headroom; L = 4 because the ss model of the 2 to 4 um bin
 * gives several percent of impact-ionisation current at 2 V
-xmpc1 ncas pcas y1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23 as=23 pd=86 ps=86
+* xmpc1 drains into pl, which the level above joins to ncas. A bench can break
+* the core's positive-feedback loop there to measure its gain.
+xmpc1 pl pcas y1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23 as=23 pd=86 ps=86
 xmpc2 pg pcas y2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23 as=23 pd=86 ps=86
 
-* PMOS cascode bias leg: a weak diode sets pcas one Vov below the cascodes' need
+* PMOS cascode bias leg: a long diode, strongly inverted, puts pcas about 0.37 V
+* below pg at tt, which is the VSD left to the mirror devices
 xmpb pcas pcas vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.4 as=1.2 pd=9 ps=9
 xmnb pcas ng eb e1 sky130_fd_pr__nfet_g5v0d10v5 w=50 l=8 nf=2 ad=14.5 as=14.5 pd=58 ps=58
 xqb vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
-
-* wire loads
-cw_pg pg vss 100f
-cw_pcas pcas vss 60f
-cw_ng ng vss 60f
 
 .ends ptat_core

@@ -14,7 +14,7 @@
 + sel0_l sel1_l ovr_l tv0_l tv1_l tv2_l tv3_l suoff_l rstn_l
 
 * reference
-xcore vdd vss pg pcas ng ncas ptat_core
+xcore vdd vss pg pcas ng ncas ncas ptat_core
 xstartup vdd vss pg ng stop vref su_off su_offb startup
 xbranch vdd vss pg pcas t0 t1 t2 t3 t0b t1b t2b t3b stop tap vbe out_branch
 xbuffer vdd vss pg pcas tap vref vref vref_buffer

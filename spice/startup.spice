@@ -27,8 +27,10 @@ xms16 k15 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=20 ad=0.22 as=0.22 p
 xcs sense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * injector, switched off by su_off
+* W/L = 1/48 holds it to 1 to 3 uA, below I0 at every corner, so the gate line
+* comes up from below and VREF does not overshoot on a ramp or a release.
 xmsw inj su_off vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
-xminj ng sense inj vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xminj ng sense inj vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * su_off clamps: gate lines off, sense low for the restart
 xmcn ng su_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
