@@ -1,4 +1,4 @@
-"""Figures taken from simulated waveforms: TC, start-up, settling, phase margin and trim."""
+"""Figures taken from simulated waveforms: TC, start-up, settling, overshoot, phase margin and trim."""
 
 import math
 
@@ -11,6 +11,9 @@ LEVEL_SLACK = 1e-9
 TIE_SLACK = 1e-12
 
 TRIM_CODES = range(-8, 8)
+
+# range of every VREF row of the specification, in volts
+VREF_RANGE = (1.14, 1.26)
 
 
 def _vector(name, values, min_length=2, dtype=float):
@@ -141,6 +144,34 @@ def settle_time(t, v, t_start, tol=0.01, final=None):
     return float(entry - t_start)
 
 
+def vref_settle_time(t, v, t_start, tol=0.01):
+    """settle_time of VREF, whose final value must lie in VREF_RANGE, so a dead reference cannot pass."""
+    t, v = _waveform(t, v, "v")
+    low, high = VREF_RANGE
+    if not low <= v[-1] <= high:
+        raise ValueError(f"VREF ends at {v[-1]:.6g} V, outside {low} to {high} V")
+    return settle_time(t, v, t_start, tol)
+
+
+def overshoot_pct(t, v, t_start, final=None):
+    """Largest excursion of v above final after t_start, in percent of final; 0 if v never exceeds it."""
+    t, v = _waveform(t, v, "v")
+    t_start = _scalar("t_start", t_start)
+    if not t[0] <= t_start <= t[-1]:
+        raise ValueError(f"t_start {t_start} is outside the data ({t[0]} to {t[-1]})")
+    final = float(v[-1]) if final is None else _scalar("final", final)
+    if final <= 0:
+        raise ValueError(f"final value must be positive, got {final}")
+
+    after = np.concatenate(([np.interp(t_start, t, v)], v[t > t_start]))
+    return float(max(0.0, 100 * (after.max() - final) / final))
+
+
+def wrap_degrees(angle):
+    """An angle in degrees brought into (-180, 180]."""
+    return 180.0 - (180.0 - angle) % 360.0
+
+
 def phase_margin(freq_hz, loop_gain):
     """Phase margin in degrees and unity-gain frequency in Hz, (pm_deg, f_unity_hz), worst crossing."""
     freq = _vector("freq_hz", freq_hz)
@@ -174,7 +205,8 @@ def phase_margin(freq_hz, loop_gain):
         fraction = -log_mag[index] / (log_mag[index + 1] - log_mag[index])
         log_cross = log_freq[index] + fraction * (log_freq[index + 1] - log_freq[index])
         phase_cross = phase[index] + fraction * (phase[index + 1] - phase[index])
-        margin = 180.0 + phase_cross
+        # the unwrapped phase may have gone round more than once
+        margin = wrap_degrees(180.0 + phase_cross)
         if worst is None or margin < worst[0]:
             worst = (float(margin), float(10**log_cross))
     return worst

@@ -8,11 +8,14 @@ import pytest
 from scabgr.measure import (
     best_trim,
     box_tc_ppm,
+    overshoot_pct,
     phase_margin,
     settle_time,
     startup_level,
     supply_start_time,
     trim_steps_pct,
+    vref_settle_time,
+    wrap_degrees,
 )
 
 
@@ -224,7 +227,109 @@ def test_settle_bad_waveform():
         settle_time([0.0], [1.0], 0.0)
 
 
+# settling of VREF
+
+def test_vref_settle_first_order():
+    t = np.linspace(0, 60e-6, 6001)
+    tau = 2e-6
+    v = first_order_step(t, 5e-6, tau, 1.2)
+    assert vref_settle_time(t, v, 5e-6) == pytest.approx(tau * math.log(100), rel=0.01)
+    assert vref_settle_time(t, v, 5e-6, tol=0.02) == pytest.approx(tau * math.log(50), rel=0.01)
+
+
+def test_vref_settle_dead_reference():
+    # a flat 5 mV waveform would settle at once without the range check
+    t = np.linspace(0, 60e-6, 61)
+    v = np.full(t.size, 0.005)
+    assert settle_time(t, v, 5e-6) == 0.0
+    with pytest.raises(ValueError, match="outside 1.14 to 1.26"):
+        vref_settle_time(t, v, 5e-6)
+
+
+@pytest.mark.parametrize("final, passes", [(1.1395, False), (1.1405, True), (1.2595, True), (1.2605, False), (2.4, False)])
+def test_vref_settle_range_edges(final, passes):
+    t = np.linspace(0, 60e-6, 601)
+    v = first_order_step(t, 5e-6, 2e-6, final)
+    if passes:
+        assert vref_settle_time(t, v, 5e-6) == pytest.approx(2e-6 * math.log(100), rel=0.01)
+    else:
+        with pytest.raises(ValueError, match="outside"):
+            vref_settle_time(t, v, 5e-6)
+
+
+def test_vref_settle_bad_waveform():
+    with pytest.raises(ValueError, match="increasing"):
+        vref_settle_time([0.0, 2.0, 1.0], [0.0, 1.2, 1.2], 0.0)
+    with pytest.raises(ValueError, match="non-finite"):
+        vref_settle_time([0.0, 1.0, 2.0], [0.0, math.nan, 1.2], 0.0)
+
+
+# overshoot
+
+# peaks of 1.26 V at 2 and 1.23 V at 5 over a final 1.2 V, and a dip to 1.1 V at 4
+OVERSHOOT_T = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+OVERSHOOT_V = [0.0, 0.9, 1.26, 1.2, 1.1, 1.23, 1.2, 1.2]
+
+
+@pytest.mark.parametrize(
+    "t_start, expected",
+    [(0.0, 5.0), (2.0, 5.0), (2.5, 2.5), (3.0, 2.5), (5.5, 1.25), (6.0, 0.0)],
+)
+def test_overshoot_known_answers(t_start, expected):
+    assert overshoot_pct(OVERSHOOT_T, OVERSHOOT_V, t_start) == pytest.approx(expected, abs=1e-9)
+
+
+def test_overshoot_larger_peak_second():
+    v = [0.0, 0.9, 1.23, 1.2, 1.1, 1.26, 1.2, 1.2]
+    assert overshoot_pct(OVERSHOOT_T, v, 0.0) == pytest.approx(5.0, abs=1e-9)
+    assert overshoot_pct(OVERSHOOT_T, v, 3.0) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_overshoot_never_above_final():
+    # a first-order rise, and an undershoot, both read 0
+    t = np.linspace(0, 60e-6, 601)
+    assert overshoot_pct(t, first_order_step(t, 5e-6, 2e-6, 1.2), 0.0) == 0.0
+    assert overshoot_pct([0.0, 1.0, 2.0, 3.0], [1.2, 1.1, 1.15, 1.2], 0.0) == 0.0
+
+
+def test_overshoot_against_given_final():
+    assert overshoot_pct(OVERSHOOT_T, OVERSHOOT_V, 0.0, final=1.25) == pytest.approx(0.8, abs=1e-9)
+    assert overshoot_pct(OVERSHOOT_T, OVERSHOOT_V, 0.0, final=1.3) == 0.0
+
+
+@pytest.mark.parametrize(
+    "t_start, final, message",
+    [
+        (-1.0, None, "outside the data"),
+        (8.0, None, "outside the data"),
+        (0.0, 0.0, "positive"),
+        (0.0, -1.2, "positive"),
+        (0.0, math.nan, "not finite"),
+    ],
+)
+def test_overshoot_bad_arguments(t_start, final, message):
+    with pytest.raises(ValueError, match=message):
+        overshoot_pct(OVERSHOOT_T, OVERSHOOT_V, t_start, final=final)
+
+
+def test_overshoot_bad_waveform():
+    with pytest.raises(ValueError, match="increasing"):
+        overshoot_pct([0.0, 2.0, 1.0], [0.0, 1.3, 1.2], 0.0)
+    with pytest.raises(ValueError, match="non-finite"):
+        overshoot_pct([0.0, 1.0, 2.0], [0.0, math.inf, 1.2], 0.0)
+    with pytest.raises(ValueError, match="points but"):
+        overshoot_pct([0.0, 1.0, 2.0], [0.0, 1.2], 0.0)
+
+
 # phase margin
+
+@pytest.mark.parametrize(
+    "angle, wrapped",
+    [(-229.0, 131.0), (131.0, 131.0), (180.0, 180.0), (-180.0, 180.0), (-181.0, 179.0), (540.0, 180.0), (-17.0, -17.0), (0.0, 0.0)],
+)
+def test_wrap_degrees(angle, wrapped):
+    assert wrap_degrees(angle) == pytest.approx(wrapped, abs=1e-12)
+
 
 def two_pole_answer(a0, f1, f2):
     """Exact unity-gain frequency and phase margin of a0 / ((1 + jf/f1)(1 + jf/f2))."""
@@ -259,6 +364,18 @@ def test_phase_margin_wraps_through_minus_180():
 
     margin, unity = phase_margin(freq, gain)
     assert margin == pytest.approx(expected_margin, abs=0.05)
+    assert unity == pytest.approx(expected_unity, rel=1e-3)
+
+
+def test_phase_margin_unwrapped_past_minus_360():
+    # a delay takes the unwrapped phase at crossover to -409 degrees, a margin of 131, not -229
+    freq = np.logspace(0, 6, 6001)
+    expected_unity = 1e3 * math.sqrt(100**2 - 1)
+    delay = (409 - math.degrees(math.atan(expected_unity / 1e3))) / (360 * expected_unity)
+    gain = 100 / (1 + 1j * freq / 1e3) * np.exp(-2j * np.pi * freq * delay)
+
+    margin, unity = phase_margin(freq, gain)
+    assert margin == pytest.approx(131.0, abs=0.05)
     assert unity == pytest.approx(expected_unity, rel=1e-3)
 
 

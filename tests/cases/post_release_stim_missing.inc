@@ -1,0 +1,2 @@
+* no release window here
+.param pins_code=-5
