@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Types out benches/ctrl_path_stim.inc, the supply ramps, serial stimulus and
-check points of benches/ctrl_path.sp."""
+check points of benches/ctrl_path.sp, read on the macro's own nets."""
 
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from scabgr.stimulus import Wave, shift_word, tester_sources  # noqa: E402
+from scabgr.stimulus import HIGH, Wave, shift_word, tester_sources  # noqa: E402
 
 RAMP = 10e-6
 SLOW_RAMP = 1e-3
@@ -25,9 +25,10 @@ class Sequence:
         self.sck = Wave(0)
         self.sdi = Wave(0)
         self.slatch = Wave(0)
-        self.rst_n = Wave("{vddl}")
+        self.rst_n = Wave(HIGH)
         self.vdd_up = False
         self.vddl_up = False
+        self.rst_low = False
         self.hold = True
         self.word = 0
         self.shift_register = 0
@@ -45,13 +46,18 @@ class Sequence:
             self.hold = True
         return time + RAMP
 
-    def reset(self, time, width=2e-6):
+    def reset(self, time, width=2e-6, check=None):
+        """A RST_N pulse, with a check point half way through it if named."""
         self.rst_n.set(time, 0)
-        self.rst_n.set(time + width, "{vddl}")
         self.word = 0
         self.shift_register = 0
         if self.vdd_up and self.vddl_up:
             self.hold = False
+        if check:
+            self.rst_low = True
+            self.check(time + width / 2, check)
+            self.rst_low = False
+        self.rst_n.set(time + width, HIGH)
         return time + width
 
     def shift(self, time, word):
@@ -65,7 +71,7 @@ class Sequence:
         levels = {line: (word >> bit) & 1 for bit, line in enumerate(SHIFTED_LINES)}
         for k in range(4):
             levels[f"t{k}"] = levels[f"tv{k}"] if levels["ovr"] else (TRIM_PINS >> k) & 1
-        levels["rstn_s"] = 1
+        levels["rstn_s"] = 0 if self.rst_low and self.vddl_up else 1
         levels["vddl_low"] = 0 if self.vddl_up else 1
         levels["hold"] = 1 if self.hold else 0
         expected = {}
@@ -82,11 +88,14 @@ def build():
     # Icarus resets the registers only on a falling edge it sees
     seq.ramp_vdd(1e-6, True)
     seq.rst_n.set(15e-6, 0)
+    seq.rst_low = True
     seq.check(20e-6, "vdd_only")
     seq.vddl_rise = 25e-6
     seq.ramp_vddl(seq.vddl_rise, True)
-    seq.rst_n.set(37e-6, "{vddl}")
     seq.hold = False
+    seq.check(36e-6, "first_reset")
+    seq.rst_n.set(37e-6, HIGH)
+    seq.rst_low = False
     seq.check(40e-6, "released")
 
     # words through the serial port
@@ -104,7 +113,7 @@ def build():
     seq.check(85e-6, "b_vddl_low")
     seq.ramp_vddl(90e-6, True)
     seq.check(105e-6, "b_vddl_back")
-    seq.reset(107e-6)
+    seq.reset(107e-6, check="b_reset_low")
     seq.check(112e-6, "b_reset")
     seq.shift(113e-6, 0b01100111)
     seq.check(118e-6, "b_word")
@@ -113,11 +122,13 @@ def build():
     seq.ramp_vddl(120e-6, False)
     seq.rst_n.set(135e-6, 0)
     seq.word = 0
+    seq.rst_low = True
     seq.check(138e-6, "c_rst_low")
-    seq.rst_n.set(140e-6, "{vddl}")
+    seq.rst_n.set(140e-6, HIGH)
+    seq.rst_low = False
     seq.ramp_vddl(145e-6, True)
     seq.check(160e-6, "c_vddl_back")
-    seq.reset(162e-6)
+    seq.reset(162e-6, check="c_reset_low")
     seq.check(167e-6, "c_reset")
 
     # (a) VDD cycled with VDDL up, reset given while VDD is down
@@ -138,8 +149,10 @@ def build():
 
 
 def control_lines(seq, end):
+    lines_read = list(seq.checks[0][2])
     lines = [
         ".control",
+        "save vdd vddl atest xdut.vbe i(vvddl) " + " ".join(f"xdut.{line}" for line in lines_read),
         f"tran 10n {end * 1e6:.6g}u 0 500n",
         "",
         "* Check points are read quietly, so that only the figures below are printed.",
@@ -150,7 +163,7 @@ def control_lines(seq, end):
         lines.append(f"* {name}")
         lines.append(f"meas tran {name}_vdd find v(vdd) {at} > /dev/null")
         for line, level in expected.items():
-            lines.append(f"meas tran {name}_{line} find v({line}) {at} > /dev/null")
+            lines.append(f"meas tran {name}_{line} find v(xdut.{line}) {at} > /dev/null")
             value = f"{name}_{line}"
             if level:
                 lines.append(f"let control_mismatches = control_mismatches + ({value} lt 0.9 * {name}_vdd)")
@@ -167,33 +180,31 @@ def control_lines(seq, end):
         "let hold_after_vddl_first_1ms = a_vdd_1ms_hold gt 0.5 * a_vdd_1ms_vdd",
         "let hold_vddl_cycled = b_vddl_back_hold gt 0.5 * b_vddl_back_vdd",
         "let hold_after_reset = b_reset_hold gt 0.5 * b_reset_vdd",
+        "let rstn_s_in_reset = b_reset_low_rstn_s gt 0.5 * b_reset_low_vdd",
         "let rstn_s_vddl_low = c_rst_low_rstn_s gt 0.5 * c_rst_low_vdd",
         "let hold_rst_during_vddl_low = c_vddl_back_hold gt 0.5 * c_vddl_back_vdd",
         "",
-        "* quiet windows for the static current of every block on the rails",
-        "meas tran idd_vddl_up avg i(vvdd) from=38u to=41u > /dev/null",
+        "* logic rail current with VDDL up and the port idle",
         "meas tran iddl_vddl_up avg i(vvddl) from=38u to=41u > /dev/null",
-        "meas tran idd_vddl_down avg i(vvdd) from=80u to=88u > /dev/null",
-        "let iq_vdd_ua = -idd_vddl_up * 1e6",
         "let iq_vddl_ua = -iddl_vddl_up * 1e6",
-        "let iq_vdd_vddl_down_ua = -idd_vddl_down * 1e6",
         "",
         "* vddl_low thresholds on the first VDDL rise and fall",
-        f"meas tran vddl_rise_threshold_v find v(vddl) when v(vddl_low)=v(vddl_lowb) td={seq.vddl_rise * 1e6:.6g}u fall=1 > /dev/null",
-        f"meas tran vddl_fall_threshold_v find v(vddl) when v(vddl_low)=v(vddl_lowb) td={seq.vddl_fall * 1e6:.6g}u rise=1 > /dev/null",
+        f"meas tran vddl_rise_threshold_v find v(vddl) when v(xdut.vddl_low)=v(xdut.vddl_lowb) td={seq.vddl_rise * 1e6:.6g}u fall=1 > /dev/null",
+        f"meas tran vddl_fall_threshold_v find v(vddl) when v(xdut.vddl_low)=v(xdut.vddl_lowb) td={seq.vddl_fall * 1e6:.6g}u rise=1 > /dev/null",
         "",
-        "* ATEST on the VBE channel",
+        "* ATEST on the VBE channel against the emitter of Q3",
         f"meas tran atest_vbe find v(atest) at={seq.vbe_check * 1e6:.6g}u > /dev/null",
+        f"meas tran vbe_node find v(xdut.vbe) at={seq.vbe_check * 1e6:.6g}u > /dev/null",
         "let atest_vbe_mv = atest_vbe * 1e3",
+        "let atest_vbe_err_mv = abs(atest_vbe - vbe_node) * 1e3",
         "",
         "let line_low_worst_mv = line_low_worst * 1e3",
         "let line_high_worst_mv = line_high_worst * 1e3",
         f"let check_points = {len(seq.checks)}",
         "print control_mismatches check_points line_low_worst_mv line_high_worst_mv",
         "print hold_vdd_only hold_after_vddl_first hold_after_vddl_first_1ms hold_vddl_cycled",
-        "print hold_after_reset rstn_s_vddl_low hold_rst_during_vddl_low",
-        "print iq_vdd_ua iq_vddl_ua iq_vdd_vddl_down_ua",
-        "print vddl_rise_threshold_v vddl_fall_threshold_v atest_vbe_mv",
+        "print hold_after_reset rstn_s_in_reset rstn_s_vddl_low hold_rst_during_vddl_low",
+        "print iq_vddl_ua vddl_rise_threshold_v vddl_fall_threshold_v atest_vbe_mv atest_vbe_err_mv",
         ".endc",
     ]
     return lines
