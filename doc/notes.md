@@ -69,3 +69,15 @@ PSRR at 10 kHz is 38.6 to 41.7 dB against the 60 dB stretch row. The buffer alon
 ## Operating points that depend on the start
 
 With ngspice's default tolerances (reltol 1e-3), the operating point of the whole macro moved by up to 170 uV with the initial guess, because the level shifters' latches float with VDDL down and settle anywhere in DC. The same tc run gave 19.5 ppm/C or 21.6 ppm/C. The static benches now run with reltol 1e-5 and vntol 10 nV, which gives the same curve to 0.2 uV from either start.
+
+## The control-path bench checked a copy of the wiring
+
+benches/ctrl_path.sp built its own shifters, hold logic, trim selection and test mux, so a slip in spice/scabgr.spice never reached it. With the RST_N shifter's force1 input tied to vdd in the macro, control_lines still read 0. The bench now instantiates the macro through macro_loads.spice and reads the macro's own nets (xdut.sel0, xdut.hold, xdut.t0 and so on), with check points inside the resets given with VDDL up, where the shifted RST_N must read 0. The same slip now gives 76 lines at the wrong level at tt, and the whole macro runs the 1.27 ms sequence in about 22 s.
+
+## Testmode figures that could not move
+
+The VDD dropout came right after a reset, so the lines sat at their reset levels on both sides of it, and the dropout and VDDL-cycle figures compared VREF at the pins' code with itself, which gave an exact 0. The dropout now runs with an override at +3 loaded and no reset before it, and is judged against VREF with that word, 8 codes away from the pins' value. A reset just before the dropout, or the hold latch's two capacitors swapped, gives -3.19 % at tt. VREF is also checked clamped before VDDL is cycled, and after the cycle a reset and a new override must move VREF by 8 codes again (0 codes with the RST_N shifter forced to 1).
+
+## Saturation margins against limits from the hottest corner
+
+The line bench read VDSAT from the core's devices, which are renumbered once the cell is extracted. It now reads each VDS on labelled nets and compares it with a limit that benches/gen_core_vdsat.py takes from the schematic, the largest VDSAT of that device over the three corners at 2.7 V. Every limit comes from ff_hot. With these limits core_saturation reads -9.2 mV at ss_cold, because the PMOS mirrors (xmp1, xmp2) and the output copy (xmo) have 0.270 V of VSD there against 0.280 V of VDSAT at ff_hot, although their own VDSAT at ss_cold is 0.142 V. Read with each corner's own VDSAT, the least margin at ss_cold was 109.7 mV. The row stays missed until the mirrors get about 10 mV more headroom at ss_cold or the limits are taken by corner.
