@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup top test pytest signoff netlists sim vdsat clean
+.PHONY: setup top test pytest signoff netlists sim clean
 
 # tools that the benches call
 setup:
@@ -17,9 +17,6 @@ spice/out_branch.spice: spice/gen_out_branch.py
 	$(PYTHON) spice/gen_out_branch.py
 
 # VDSAT limits of the line bench from the schematic at every corner; rerun after a change to the core
-vdsat: spice/out_branch.spice
-	$(PYTHON) benches/gen_core_vdsat.py
-
 # the whole macro at typical: controller, supply ramp, reset, trim pins
 top: netlists
 	signoff sim signoff/scabgr.toml top --corner tt

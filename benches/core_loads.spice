@@ -11,8 +11,8 @@ xstartup vdd 0 pg ng stop vref 0 vdd startup
 xbranch vdd 0 pg pcas 0 0 0 0 vdd vdd vdd vdd stop tap vbe out_branch
 cload vref 0 10p
 
-* bias outputs loaded near mid-compliance, test copy off
-xbias vdd 0 pg pcas ibias0 ibias1 ibias2 ibias3 tcopy 0 vdd bias_out
+* bias outputs and the test copy loaded near mid-compliance
+xbias vdd 0 pg pcas ibias0 ibias1 ibias2 ibias3 tcopy bias_out
 rl0 ibias0 0 240k
 rl1 ibias1 0 240k
 rl2 ibias2 0 240k

@@ -1,6 +1,6 @@
 * bias_out: four 5 uA PTAT outputs and the switched test copy
 
-.subckt bias_out vdd vss pg pcas ibias0 ibias1 ibias2 ibias3 tcopy ten tenb
+.subckt bias_out vdd vss pg pcas ibias0 ibias1 ibias2 ibias3 tcopy
 
 * output copies of I0: the core's unit mirror, with an L = 4 cascode because
 * the kit's L = 2 pfet draws up to 5% extra drain current from impact
@@ -15,21 +15,10 @@ xm3 y3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=12
 xc3 ibias3 pcas y3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23.2 as=23.2 pd=86 ps=86
 
 * test copy, same devices
+* It always flows, into 4R or ATEST, which test_mux chooses, so it never leaves
+* saturation and never moves charge on pg and pcas.
 xm4 y4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
-xc4 tsw pcas y4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23.2 as=23.2 pd=86 ps=86
-
-* test copy steering
-* The copy always flows, into tcopy while ten is high and into the dump diode
-* otherwise, so its devices never leave saturation and pg and pcas see no charge
-* step. The two gates switch on complementary lines, and each turns on before
-* the other turns off, because the dump sits above the levels tcopy works at.
-xsn tcopy ten tsw vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=5 ps=5
-xsp tcopy tenb tsw vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=7 ps=7
-xdn dump tenb tsw vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=5 ps=5
-xdp dump ten tsw vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=7 ps=7
-
-* dump diode, the NMOS of a constant-gm stage as on the bias outputs
-xmdump dump dump vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=11 ps=11
+xc4 tcopy pcas y4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23.2 as=23.2 pd=86 ps=86
 
 * wire loads
 cw_ibias0 ibias0 vss 50f

@@ -20,7 +20,7 @@ xbranch vdd vss pg pcas t0 t1 t2 t3 t0b t1b t2b t3b stop tap vbe out_branch
 xbuffer vdd vss pg pcas tap vref vref vref_buffer
 
 * bias outputs and test port
-xbias vdd vss pg pcas ibias0 ibias1 ibias2 ibias3 tcopy sel1 sel1b bias_out
+xbias vdd vss pg pcas ibias0 ibias1 ibias2 ibias3 tcopy bias_out
 xmux vdd vss vbe tcopy atest sel0 sel0b sel1 sel1b test_mux
 
 * control lines from the logic rail
