@@ -38,13 +38,11 @@ xmc2 pg ncas d2 e1 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=4 ad=29 as=29 pd=11
 * cascode gate shift: Rb of 51 kohm in one body puts the cascode gates I0*Rb = 0.25 V above the gate line
 xrb ncas ng vss sky130_fd_pr__res_high_po w=1 l=156
 
-* deep n-well under the pair
+* deep n-well under the pair, on VDD
 * The p-well (e1) sees about 0.7 pF of junction to the deep n-well, which the
-* extraction carries. The well is fed from VDD through a PMOS diode that carries
-* only its leakage, so with the MIM it filters the supply ripple that would reach
-* e1. It sits between VDD and one threshold below, always above e1.
-xmdnw dnw dnw vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xcdnw dnw vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* extraction carries. The well is tied to VDD through one R unit, which keeps it
+* a net of its own (dnw) so that a bench can check it stays above e1.
+xrdnw vdd dnw vss sky130_fd_pr__res_high_po w=3 l=7.76
 
 * PMOS mirror, W*L = 1600 um2 and Vov 0.14 V at ss_cold
 xmp1 y1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
