@@ -7,7 +7,7 @@
 xm5 tail pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=16 nf=3 ad=17.4 as=17.4 pd=66 ps=66
 
 * input pair, own n-well tied to the tail
-* W/L = 100 for weak inversion. W*L = 900 um2 because at 400 um2 the kit's
+* W/L = 100 for weak inversion at tt and ss (moderate at ff_hot). W*L = 900 um2 because at 400 um2 the kit's
 * pfet pair alone gave 0.76 mV of offset (1 sigma), more than its Avt predicts.
 xm1 d1 fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=300 l=3 nf=3 ad=87 as=87 pd=306 ps=306
 xm2 d2 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=300 l=3 nf=3 ad=87 as=87 pd=306 ps=306
@@ -23,8 +23,10 @@ xm4 d2 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=70 l=6 ad=20.3 as=20.3 pd=72 ps
 xm6 vref d2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=2 ad=29 as=29 pd=104 ps=104
 
 * output current source, 2.4 I0 (12 uA at tt)
+* The cascode is L = 4 to stay out of the 2 to 4 um bin, whose ss model draws
+* substrate current at a volt or more of VSD.
 xm7 y7 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=16 nf=12 ad=69.6 as=69.6 pd=264 ps=264
-xm8 vref pcas y7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=5 ad=29 as=29 pd=110 ps=110
+xm8 vref pcas y7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 nf=5 ad=58 as=58 pd=220 ps=220
 
 * Miller compensation
 * Cc = 5 pF for a GBW near 0.9 MHz. Rz of about 25 kohm puts the zero in the
