@@ -135,3 +135,97 @@ Each case below held for the plan as it was written. The shortest run that shows
      - Project rows on each channel, the clamp, the release and the trim path.
      - *project* rows ``trim_pins_span``, ``atest_vbe``, ``atest_ptat``, ``atest_bias``,
        ``vref_clamped``, ``bias_channel_clamped``, ``release_settle``, ``control_lines``.
+
+Review of the first cut
+-----------------------
+
+The first cut was read again once it held every row, with deliberate slips planted in a private
+copy and runs at corners it had not been tuned on. These findings are about what the benches
+could not see and what would break once the core is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 11
+     - Switching the test copy left its drain floating, so it fell into triode and moved charge
+       on pg and pcas. The bias outputs jumped by +23 % and -8 % for 3 us and VREF by about 4 %.
+     - high
+     - The copy always flows, into 4R or ATEST, steered by two switches that a slow cross-coupled
+       NAND pair ramps make-before-break (``test_mux``). The shifters' and decode gates' edges were
+       slowed, since their supply pulses gave the outputs nanosecond kicks behind 10 ohm.
+     - ``testswitch`` bench, rows ``testswitch_vref`` (at most 1 %) and ``testswitch_bias``
+       (at most 2 %) (*project*).
+   * - 12
+     - The injector drove the gate line above its final value, so VREF overshot by 7 to 12 % on a
+       ramp and by about 25 % on every su_off release.
+     - medium
+     - Injector at W/L = 1/48 (1 to 3 uA, below I0), so the core comes up from below.
+     - Rows ``startup_overshoot`` and ``release_overshoot`` (*project*), at most 5 %, both ramps.
+   * - 13
+     - ``ctrl_path`` built its own copy of the shifters and hold logic, so a slip in the macro's
+       wiring did not reach it.
+     - high
+     - The bench instantiates ``spice/scabgr.spice`` and reads its nets. With the RST_N shifter's
+       force input tied to vdd it reads 76 wrong lines at tt.
+     - Row ``control_lines`` (*project*), and the planted fault ``rstn_force_tied_high``.
+   * - 14
+     - The VDD dropout followed a reset, nothing checked the clamp before the VDDL cycle, and
+       figures that compared two equal measures read exactly 0.
+     - medium
+     - The dropout runs with an override loaded and no reset, the clamp is read before the VDDL
+       cycle, and a reset after it must let a new override move VREF by 8 codes.
+     - Rows ``vdd_dropout``, ``vref_clamped_before_cycle``, ``testport_after_reset`` and
+       ``vddl_cycle_keeps_reset_state`` (*project*), each shown to move on a slip in a private copy.
+   * - 15
+     - Settling of a dead reference read 0 us.
+     - medium
+     - ``vref_settle_time`` raises when the final value is outside 1.14 to 1.26 V.
+     - ``tests/test_measure.py``, a flat 5 mV waveform.
+   * - 16
+     - ``line.sp`` probed devices inside ``ptat_core``, which are renumbered on extraction.
+     - high
+     - Replicas of each device in the bench, with their terminals forced to the labelled nets,
+       give VDS and VDSAT at the run's own corner. No bench probes a device inside a drawn cell.
+     - Rows ``line`` and ``core_saturation`` on the extracted core.
+   * - 17
+     - The p-well capacitor's reason (leakage of the kit's pw2dn diode) was false, and the ideal
+       capacitor coupled VDD into Q1's emitter.
+     - medium
+     - The comment and the design note are corrected, and the ideal capacitor is gone. The deep
+       n-well is a net of its own on VDD, and the extraction carries the junction.
+     - LVS of ``ptat_core`` in ``signoff/scabgr_core.toml``; ``psrr`` at every corner.
+   * - 18
+     - VREF could not bias the deep n-well, since on a ramp or release it starts at 0 while e1 is
+       already up.
+     - medium
+     - The deep n-well stays on VDD. A filter through a PMOS diode was tried for supply rejection
+       and left the well 0.59 V below e1 on a 10 us ramp, so it was dropped.
+     - Rows ``dnw_above_pwell_startup`` and ``dnw_above_pwell_release`` (*project*).
+   * - 19
+     - The model's PTAT term cannot reach 2 mV.
+     - high
+     - Not built yet: the model is still to come.
+     - Row ``model_agreement``, pending.
+   * - 20
+     - No figure of the model can move.
+     - medium
+     - Not built yet: the model is still to come.
+     - The planted fault in a circuit that moves a model figure, pending.
+   * - 21
+     - SCK edges slower than the cell library allows.
+     - low
+     - Not built yet: the controller's flow is still to come.
+     - ``ctrl_flow`` and its SDC, pending.
+   * - 22
+     - ``vref_buffer``'s xm8 in the 2 to 4 um PMOS bin, three false comments, and a phase margin
+       that was not wrapped.
+     - low
+     - xm8 is w=200 l=4, the comments are corrected, and ``phase_margin`` wraps into
+       (-180, 180] degrees.
+     - Row ``buffer_pm``; ``tests/test_measure.py``, an unwrapped -409 degrees reads 131.

@@ -6,9 +6,9 @@ Each entry is a failure met while building the macro, with its cause and the fix
 
 A first VBE check with `mult=8` on one sky130_fd_pr__pnp_05v5_W3p40L3p40 gave exactly the VBE of a single unit. The kit's subcircuit does not scale its device by mult. Q2 is drawn as eight separate instances, which is also what the 3x3 layout and its mismatch need.
 
-## The p-well junction leaked microamps
+## The p-well junction and the kit's pw2dn diode
 
-The isolated p-well of the NMOS pair was first modelled with the kit's sky130_fd_pr__model__parasitic__diode_pw2dn to VDD. In ngspice that level-3 diode carried about 7 uA in reverse at tt, which went straight into Q1 and raised I0 from 5.1 to 6.6 uA. The junction is now a 0.7 pF capacitor from the well to VDD, which is its capacitance for about 3000 um2 of well, and its leakage is left out.
+The isolated p-well of the NMOS pair was first modelled with the kit's sky130_fd_pr__model__parasitic__diode_pw2dn to VDD, and it carried about 7 uA into Q1, which raised I0 from 5.1 to 6.6 uA. That was not leakage. The diode takes its area in um2 under the kit's scale option, and with its true area it leaks about 2 nA at 125 C, but its series resistance of 9e-10 ohm breaks the current balance in ngspice. The junction was then a 0.7 pF ideal capacitor from the well to VDD, which coupled supply ripple into Q1's emitter. The drawn cell has no ideal element. The deep n-well is tied to VDD through one R unit (net dnw), and the extraction carries the p-well to deep n-well capacitance. The schematic has no element for it, so its supply rejection reads about 3 dB better than the extracted core's.
 
 ## Impact ionisation in the 2 to 4 um PMOS bin at ss
 
@@ -78,6 +78,28 @@ benches/ctrl_path.sp built its own shifters, hold logic, trim selection and test
 
 The VDD dropout came right after a reset, so the lines sat at their reset levels on both sides of it, and the dropout and VDDL-cycle figures compared VREF at the pins' code with itself, which gave an exact 0. The dropout now runs with an override at +3 loaded and no reset before it, and is judged against VREF with that word, 8 codes away from the pins' value. A reset just before the dropout, or the hold latch's two capacitors swapped, gives -3.19 % at tt. VREF is also checked clamped before VDDL is cycled, and after the cycle a reset and a new override must move VREF by 8 codes again (0 codes with the RST_N shifter forced to 1).
 
-## Saturation margins against limits from the hottest corner
+## Saturation margins once the core is drawn
 
-The line bench read VDSAT from the core's devices, which are renumbered once the cell is extracted. It now reads each VDS on labelled nets and compares it with a limit that benches/gen_core_vdsat.py takes from the schematic, the largest VDSAT of that device over the three corners at 2.7 V. Every limit comes from ff_hot. With these limits core_saturation reads -9.2 mV at ss_cold, because the PMOS mirrors (xmp1, xmp2) and the output copy (xmo) have 0.270 V of VSD there against 0.280 V of VDSAT at ff_hot, although their own VDSAT at ss_cold is 0.142 V. Read with each corner's own VDSAT, the least margin at ss_cold was 109.7 mV. The row stays missed until the mirrors get about 10 mV more headroom at ss_cold or the limits are taken by corner.
+The line bench read VDSAT from the core's devices, which are renumbered once the cell is extracted. A first fix compared VDS on labelled nets with one limit a device, the largest VDSAT of that device over the three corners. Every limit then came from ff_hot, and core_saturation read -9.2 mV at ss_cold, where the mirrors have 0.270 V of VSD against 0.280 V of VDSAT at ff_hot but only 0.142 V at their own corner. The bench now holds a replica of each device at the same size with its four terminals forced to the real device's labelled nets, so each VDSAT is the schematic device's at the run's own corner and bias. The margins are the same as read from the devices themselves (109.7 mV at ss_cold).
+
+## Start-up and release overshoot
+
+The injector (W/L = 1) drove the NMOS gate line to 1.73 V against 1.53 V final while VDD was still too low for the PMOS side to conduct, so the core then came on with too much current. VREF overshot by 6.9 % on a 10 us ramp at tt and by 19 to 23 % on every su_off release. The injector is now W/L = 1/48, which holds it to 1 to 3 uA, below I0 at every corner, so the gate line comes up from below. Overshoot is now at most 0.11 % on the ramps and 0.8 % on the release, and settling on a 10 us ramp went from 5.5 to 29 us at ss_cold (limit 50 us). At ss, 3.6 V and -40 C the release still overshoots by about 5 %, from the buffer slewing after the tap rises in about 1.5 us.
+
+## Test copy switching
+
+With the test copy switched off, its drain floated to VDD and the copy fell into triode, which moved charge on pg and pcas. The copy now always flows, into 4R for channels 00 to 10 and into ATEST for the bias channel. A first version steered it into a diode with two transmission gates switched together, but the copy's drain then stepped by up to 0.7 V in a few nanoseconds, and its cascode's overlap carried that onto pcas, so the outputs still jumped by 12 %. The switches are now ramped by a pair of slow cross-coupled NANDs in test_mux, so that the switch being opened only starts to turn off once the other is on. The copy adds 5 uA to the supply current in normal mode (38.5 uA at tt).
+
+## Logic edges on the analog supply
+
+After the steering was fixed, the bias outputs still moved by up to 15 % for a nanosecond at every edge of sel. The level shifters and the mux decode drew up to 0.76 mA pulses from VDD, which dipped 5 mV behind the 10 ohm source, and the output cascodes' drain junctions to the n-well turned that into displacement current. Three causes were removed: the 50 fF MIM from each shifter's latch node x to VDD, which drew 0.3 mA on every falling input (the latch now has only its capacitor from xb to vss, made 100 fF), the fast output drivers of the shifters (now W/L of 1/4 and 1/2 at L = 2), and the fast decode gates in test_mux and the shifters' force gates (L = 2). The largest departure of a bias output is now 1.0 to 1.6 % over the corners.
+
+## Supply rejection, three attempts
+
+The stretch row asks for 60 dB at 10 kHz. The loss is the core's gate line pg, which must follow VDD. Its impedance in the closed loop is about 49 kohm at tt, and about 0.1 pF on it to ground-referenced nodes (the NMOS cascode's drain and overlap, and wiring) turns the ripple into a current there. Figures are schematic, from the psrr bench at tt, ss_cold and ff_hot, with the deep n-well on VDD and no element for its 0.7 pF to e1, so 45.2, 42.2 and 46.3 dB is the reference.
+
+1. The deep n-well fed through a PMOS diode with a 5 pF MIM to vss, so that the 0.7 pF to e1 sees filtered ripple. Against the well on VDD (with the 0.7 pF modelled) this gained 3.0, 2.4 and 3.1 dB. During a 10 us ramp the diode left the well up to 586 mV below e1 at ss_cold (186 mV on a 1 ms ramp), which would forward-bias the junction, so the well went back to VDD.
+2. The pg and pcas lines between the blocks shielded by VDD instead of running over the substrate, modelled by their 150 fF of wiring to VDD. This gained 4.4, 3.2 and 4.7 dB (49.6, 45.4 and 51.0 dB). It needs the top-level routing, which is not drawn yet, so the schematic keeps the wiring to vss.
+3. The NMOS cascodes at half width (w=50), halving their drain capacitance on pg. This gained 0.9 dB at every corner and cost 20 to 37 mV of saturation margin, so it was not kept.
+
+No attempt comes within 8 dB of the row, and each cost more than it gave, so the row stays open. Reaching it would need a lower impedance at pg, for example the PMOS side as the diode of the core, which is a new core.
