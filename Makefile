@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup top test pytest signoff netlists sim clean
+.PHONY: setup top test pytest signoff netlists sim crossings clean
 
 # tools that the benches call
 setup:
@@ -23,6 +23,10 @@ top: netlists
 # one bench at one corner while designing: make sim BENCH=line CORNER=ss_cold
 sim: netlists
 	signoff sim signoff/scabgr.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
+crossings: netlists
+	$(PYTHON) benches/crossings.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,92 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+spec = importlib.util.spec_from_file_location("crossings", ROOT / "benches/crossings.py")
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+TOP_ROWS = [
+    {"name": "supply_current", "figure": "top.iq_ua", "unit": "uA", "corners": ["tt"]},
+    {"name": "vref_typical", "figure": "top.vref_v", "unit": "V", "corners": ["tt"]},
+    {"name": "vref_corners", "figure": "top.vref_v", "unit": "V"},
+    {"name": "ibias_typical", "figure": "top.ibias_ua", "unit": "uA", "corners": ["tt"]},
+    {"name": "ibias_ptat", "figure": "top.ibias_ptat_err_pct", "unit": "%"},
+    {"name": "trim_pins_span", "figure": "top.trim_span_codes", "unit": "codes"},
+]
+PSRR_ROWS = [{"name": "psrr_10k", "figure": "psrr.psrr_db", "unit": "dB", "stretch": True}]
+LINE_ROWS = [{"name": "line", "figure": "line.vref_change_mv"}, {"name": "core_saturation", "figure": "line.sat_margin_mv"}]
+
+
+def text(name):
+    return (CASES / f"crossings_{name}.txt").read_text()
+
+
+def test_figures_and_verdicts():
+    figures, verdicts = crossings.parse(text("top"), 1, "top", "ss_rlow_cold", TOP_ROWS)
+    assert figures["trim_span_codes"] == 8.0003
+    assert figures["idd"] == -5.0004e-05
+    assert verdicts["ibias_ptat"] == {"met": False, "value": 22.24268, "limit": "at least -20, at most 20"}
+    assert verdicts["supply_current"]["met"] and verdicts["supply_current"]["value"] == 31.01312
+
+
+def test_missed_row_needs_exit_1():
+    with pytest.raises(crossings.RunFailed):
+        crossings.parse(text("top"), 0, "top", "ss_rlow_cold", TOP_ROWS)
+
+
+def test_stretch_miss_exits_0():
+    _, verdicts = crossings.parse(text("psrr"), 0, "psrr", "fs_cold", PSRR_ROWS)
+    assert not verdicts["psrr_10k"]["met"]
+    with pytest.raises(crossings.RunFailed):
+        crossings.parse(text("psrr"), 1, "psrr", "fs_cold", PSRR_ROWS)
+
+
+@pytest.mark.parametrize("case", ["crash", "silent"])
+def test_failed_run_raises(case):
+    with pytest.raises(crossings.RunFailed):
+        crossings.parse(text(case), 1, "line", "ss_hot_2v7", LINE_ROWS)
+
+
+def test_empty_output_raises():
+    with pytest.raises(crossings.RunFailed, match="no figures"):
+        crossings.parse("", 1, "line", "ss_hot_2v7", LINE_ROWS)
+
+
+def test_garbled_figure_raises():
+    garbled = text("psrr").replace("psrr_db=40.913", "psrr_db=40.9.13")
+    with pytest.raises(crossings.RunFailed):
+        crossings.parse(garbled, 0, "psrr", "fs_cold", PSRR_ROWS)
+
+
+def test_missing_row_raises():
+    lines = [line for line in text("top").splitlines() if not line.startswith("row ibias_ptat")]
+    with pytest.raises(crossings.RunFailed, match="expected"):
+        crossings.parse("\n".join(lines), 1, "top", "ss_rlow_cold", TOP_ROWS)
+
+
+def test_other_crossing_raises():
+    with pytest.raises(crossings.RunFailed):
+        crossings.parse(text("psrr"), 0, "psrr", "fs_hot", PSRR_ROWS)
+
+
+def test_typical_rows_are_not_counted():
+    figures, verdicts = crossings.parse(text("top"), 1, "top", "ss_rlow_cold", TOP_ROWS)
+    verdicts["ibias_typical"]["met"] = False
+    bench = crossings.Bench("top", "bias_out", "")
+    case = crossings.Case(bench, "ss_rlow_cold", [], figures=figures, verdicts=verdicts)
+    section = crossings.bench_section(bench, [case], TOP_ROWS)
+    assert "| 2 of 3 | ibias_ptat 22.243 |" in section
+    binding, stretch, failed = crossings.misses([case], {"top": TOP_ROWS})
+    assert len(binding) == 1 and "ibias_ptat" in binding[0] and not stretch and not failed
+
+
+def test_failed_run_is_listed():
+    bench = crossings.Bench("line", "ptat_core", "")
+    case = crossings.Case(bench, "ss_hot_2v7", [], failure="no figures printed (exit 1)")
+    assert "run failed: no figures printed" in crossings.bench_section(bench, [case], LINE_ROWS)
+    assert crossings.misses([case], {"line": LINE_ROWS})[2]

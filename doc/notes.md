@@ -69,3 +69,7 @@ PSRR at 10 kHz is 38.6 to 41.7 dB against the 60 dB stretch row. The buffer alon
 ## Operating points that depend on the start
 
 With ngspice's default tolerances (reltol 1e-3), the operating point of the whole macro moved by up to 170 uV with the initial guess, because the level shifters' latches float with VDDL down and settle anywhere in DC. The same tc run gave 19.5 ppm/C or 21.6 ppm/C. The static benches now run with reltol 1e-5 and vntol 10 nV, which gives the same curve to 0.2 uV from either start.
+
+## Bias outputs at low resistors and -40 C
+
+At the crossings of doc/crossings.md the bias outputs sit 22.2 % above 5 uA scaled by absolute temperature at ss, 2.7 V, -40 C with low resistors, and 21.4 % above at ff, 3.6 V, -40 C, against the -20 to 20 % of ibias_ptat. I0 is VT ln(8)/R, so it follows the spread of the res_high_po unit, and the low and high sections move it by a factor of 1.33 between them. The unit's +514 ppm/K then tilts I0 6 to 7 % below a true PTAT current from -40 to 125 C. The CI corners pair low resistors with 125 C and high resistors with -40 C, where the two partly cancel (13.1 % at ff_hot, -8.1 % at ss_cold), and the crossings add them. No fix has gone in yet, and the case stands in signoff/pending.
