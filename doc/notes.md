@@ -103,3 +103,7 @@ The stretch row asks for 60 dB at 10 kHz. The loss is the core's gate line pg, w
 3. The NMOS cascodes at half width (w=50), halving their drain capacitance on pg. This gained 0.9 dB at every corner and cost 20 to 37 mV of saturation margin, so it was not kept.
 
 No attempt comes within 8 dB of the row, and each cost more than it gave, so the row stays open. Reaching it would need a lower impedance at pg, for example the PMOS side as the diode of the core, which is a new core.
+
+## Bias outputs at low resistors and -40 C
+
+At the crossings of doc/crossings.md the bias outputs sit 22.2 % above 5 uA scaled by absolute temperature at ss, 2.7 V, -40 C with low resistors, and 21.4 % above at ff, 3.6 V, -40 C, against the -20 to 20 % of ibias_ptat. I0 is VT ln(8)/R, so it follows the spread of the res_high_po unit, and the low and high sections move it by a factor of 1.33 between them. The unit's +514 ppm/K then tilts I0 6 to 7 % below a true PTAT current from -40 to 125 C. The CI corners pair low resistors with 125 C and high resistors with -40 C, where the two partly cancel (13.1 % at ff_hot, -8.1 % at ss_cold), and the crossings add them. No fix has gone in. Holding the row there would need a resistor with less spread or a trim of I0, so the case is listed in signoff/pending.
