@@ -1,0 +1,413 @@
+# ptat_core layout: kit device generators, wires drawn on a fixed grid
+# Run from build/layout: magic -dnull -noconsole -rcfile sky130A.magicrc ptat_core.tcl
+
+# Metal1 stays inside the device groups, metal2 runs across, metal3 runs up and
+# down. Nets that leave a group rise to their own metal3 trunk in the channel at
+# x = 112 to 132, so a trunk never meets another net's metal2 at a via.
+
+load ptat_core
+box 0 0 0 0
+
+# drawing helpers, all in um
+proc g {v} { format %.3f [expr {round($v * 200) / 200.0}] }
+proc rect {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+proc hw {layer y x1 x2 {w 0.8}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+proc vw {layer x y1 y2 {w 0.6}} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Via1 on a 0.23 um strip needs its own metal1 pad (via.5a).
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}]
+    rect metal2 [expr {$x - 0.22}] [expr {$y - 0.16}] [expr {$x + 0.22}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect metal4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+proc mcon {x1 y1 x2 y2} {
+    rect mcon $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+}
+
+# Tap ring on centre lines x1..x2, y1..y2: diffusion, li, contacts and metal1.
+# The 0.37 um diffusion keeps the thick-oxide marker wide enough (hvi.1).
+proc ring {diff cont x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        rect $diff [expr {$a - 0.185}] [expr {$b - 0.185}] [expr {$c + 0.185}] [expr {$d + 0.185}]
+        rect locali [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
+        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
+        if {$b == $d} {
+            rect $cont [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+            rect mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+        } else {
+            rect $cont [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+            rect mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+        }
+    }
+}
+
+# Tap row without metal1, tied at its ends to a ring's li. Rows of taps keep
+# every diffusion within 15 um of a tap (LU.2.1, LU.3).
+proc taprow {diff cont y x1 x2} {
+    rect $diff $x1 [expr {$y - 0.185}] $x2 [expr {$y + 0.185}]
+    rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect $cont [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+}
+
+# Place a generated cell with its bounding box centred on (x, y).
+proc place {name device x y params} {
+    box position 0um 0um
+    magic::gencell sky130::$device $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {round($x * 200 - ($x1 + $x2) / 2.0)}]
+    set dy [expr {round($y * 200 - ($y1 + $y2) / 2.0)}]
+    if {$dx != 0} { move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]i }
+    if {$dy != 0} { move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]i }
+    select clear
+}
+
+# One finger (nf = 1). The geometry below is the generator's: source and drain
+# strips l/2 + 0.145 from the centre, gate strips w/2 + 0.275 (nfet) or
+# w/2 + 0.32 (pfet) above and below it. Only the top one is wired.
+proc finger {name kind w l x y} {
+    global dev
+    place $name sky130_fd_pr__${kind}_g5v0d10v5 $x $y [list w $w l $l nf 1 guard 0]
+    set rise [expr {$kind eq "nfet" ? 0.275 : 0.32}]
+    set dev($name) [list [expr {$x - $l / 2.0 - 0.145}] [expr {$x + $l / 2.0 + 0.145}] [expr {$y + $w / 2.0 + $rise}] $x $y $w $l]
+}
+proc left {name} { global dev; lindex $dev($name) 0 }
+proc right {name} { global dev; lindex $dev($name) 1 }
+proc gatey {name} { global dev; lindex $dev($name) 2 }
+
+# Dummy: source, drain and gate joined on top, then to the rail.
+proc short {name} {
+    global dev
+    lassign $dev($name) xl xr gy x y w l
+    rect metal1 [expr {$xl - 0.115}] [expr {$y + $w / 2.0 - 0.5}] [expr {$xr + 0.115}] [expr {$gy + 0.115}]
+}
+
+# Gate or drain tie for diodes: gate strip to the right strip.
+proc diode {name} {
+    global dev
+    lassign $dev($name) xl xr gy x y w l
+    rect metal1 [expr {$xr - 0.6}] [expr {$y + $w / 2.0 - 0.3}] [expr {$xr + 0.115}] [expr {$gy + 0.115}]
+}
+
+# Metal1 bus over the gate strips of a run of fingers.
+proc gatebus {first last} {
+    global dev
+    set x1 [expr {[lindex $dev($first) 3] - [lindex $dev($first) 6] / 2.0 + 0.02}]
+    set x2 [expr {[lindex $dev($last) 3] + [lindex $dev($last) 6] / 2.0 - 0.02}]
+    set gy [gatey $first]
+    rect metal1 $x1 [expr {$gy - 0.115}] $x2 [expr {$gy + 0.4}]
+}
+
+# Pads on a strip, remembered by net so that the bus can be drawn afterwards.
+proc pad {net x y} {
+    global pads
+    via1 $x $y
+    lappend pads($net,$y) $x
+}
+
+# Channel trunks and taps on them
+array set trunk {e1 112 s2 113.8 d1 115.6 d2 117.4 ng 119.2 ncas 121 eb 122.8
+    pg 124.6 pcas 126.4 y1 128.2 y2 130 dnw 131.8}
+proc tap {net y} {
+    global trunk span
+    via2 $trunk($net) $y
+    lappend span($net) $y
+}
+
+# Buses: every pad row of a net runs to its trunk, or to a ring at x = end.
+proc buses {} {
+    global pads trunk
+    foreach key [array names pads] {
+        lassign [split $key ,] net y
+        set xs $pads($key)
+        if {[info exists trunk($net)]} {
+            lappend xs $trunk($net)
+            tap $net $y
+        }
+        hw metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+    array unset pads
+}
+
+# A row of fingers: order lists finger kinds, role maps a kind to its
+# source, drain and gate nets, or to a rail for a dummy.
+proc fingers {prefix kind w l x0 pitch yc order role slot} {
+    set names {}
+    set i 0
+    foreach k $order {
+        set name ${prefix}_$i
+        finger $name $kind $w $l [expr {$x0 + $i * $pitch}] $yc
+        set nets [dict get $role $k]
+        if {[llength $nets] == 1} {
+            short $name
+            pad $nets [left $name] [dict get $slot $nets]
+        } else {
+            lassign $nets source drain
+            pad $source [left $name] [dict get $slot $source]
+            pad $drain [right $name] [dict get $slot $drain]
+        }
+        lappend names $name
+        incr i
+    }
+    return $names
+}
+proc slots {yc step args} {
+    set d {}
+    foreach {net k} $args { dict set d $net [expr {$yc + $k * $step}] }
+    return $d
+}
+
+# NMOS pair and cascodes, p-well over deep n-well
+# M1 (a) and M2 (b) in two rows of ABBA order, so both share one centroid in x
+# and y; a dummy at each row end.
+set pair {a {e1 d1} b {s2 d2} x e1}
+set n1 [fingers n1 nfet 25 8 8 9.6 20 {x a b b a a b b a x} $pair [slots 20 2.4 d1 3 d2 1 s2 -1 e1 -3]]
+set n2 [fingers n2 nfet 25 8 8 9.6 53 {x b a a b b a a b x} $pair [slots 53 2.4 d1 3 d2 1 s2 -1 e1 -3]]
+gatebus n1_1 n1_8
+gatebus n2_1 n2_8
+foreach row {n1 n2} {
+    set y [expr {[gatey ${row}_8] + 0.14}]
+    via1 [lindex $dev(${row}_8) 3] $y
+    lappend pads(ng,$y) [lindex $dev(${row}_8) 3]
+}
+
+# cascodes (c: xmc1, d: xmc2) in ABBA order, then xmnb between its own dummies
+set n3slot [slots 86 2.4 ng 4 pg 3 d1 1 d2 0 pcas -1 eb -2 e1 -4]
+fingers n3 nfet 25 2 8 3.6 86 {x c d d c c d d c x} {c {d1 ng} d {d2 pg} x e1} $n3slot
+fingers nb nfet 25 8 47 9.6 86 {x n n x} {n {eb pcas} x e1} $n3slot
+gatebus n3_1 n3_8
+gatebus nb_1 nb_2
+set y [expr {[gatey nb_1] + 0.14}]
+via1 [lindex $dev(nb_2) 3] $y
+lappend pads(ng,$y) [lindex $dev(nb_2) 3]
+
+# The cascode gate line rises above the nb gate wire before it turns right.
+set x [lindex $dev(n3_8) 3]
+set y [expr {[gatey n3_8] + 1.3}]
+rect metal1 [expr {$x - 0.16}] [gatey n3_8] [expr {$x + 0.16}] [expr {$y + 0.22}]
+via1 $x $y
+lappend pads(ncas,$y) $x
+
+# e1 buses end on the p-well ring and on the trunk, which Q1 reaches too
+foreach key [array names pads e1,*] {
+    lappend pads($key) 1.2
+    via1 1.2 [lindex [split $key ,] 1]
+}
+buses
+
+# p-well tap ring (e1) with a tap row on each side of every row, and the deep
+# n-well with its own ring (dnw)
+ring mvpsd mvpsc 1.2 4.5 101.2 103
+foreach yc {20 53 86} {
+    taprow mvpsd mvpsc [expr {$yc - 14.0}] 1.2 101.2
+    taprow mvpsd mvpsc [expr {$yc + 14.3}] 1.2 101.2
+}
+rect dnwell -1.4 1.9 103.8 105.6
+foreach {x1 y1 x2 y2} {-1.95 1.35 104.35 2.93  -1.95 104.57 104.35 106.15  -1.95 1.35 -0.37 106.15  102.77 1.35 104.35 106.15} {
+    rect nwell $x1 $y1 $x2 $y2
+}
+ring mvnsd mvnsc -1.43 1.87 103.83 105.63
+via1 103.83 4
+hw metal2 4 103.83 $trunk(dnw)
+tap dnw 4
+
+# PMOS mirror, cascodes and bias leg in one n-well
+# xmp1 (a) and xmp2 (b) as four 25 um fingers each, ABBA over BAAB.
+set mirror {a {vdd y1} b {vdd y2} x vdd}
+fingers p1 pfet 25 16 10 17.6 130 {x a b b a x} $mirror [slots 130 2.4 y1 3 y2 1 vdd -2]
+fingers p2 pfet 25 16 10 17.6 163 {x b a a b x} $mirror [slots 163 2.4 y1 3 y2 1 vdd -2]
+gatebus p1_1 p1_4
+gatebus p2_1 p2_4
+foreach row {p1 p2} {
+    set y [expr {[gatey ${row}_4] + 0.14}]
+    via1 [lindex $dev(${row}_4) 3] $y
+    lappend pads(pg,$y) [lindex $dev(${row}_4) 3]
+}
+
+# cascodes xmpc1 (c) and xmpc2 (d) as four 20 um fingers each, so that no
+# diffusion is farther than 15 um from a tap; xmpc1 drains into pl, which stays local
+set p3slot [slots 207 2.4 y1 3 y2 2 pl 0 pg -2 vdd -3]
+fingers p3 pfet 20 4 4 5.6 207 {x c d d c c d d c x} {c {y1 pl} d {y2 pg} x vdd} $p3slot
+gatebus p3_1 p3_8
+set y [expr {[gatey p3_8] + 0.14}]
+via1 [lindex $dev(p3_8) 3] $y
+lappend pads(pcas,$y) [lindex $dev(p3_8) 3]
+
+# xmpb (pcas diode) and xmdnw (dnw diode); their sources share a vdd wire at 205
+finger mpb pfet 8 20 68 207
+diode mpb
+pad pcas [right mpb] 209
+pad vdd [left mpb] 205
+finger mdnw pfet 2 1 80.1 207
+diode mdnw
+pad dnw [right mdnw] 207
+via1 [left mdnw] 207
+vw metal2 [left mdnw] 205 207 0.44
+lappend pads(vdd,205) [left mdnw]
+
+# vdd buses end on the n-well ring
+foreach key [array names pads vdd,*] {
+    lappend pads($key) -0.5
+    via1 -0.5 [lindex [split $key ,] 1]
+}
+buses
+ring mvnsd mvnsc -0.5 114.5 108.5 222
+rect nwell -1.2 113.8 109.2 222.7
+foreach {yc half} {130 12.5 163 12.5 207 10} {
+    taprow mvnsd mvnsc [expr {$yc - $half - 1.5}] -0.5 108.5
+    taprow mvnsd mvnsc [expr {$yc + $half + 1.8}] -0.5 108.5
+}
+
+# pnp array: Q1 at the centre, the eight Q2 units around it at the kit's pitch
+set x0 145
+set y0 27.71
+set pitch 6.44
+for {set i 0} {$i < 3} {incr i} {
+    for {set j 0} {$j < 3} {incr j} {
+        set name [expr {$i == 1 && $j == 1 ? "q1" : "q2_$i$j"}]
+        place $name sky130_fd_pr__pnp_05v5_W3p40L3p40 [expr {$x0 + 3.35 + $i * $pitch}] [expr {$y0 + 3.35 + $j * $pitch}] {}
+    }
+}
+place qb sky130_fd_pr__pnp_05v5_W3p40L3p40 [expr {$x0 + 3.35 - $pitch}] [expr {$y0 + 3.35}] {}
+
+# Base and collector are both vss: li from the base ring to the collector ring
+# in every unit; the collector rings are the substrate's taps.
+for {set i -1} {$i < 3} {incr i} {
+    for {set j 0} {$j < 3} {incr j} {
+        if {$i < 0 && $j > 0} continue
+        set cx [expr {$x0 + $i * $pitch}]
+        set cy [expr {$y0 + $j * $pitch}]
+        rect locali [expr {$cx + 3.0}] [expr {$cy + 0.13}] [expr {$cx + 3.7}] [expr {$cy + 1.305}]
+    }
+}
+
+# emitters: a metal1 ring through the eight Q2 emitters, Q1 straight out on
+# metal2, each group with one wire of its own
+set lo [expr {$x0 + 3.35}]
+set hi [expr {$x0 + 3.35 + 2 * $pitch}]
+set ylo [expr {$y0 + 3.35}]
+set yhi [expr {$y0 + 3.35 + 2 * $pitch}]
+foreach {a b c d} [list $lo $ylo $hi $ylo $lo $yhi $hi $yhi $lo $ylo $lo $yhi $hi $ylo $hi $yhi] {
+    rect metal1 [expr {$a - 0.5}] [expr {$b - 0.5}] [expr {$c + 0.5}] [expr {$d + 0.5}]
+}
+set ye1 [expr {$y0 + 3.35 + $pitch}]
+via1 [expr {$x0 + 3.35 + $pitch}] $ye1
+hw metal2 $ye1 [expr {$x0 + 3.35 + $pitch}] $trunk(e1)
+tap e1 $ye1
+via1 [expr {$x0 + 3.35 - $pitch}] $ylo
+hw metal2 $ylo [expr {$x0 + 3.35 - $pitch}] $trunk(eb)
+tap eb $ylo
+
+# R: thirteen units side by side, the outer two dummies on vss
+set xr 165
+set yr 113
+place rs sky130_fd_pr__res_high_po_2p85 $xr $yr {w 3 l 7.76 wmax 3 nx 13 guard 0}
+proc unit {i} { global xr; expr {$xr + ($i - 6) * 3.48} }
+for {set i 1} {$i < 11} {incr i} {
+    set y [expr {$i % 2 ? $yr + 4.88 : $yr - 4.88}]
+    rect metal1 [expr {[unit $i] - 1.48}] [expr {$y - 1.02}] [expr {[unit [expr {$i + 1}]] + 1.48}] [expr {$y + 1.02}]
+}
+foreach i {0 12} {
+    rect metal1 [expr {[unit $i] - 1.48}] [expr {$yr - 5.9}] [expr {[unit $i] + 1.48}] [expr {$yr + 5.9}]
+    via1 [unit $i] $yr
+}
+hw metal2 $yr [unit 0] 196
+
+# s2 at the bottom of unit 1, e2 at the top of unit 11, down to the Q2 ring
+set ys2 [expr {$yr - 4.88}]
+via1 [unit 1] $ys2
+hw metal2 $ys2 [unit 1] $trunk(s2)
+tap s2 $ys2
+set ye2 [expr {$yr + 4.88}]
+via1 [unit 11] $ye2
+via2 [unit 11] $ye2
+vw metal3 [unit 11] $ye2 $ye1
+via2 [unit 11] $ye1
+hw metal2 $ye1 $hi [unit 11]
+via1 $hi $ye1
+
+# Rb, one res_high_po body folded in five legs. Magic measures the folded body
+# a little short at each bend and on the grid, so the legs are drawn 31.225 um
+# to extract as 156.02 um.
+place rb sky130_fd_pr__res_high_po_0p69 152 86.5 {w 1 l 31.225 wmax 1 nx 5 snake 1 guard 0}
+select cell rb
+lassign [box values] bx1 by1 bx2 by2
+select clear
+set bx1 [expr {$bx1 / 200.0}]
+set by1 [expr {$by1 / 200.0}]
+set bx2 [expr {$bx2 / 200.0}]
+set by2 [expr {$by2 / 200.0}]
+set xng [expr {$bx1 + 0.7}]
+set yng [expr {$by1 + 1.2}]
+set xnc [expr {$bx2 - 0.7}]
+set ync [expr {$by2 - 1.2}]
+mcon [expr {$xng - 0.085}] [expr {$yng - 0.8}] [expr {$xng + 0.085}] [expr {$yng + 0.8}]
+mcon [expr {$xnc - 0.085}] [expr {$ync - 0.8}] [expr {$xnc + 0.085}] [expr {$ync + 0.8}]
+via1 $xng $yng
+hw metal2 $yng $xng $trunk(ng)
+tap ng $yng
+via1 $xnc $ync
+hw metal2 $ync $xnc $trunk(ncas)
+tap ncas $ync
+
+# dnw MIM: top plate to the dnw trunk through metal4 and metal3, bottom plate to vss
+place cdnw sky130_fd_pr__cap_mim_m3_1 165 185 {w 50 l 50 wmax 50 lmax 50}
+rect metal4 136.1 189.6 140 190.4
+via3 136.5 190
+via2 136.5 190
+hw metal2 190 136.5 $trunk(dnw)
+tap dnw 190
+via2 190 162
+hw metal2 162 190 196
+
+# substrate ring on vss around the whole cell
+ring mvpsd mvpsc -5 -2.5 196 226
+via1 196 $yr
+via1 196 162
+
+# trunks
+foreach net [array names span] {
+    vw metal3 $trunk($net) [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]
+}
+
+# ports, then the inner nets that the benches read
+proc name {net layer x y {port 0}} {
+    box [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
+    label $net c $layer
+    if {$port} { port make }
+}
+name vdd metal1 -0.5 180 1
+name vss metal1 -5 100 1
+foreach net {pg pcas ng ncas} {
+    name $net metal3 $trunk($net) [lindex $span($net) 0] 1
+}
+name pl metal2 [lindex $dev(p3_1) 1] 207 1
+foreach net {d1 d2 y1 y2 e1 s2 eb dnw} {
+    name $net metal3 $trunk($net) [lindex $span($net) 0]
+}
+name e2 metal3 [unit 11] 80
+
+# GDS only: a writeall would also save the kit's pnp cell back into the PDK
+select top cell
+gds write ptat_core.gds
+quit -noprompt
