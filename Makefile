@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup top test pytest signoff netlists sim clean
+.PHONY: setup top test pytest signoff netlists layout pictures sim clean
 
 # tools that the benches call
 setup:
@@ -15,6 +15,24 @@ netlists: spice/out_branch.spice build/ctrl/scabgr_ctrl.vvp benches/ctrl_path_st
 
 spice/out_branch.spice: spice/gen_out_branch.py
 	$(PYTHON) spice/gen_out_branch.py
+
+# drawn core: GDS into build/layout, never committed
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CELLS := ptat_core startup
+layout: $(CORE_CELLS:%=build/layout/%.gds)
+
+# Magic reports a script error and still exits 0, so the old GDS goes first.
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1
+	test -f $@
+
+# pictures of the drawn cells for the documents
+pictures: $(CORE_CELLS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # the whole macro at typical: controller, supply ramp, reset, trim pins
 top: netlists
@@ -28,7 +46,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole, then the open items; fails if any run failed
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
