@@ -26,7 +26,7 @@ while not layer.at_end():
     view.set_layer_properties(layer, props)
     layer.next()
 
-view.zoom_fit()
-box = view.box()
-scale = float(size) if "size" in dir() else 4.0
-view.save_image(png, int(box.width() * scale), int(box.height() * scale))
+# four pixels an um, with a small margin
+box = view.active_cellview().cell.dbbox().enlarged(2, 2)
+view.zoom_box(box)
+view.save_image(png, int(box.width() * 4), int(box.height() * 4))

@@ -69,3 +69,15 @@ PSRR at 10 kHz is 38.6 to 41.7 dB against the 60 dB stretch row. The buffer alon
 ## Operating points that depend on the start
 
 With ngspice's default tolerances (reltol 1e-3), the operating point of the whole macro moved by up to 170 uV with the initial guess, because the level shifters' latches float with VDDL down and settle anywhere in DC. The same tc run gave 19.5 ppm/C or 21.6 ppm/C. The static benches now run with reltol 1e-5 and vntol 10 nV, which gives the same curve to 0.2 uV from either start.
+
+## Diffusion too far from a tap in the drawn core
+
+The first ptat_core layout had one tap ring around each device group. Magic's full rules flagged 51 NMOS fingers of the pair (LU.2.1) and 41 PMOS fingers (LU.3), whose middles lay more than 15 um from a tap. Each row now has a tap row along both sides, tied to its ring's li, and the PMOS cascodes are four 20 um fingers each instead of two 40 um ones, so that no diffusion is farther than about 13 um from a tap.
+
+## MIM bottom plate contact too close to the cap
+
+A via2 on the bottom plate of the 50 x 50 um MIM sat inside the cap's own area and broke capm.8. The via is now on the plate's rim beyond the cap layer, on the side where the generator leaves 1.7 um of metal3.
+
+## Folded Rb extracted short
+
+Rb (w = 1 um, l = 156 um) is drawn as one res_high_po body folded in five legs. Magic measures a folded body a little short at each bend, and the result moves with the grid: legs of 31.2, 31.22, 31.225 and 31.25 um extracted as 155.12, 155.22, 156.02 and 155.37 um. The legs are 31.225 um, which extracts within 0.02% of the schematic.
