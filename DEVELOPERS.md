@@ -6,6 +6,17 @@ Every block is one hand-written subcircuit under spice/, with kit devices only a
 
 PMOS devices that see more than about 1 V of VSD must stay out of the 2 to 4 um length bin, whose ss model draws percent-level impact-ionisation current (see doc/notes.md).
 
+## Layout
+
+The PTAT cell and its start-up are drawn. layout/ptat_core.tcl and layout/startup.tcl place the kit's own device layouts with Magic's sky130 generators and draw the wires between them on a fixed grid. `make layout` builds build/layout/ptat_core.gds and build/layout/startup.gds, which are never committed, and `make pictures` remakes doc/layout_ptat_core.png and doc/layout_startup.png from them.
+
+| Cell | Size (um) | Area (um2) | Arrangement |
+|---|---|---|---|
+| ptat_core | 201.8 x 229.3 | 46,280 | pnp 3x3 with Q1 at the centre, pair and cascodes in ABBA rows in a p-well over deep n-well, PMOS mirror in ABBA over BAAB rows, R units side by side with end dummies, the 50 x 50 um MIM on its own |
+| startup | 168.9 x 58.6 | 9,894 | one row: PMOS devices in their n-well, sink chain and clamps in a p-tap ring, the MIM |
+
+signoff/scabgr_core.toml judges their DRC, LVS and extraction and runs the core bench on them alone. signoff/scabgr.toml gives both their layout key, so every bench simulates the extracted cells. A change to either schematic needs the same change in its script, or LVS fails. Devices are renumbered in the extracted netlist, so a bench must not probe a device inside these cells. It reads the labelled nets instead (ptat_core: d1, d2, y1, y2, e1, e2, s2, eb, dnw; startup: sense).
+
 ## Benches
 
 Decks in benches/ include macro_static.spice (VDDL down, TRIM pins from parameters) or macro_loads.spice with the controller in ctrl_cosim.spice. The tester sequences of top, testmode and ctrl_path are typed out by their *_stim.py scripts into *_stim.inc, which are committed; `make netlists` remakes them and compiles the controller for d_cosim. Run one bench at one corner while designing: `make sim BENCH=startup CORNER=ss_cold`.

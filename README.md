@@ -53,7 +53,7 @@ Every figure below is from the schematic (transistor level, no layout yet), take
 | release_settle (us) | at most 50 | 6.7 | 7.5 | 5.7 | testmode |
 | control_lines (wrong levels) | 0 | 0 | 0 | 0 | ctrl_path |
 
-The PSRR stretch row is missed. Its loss comes from the PMOS gate line of the core, whose VSG moves with VDD above a few hundred hertz, and it is not yet understood. The model, the controller's own benches, the drawn core and the planted faults are not built yet. They and every unmet row stand in `signoff/pending`, which CI prints.
+The PSRR stretch row is missed. Its loss comes from the PMOS gate line of the core, whose VSG moves with VDD above a few hundred hertz, and it is not yet understood. The model, the controller's own benches and the planted faults are not built yet. They and every unmet row stand in `signoff/pending`, which CI prints.
 
 ## Running it
 
@@ -74,10 +74,11 @@ While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`
 |---|---|
 | spice/ | one subcircuit a block, and the analog top scabgr.spice; out_branch.spice is typed out by gen_out_branch.py |
 | rtl/ | scabgr_ctrl.sv, the serial test controller |
+| layout/ | Magic scripts of the drawn core (ptat_core.tcl, startup.tcl) and png.py, which draws their pictures |
 | benches/ | ngspice decks, the command benches (trim.py, tc.py), post scripts, and the stimulus generators with their generated .inc files |
 | scabgr/ | measurements (box TC, settling, phase margin, trim search), the wrdata reader and the deck builder of the command benches |
 | tests/ | pytest tests of the measurements; tests/cases holds their hand-written inputs |
-| signoff/ | scabgr.toml, the locked limits it includes, and the pending list |
+| signoff/ | scabgr.toml and scabgr_core.toml (the drawn core), the locked limits they include, and the pending list |
 | doc/ | design_review.rst and notes.md |
 
 ## Pins
