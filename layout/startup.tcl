@@ -108,12 +108,12 @@ proc pin {net x y xdrop} {
     hw metal2 $y $x $xdrop 0.6
     drop $net $xdrop $y
 }
-proc gatepin {net name {xdrop {}}} {
+proc gatepin {net name} {
     global dev
     set x [lindex $dev($name) 3]
     set gy [gatey $name]
     rect metal1 [expr {$x - 0.16}] $gy [expr {$x + 0.16}] [expr {$gy + 0.82}]
-    pin $net $x [expr {$gy + 0.6}] [expr {$xdrop eq {} ? $x : $xdrop}]
+    pin $net $x [expr {$gy + 0.6}] $x
 }
 
 # sense copy xmsc, three 20 um fingers on pg
