@@ -107,3 +107,15 @@ No attempt comes within 8 dB of the row, and each cost more than it gave, so the
 ## Bias outputs at low resistors and -40 C
 
 At the crossings of doc/crossings.md the bias outputs sit 22.2 % above 5 uA scaled by absolute temperature at ss, 2.7 V, -40 C with low resistors, and 21.4 % above at ff, 3.6 V, -40 C, against the -20 to 20 % of ibias_ptat. I0 is VT ln(8)/R, so it follows the spread of the res_high_po unit, and the low and high sections move it by a factor of 1.33 between them. The unit's +514 ppm/K then tilts I0 6 to 7 % below a true PTAT current from -40 to 125 C. The CI corners pair low resistors with 125 C and high resistors with -40 C, where the two partly cancel (13.1 % at ff_hot, -8.1 % at ss_cold), and the crossings add them. No fix has gone in. Holding the row there would need a resistor with less spread or a trim of I0, so the case is listed in signoff/pending.
+
+## Diffusion too far from a tap in the drawn core
+
+The first ptat_core layout had one tap ring around each device group. Magic's full rules flagged 51 NMOS fingers of the pair (LU.2.1) and 41 PMOS fingers (LU.3), whose middles lay more than 15 um from a tap. Each row now has a tap row along both sides, tied to its ring's li, and the PMOS cascodes are four 20 um fingers each instead of two 40 um ones, so that no diffusion is farther than about 13 um from a tap.
+
+## MIM bottom plate contact too close to the cap
+
+A via2 on the bottom plate of the 50 x 50 um MIM sat inside the cap's own area and broke capm.8. The via is now on the plate's rim beyond the cap layer, on the side where the generator leaves 1.7 um of metal3.
+
+## Folded Rb extracted short
+
+Rb (w = 1 um, l = 156 um) is drawn as one res_high_po body folded in five legs. Magic measures a folded body a little short at each bend, and the result moves with the grid: legs of 31.2, 31.22, 31.225 and 31.25 um extracted as 155.12, 155.22, 156.02 and 155.37 um. The legs are 31.225 um, which extracts within 0.02% of the schematic.
