@@ -12,17 +12,17 @@ xstartup vdd 0 pg ng stop vref 0 vdd startup
 * copy, and the buffer's tail and output source, drained into fixed levels
 vout out 0 1.2
 vtail tail 0 2.0
-xmo yo pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+xmo yo pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 pd=116 ps=116
 xmoc stop pcas yo vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23 as=23 pd=86 ps=86
-xm0 y0 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+xm0 y0 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 pd=116 ps=116
 xc0 d0 pcas y0 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23.2 as=23.2 pd=86 ps=86
-xm1 y1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+xm1 y1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 pd=116 ps=116
 xc1 out pcas y1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23.2 as=23.2 pd=86 ps=86
-xm2 y2 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+xm2 y2 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 pd=116 ps=116
 xc2 out pcas y2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23.2 as=23.2 pd=86 ps=86
-xm3 y3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+xm3 y3 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 pd=116 ps=116
 xc3 out pcas y3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23.2 as=23.2 pd=86 ps=86
-xm4 y4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+xm4 y4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 pd=116 ps=116
 xc4 out pcas y4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23.2 as=23.2 pd=86 ps=86
 xm5 tail pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=16 nf=3 ad=17.4 as=17.4 pd=66 ps=66
 xm7 y7 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=16 nf=12 ad=69.6 as=69.6 pd=264 ps=264

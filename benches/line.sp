@@ -23,12 +23,12 @@ xrm1 rd1 rng re1 re1 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=8 ad=58 as=58 pd=
 xrm2 rd2 rng rs2 re1 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=8 nf=8 ad=58 as=58 pd=216 ps=216
 xrmc1 rng rncas rd1 re1 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=4 ad=29 as=29 pd=116 ps=116
 xrmc2 rpg rncas rd2 re1 sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 nf=4 ad=29 as=29 pd=116 ps=116
-xrmp1 ry1 rpg rvdd rvdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
-xrmp2 ry2 rpg rvdd rvdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
-xrmpc1 rncas rpcas ry1 rvdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23 as=23 pd=86 ps=86
-xrmpc2 rpg rpcas ry2 rvdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23 as=23 pd=86 ps=86
-xrmo ry rpg rvdd rvdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
-xrmoc rstop rpcas ry rvdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23 as=23 pd=86 ps=86
+xrmp1 ry1 rpg rvdd rvdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 pd=116 ps=116
+xrmp2 ry2 rpg rvdd rvdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 pd=116 ps=116
+xrmpc1 rncas rpcas ry1 rvdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=23 as=23 pd=88 ps=88
+xrmpc2 rpg rpcas ry2 rvdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=23 as=23 pd=88 ps=88
+xrmo ry rpg rvdd rvdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 pd=116 ps=116
+xrmoc rstop rpcas ry rvdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=23 as=23 pd=88 ps=88
 
 .control
 dc vsrc 2.7 3.6 0.05

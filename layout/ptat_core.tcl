@@ -253,17 +253,11 @@ set y [expr {[gatey p3_8] + 0.14}]
 via1 [lindex $dev(p3_8) 3] $y
 lappend pads(pcas,$y) [lindex $dev(p3_8) 3]
 
-# xmpb (pcas diode) and xmdnw (dnw diode); their sources share a vdd wire at 205
+# xmpb, the pcas diode
 finger mpb pfet 8 20 68 207
 diode mpb
 pad pcas [right mpb] 209
 pad vdd [left mpb] 205
-finger mdnw pfet 2 1 80.1 207
-diode mdnw
-pad dnw [right mdnw] 207
-via1 [left mdnw] 207
-vw metal2 [left mdnw] 205 207 0.44
-lappend pads(vdd,205) [left mdnw]
 
 # vdd buses end on the n-well ring
 foreach key [array names pads vdd,*] {
@@ -370,20 +364,21 @@ via1 $xnc $ync
 hw metal2 $ync $xnc $trunk(ncas)
 tap ncas $ync
 
-# dnw MIM: top plate to the dnw trunk through metal4 and metal3, bottom plate to vss
-place cdnw sky130_fd_pr__cap_mim_m3_1 165 185 {w 50 l 50 wmax 50 lmax 50}
-rect metal4 136.1 189.6 140 190.4
-via3 136.5 190
-via2 136.5 190
-hw metal2 190 136.5 $trunk(dnw)
-tap dnw 190
-via2 190 162
-hw metal2 162 190 196
+# xrdnw, one R unit from vdd (the n-well ring's right side) up to the dnw trunk
+set xd 165
+set yd 185
+place rdnw sky130_fd_pr__res_high_po_2p85 $xd $yd {w 3 l 7.76 wmax 3 nx 1 guard 0}
+foreach {net y x} [list dnw [expr {$yd + 4.88}] $trunk(dnw) vdd [expr {$yd - 4.88}] 108.5] {
+    rect metal1 [expr {$xd - 1.48}] [expr {$y - 1.02}] [expr {$xd + 1.48}] [expr {$y + 1.02}]
+    via1 $xd $y
+    hw metal2 $y $x $xd
+}
+via1 108.5 [expr {$yd - 4.88}]
+tap dnw [expr {$yd + 4.88}]
 
 # substrate ring on vss around the whole cell
 ring mvpsd mvpsc -5 -2.5 196 226
 via1 196 $yr
-via1 196 162
 
 # trunks
 foreach net [array names span] {

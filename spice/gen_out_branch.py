@@ -23,7 +23,7 @@ def netlist():
         ".subckt out_branch vdd vss pg pcas t0 t1 t2 t3 t0b t1b t2b t3b stop tap vbe",
         "",
         "* cascoded copy of I0; W*L = 1600 um2 so its mismatch stays near 2.3 mV at VREF",
-        "xmo y pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120",
+        "xmo y pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 pd=116 ps=116",
         "xmoc stop pcas y vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23 as=23 pd=86 ps=86",
         "",
         "* Q3, one unit as Q1",

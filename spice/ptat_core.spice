@@ -45,15 +45,16 @@ xrb ncas ng vss sky130_fd_pr__res_high_po w=1 l=156
 xrdnw vdd dnw vss sky130_fd_pr__res_high_po w=3 l=7.76
 
 * PMOS mirror, W*L = 1600 um2 and Vov 0.14 V at ss_cold
-xmp1 y1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
-xmp2 y2 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=5 ad=29 as=29 pd=120 ps=120
+* Four 25 um fingers, as drawn and as every copy of I0, so the copies match.
+xmp1 y1 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 pd=116 ps=116
+xmp2 y2 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 pd=116 ps=116
 
 * PMOS cascodes, wide for headroom; L = 4 because the ss model of the 2 to 4 um bin
 * gives several percent of impact-ionisation current at 2 V
 * xmpc1 drains into pl, which the level above joins to ncas. A bench can break
 * the core's positive-feedback loop there to measure its gain.
-xmpc1 pl pcas y1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23 as=23 pd=86 ps=86
-xmpc2 pg pcas y2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=2 ad=23 as=23 pd=86 ps=86
+xmpc1 pl pcas y1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=23 as=23 pd=88 ps=88
+xmpc2 pg pcas y2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=23 as=23 pd=88 ps=88
 
 * PMOS cascode bias leg: a long diode, strongly inverted, puts pcas about 0.37 V
 * below pg at tt, which is the VSD left to the mirror devices

@@ -12,7 +12,7 @@ The PTAT cell and its start-up are drawn. layout/ptat_core.tcl and layout/startu
 
 | Cell | Size (um) | Area (um2) | Arrangement |
 |---|---|---|---|
-| ptat_core | 201.8 x 229.3 | 46,280 | pnp 3x3 with Q1 at the centre, pair and cascodes in ABBA rows in a p-well over deep n-well, PMOS mirror in ABBA over BAAB rows, R units side by side with end dummies, the 50 x 50 um MIM on its own |
+| ptat_core | 201.8 x 229.3 | 46,280 | pnp 3x3 with Q1 at the centre, pair and cascodes in ABBA rows in a p-well over deep n-well, PMOS mirror in ABBA over BAAB rows, R units side by side with end dummies, the deep n-well's R unit on its own |
 | startup | 168.9 x 58.6 | 9,894 | one row: PMOS devices in their n-well, sink chain and clamps in a p-tap ring, the MIM |
 
 signoff/scabgr_core.toml judges their DRC, LVS and extraction and runs the core bench on them alone. signoff/scabgr.toml gives both their layout key, so every bench simulates the extracted cells. A change to either schematic needs the same change in its script, or LVS fails. Devices are renumbered in the extracted netlist, so a bench must not probe a device inside these cells. It reads the labelled nets instead (ptat_core: d1, d2, y1, y2, e1, e2, s2, eb, dnw; startup: sense).
