@@ -110,8 +110,10 @@ def parse(text, returncode, bench, crossing, rows):
         if match:
             if figures is not None:
                 raise RunFailed(f"two figure lines: {line}")
+            # signoff shortens a long figure line, and the rows below still carry their values
+            listed = re.sub(r" and \d+ more$", "", match[1])
             figures = {}
-            for item in match[1].split(", "):
+            for item in listed.split(", "):
                 pair = FIGURE_ITEM.match(item)
                 if not pair:
                     raise RunFailed(match[1])

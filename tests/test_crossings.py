@@ -90,3 +90,12 @@ def test_failed_run_is_listed():
     case = crossings.Case(bench, "ss_hot_2v7", [], failure="no figures printed (exit 1)")
     assert "run failed: no figures printed" in crossings.bench_section(bench, [case], LINE_ROWS)
     assert crossings.misses([case], {"line": LINE_ROWS})[2]
+
+
+def test_shortened_figure_line():
+    rows = [{"name": "release_overshoot", "figure": "testmode.release_overshoot_pct", "unit": "%"},
+            {"name": "release_settle", "figure": "testmode.release_settle_us", "unit": "us"}]
+    figures, verdicts = crossings.parse(text("shortened"), 1, "testmode", "ff_cold_3v6", rows)
+    assert figures == {"vref_pins": 1.2053, "trim_span_codes": 7.9984, "dropout_vref_mv": 13.456}
+    assert verdicts["release_overshoot"] == {"met": False, "value": 9.494, "limit": "at most 5"}
+    assert verdicts["release_settle"]["met"]

@@ -32,28 +32,46 @@ A self-biased delta-VBE cell makes I0 = VT ln(8)/R with no op-amp. A copy of I0 
 
 ## Results
 
-Every figure below is from the schematic (transistor level, no layout yet), taken from the sign-off run that `make test` starts (`signoff run signoff/scabgr.toml`, 2026-12-25), which writes them to build/signoff/scabgr/spec/values.csv. Rows with samples come from 30 fixed-seed mismatch samples a corner, and the worst end of the 3 sigma range is given; the other rows are nominal.
+The figures below come from the benches of `signoff/scabgr.toml` run at its three corners on 2026-12-25 (`signoff sim signoff/scabgr.toml BENCH --corner tt,ss_cold,ff_hot` over every bench). The sign-off run that `make test` starts runs the same benches with the same seeds and writes them to build/signoff/scabgr/spec/values.csv. The PTAT cell and its start-up are the drawn core, simulated as extracted from their layouts (capacitance only), and the rest of the macro is schematic. Note that signoff labels every row of this configuration "on the schematic", although its netlists folder shows ptat_core and startup as extracted by Magic. Rows with samples come from 30 fixed-seed mismatch samples a corner, and the worst end of the 3 sigma range is given. The other rows are nominal.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| vref_typical, vref_corners (V, pins at -5) | 1.14 to 1.26 | 1.2039 | 1.2065 | 1.1915 | top |
+| vref_typical, vref_corners (V, pins at -5) | 1.14 to 1.26 | 1.2038 | 1.2060 | 1.1920 | top |
 | ibias_typical (uA) | 4.5 to 5.5, tt | 5.086 | | | top |
-| ibias_ptat (%) | -20 to 20 | 1.73 | -8.11 | 13.13 | top |
-| supply_current (uA) | at most 60, tt | 33.4 | | | top |
-| vref_untrimmed, 3 sigma (%) | -2.5 to 2.5 | 1.23 | -1.37 | -1.58 | untrimmed |
-| vref_trimmed at 27 C, 3 sigma (%) | -0.6 to 0.6 | 0.45 | -0.45 | 0.42 | trim |
-| tc_box (ppm/C) | at most 60 | 19.5 | 20.4 | 19.9 | tc |
-| tc_box_typical, stretch (ppm/C) | at most 25 | 19.5 | | | tc |
-| line (mV, 2.7 to 3.6 V) | at most 3 | 0.15 | 0.21 | 0.12 | line |
-| startup, 10 us ramp (us) | at most 50 | 4.5 | 5.5 | 2.5 | startup |
+| ibias_ptat (%) | -20 to 20 | 1.73 | -8.21 | 13.22 | top |
+| supply_current (uA) | at most 60, tt | 38.5 | | | top |
+| vref_untrimmed, 3 sigma (%) | -2.5 to 2.5 | 1.56 | -1.79 | -1.87 | untrimmed |
+| vref_trimmed at 27 C, 3 sigma (%) | -0.6 to 0.6 | -0.40 | -0.40 | -0.40 | trim |
+| tc_box (ppm/C) | at most 60 | 18.7 | 19.7 | 20.0 | tc |
+| tc_box_typical, stretch (ppm/C) | at most 25 | 18.7 | | | tc |
+| line (mV, 2.7 to 3.6 V) | at most 3 | 0.15 | 0.20 | 0.13 | line |
+| startup, 10 us ramp (us) | at most 50 | 20.6 | 30.7 | 18.2 | startup |
 | startup, 1 ms ramp (us) | at most 50 | 0 | 0 | 0 | startup |
-| buffer_pm (deg) | at least 55 | 74.5 | 78.4 | 69.4 | loop |
-| psrr_10k, stretch (dB) | at least 60 | 40.7 | 38.6 | 41.7 | psrr |
-| trim_pins_span (codes) | 7.8 to 8.2 | 8.000 | 8.002 | 7.999 | top |
-| release_settle (us) | at most 50 | 6.7 | 7.5 | 5.7 | testmode |
+| buffer_pm (deg) | at least 55 | 74.5 | 78.3 | 69.4 | loop |
+| psrr_10k, stretch (dB) | at least 60 | 39.1 | 37.2 | 40.1 | psrr |
+| core_loop_gain, margin below 0 dB (dB) | at least 3 | 5.15 | 5.20 | 5.07 | core_loop |
+| core_saturation (mV, at 2.7 V) | at least 0 | 139 | 110 | 179 | line |
+| startup_overshoot, both ramps (%) | at most 5 | 0.12 | 0.13 | 0.06 | startup |
+| release_overshoot (%) | at most 5 | 0 | 3.33 | 0 | testmode |
+| release_settle (us) | at most 50 | 18.5 | 28.0 | 16.4 | testmode |
+| dnw_above_pwell, ramps and release (mV) | at least 0 | 10.4 | 10.3 | 10.8 | startup, testmode |
+| testswitch_vref (%) | at most 1 | 0.05 | 0.02 | 0.10 | testswitch |
+| testswitch_bias (%) | at most 2 | 1.15 | 1.47 | 0.91 | testswitch |
+| trim_pins_span (codes) | 7.8 to 8.2 | 7.999 | 8.001 | 7.999 | top |
 | control_lines (wrong levels) | 0 | 0 | 0 | 0 | ctrl_path |
+| vddl_threshold (V) | 0.5 to 1.2 | 0.91 | 0.96 | 0.80 | ctrl_path |
 
-The PSRR stretch row is missed. Its loss comes from the PMOS gate line of the core, whose VSG moves with VDD above a few hundred hertz, and it is not yet understood. The model, the controller's own benches and the planted faults are not built yet. They and every unmet row stand in `signoff/pending`, which CI prints.
+The other test-port rows of `signoff/scabgr.toml` (clamps, channels, the VDDL cycle, the dropout and the reset) are met at every corner with wide margins. The drawn core alone, in `signoff/scabgr_core.toml`, gives a core current of +1.9 %, -8.0 % and +13.4 % against 5 uA scaled by absolute temperature (row core_current, -20 to 20 %), with zero DRC errors and an LVS match.
+
+The PSRR stretch row is missed. Its loss is the core's gate line pg, whose impedance of about 49 kohm meets the capacitance of the lines and junctions on it, and three recorded attempts in doc/notes.md did not come within 8 dB of it. `make crossings` runs each block's shortest bench at twelve crossings of the ranges outside CI (doc/crossings.md). The model, the controller's own benches and their faults are not built yet. They, every unmet row and the listed misses of the crossings stand in `signoff/pending`, which CI prints.
+
+## Drawn core
+
+The PTAT cell and its start-up are drawn by the Magic scripts in layout/ (`make layout`). ptat_core is 201.8 x 229.3 um, with the 3x3 pnp array around Q1, the NMOS pair and cascodes in ABBA rows in one p-well over deep n-well, the PMOS mirror in ABBA over BAAB rows and the R units side by side between dummies. startup is one row of 168.9 x 58.6 um. The deep n-well sits on VDD through one R unit, so its net (dnw) can be checked against the p-well (e1) in the benches.
+
+![ptat_core](doc/layout_ptat_core.png)
+
+![startup](doc/layout_startup.png)
 
 ## Running it
 
@@ -75,11 +93,11 @@ While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`
 | spice/ | one subcircuit a block, and the analog top scabgr.spice; out_branch.spice is typed out by gen_out_branch.py |
 | rtl/ | scabgr_ctrl.sv, the serial test controller |
 | layout/ | Magic scripts of the drawn core (ptat_core.tcl, startup.tcl) and png.py, which draws their pictures |
-| benches/ | ngspice decks, the command benches (trim.py, tc.py), post scripts, and the stimulus generators with their generated .inc files |
-| scabgr/ | measurements (box TC, settling, phase margin, trim search), the wrdata reader and the deck builder of the command benches |
-| tests/ | pytest tests of the measurements; tests/cases holds their hand-written inputs |
+| benches/ | ngspice decks, the command benches (trim.py, tc.py), the stimulus generators with their generated .inc files, and the crossings (crossings.toml, crossings.py) |
+| scabgr/ | measurements (box TC, settling, overshoot, phase margin, trim search), the figures of the benches' waveforms (post.py), the wrdata reader and the deck builder of the command benches |
+| tests/ | pytest tests of the measurements and of the crossings script; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff/ | scabgr.toml and scabgr_core.toml (the drawn core), the locked limits they include, and the pending list |
-| doc/ | design_review.rst and notes.md |
+| doc/ | design_review.rst, notes.md, crossings.md and the pictures of the drawn cells |
 
 ## Pins
 

@@ -13,7 +13,7 @@ The kit's pnp has no process corner. Its parameters sit in the device's own subc
 them, so the spread of VBE comes only from temperature and mismatch. These runs have no mismatch, so VBE moves here
 only with temperature and with the current that the core gives it.
 
-This run was made on 2026-12-25 with `make crossings` (98 runs, two at a time, 9.2 min).
+This run was made on 2026-12-25 with `make crossings` (98 runs, two at a time, 15.8 min).
 
 ## Crossings run
 
@@ -61,27 +61,38 @@ only their figures are shown.
 
 Binding rows missed at a crossing:
 
-- ibias_ptat (top) at ff_cold_3v6: 21.371 %, against at least -20, at most 20.
-- ibias_ptat (top) at ss_rlow_cold: 22.243 %, against at least -20, at most 20.
+- ibias_ptat (top) at ff_cold_3v6: 21.482 %, against at least -20, at most 20.
+- ibias_ptat (top) at ss_rlow_cold: 22.127 %, against at least -20, at most 20.
 
 Stretch rows missed:
 
-- psrr_10k (psrr) at ss_cold_3v6: 39.767 dB, against at least 60.
-- psrr_10k (psrr) at ss_hot_2v7: 38.947 dB, against at least 60.
-- psrr_10k (psrr) at ff_hot_2v7: 41.365 dB, against at least 60.
-- psrr_10k (psrr) at ff_cold_3v6: 42.247 dB, against at least 60.
-- psrr_10k (psrr) at ss_rlow_cold: 39.935 dB, against at least 60.
-- psrr_10k (psrr) at ss_rlow_hot: 41.149 dB, against at least 60.
-- psrr_10k (psrr) at ff_rhigh_cold: 39.781 dB, against at least 60.
-- psrr_10k (psrr) at ff_rhigh_hot: 39.318 dB, against at least 60.
-- psrr_10k (psrr) at fs_cold: 40.913 dB, against at least 60.
-- psrr_10k (psrr) at fs_hot: 40.38 dB, against at least 60.
-- psrr_10k (psrr) at sf_cold: 38.545 dB, against at least 60.
-- psrr_10k (psrr) at sf_hot: 39.974 dB, against at least 60.
+- psrr_10k (psrr) at ss_cold_3v6: 38.222 dB, against at least 60.
+- psrr_10k (psrr) at ss_hot_2v7: 37.381 dB, against at least 60.
+- psrr_10k (psrr) at ff_hot_2v7: 39.809 dB, against at least 60.
+- psrr_10k (psrr) at ff_cold_3v6: 40.684 dB, against at least 60.
+- psrr_10k (psrr) at ss_rlow_cold: 38.678 dB, against at least 60.
+- psrr_10k (psrr) at ss_rlow_hot: 39.606 dB, against at least 60.
+- psrr_10k (psrr) at ff_rhigh_cold: 38.223 dB, against at least 60.
+- psrr_10k (psrr) at ff_rhigh_hot: 37.714 dB, against at least 60.
+- psrr_10k (psrr) at fs_cold: 39.311 dB, against at least 60.
+- psrr_10k (psrr) at fs_hot: 38.74 dB, against at least 60.
+- psrr_10k (psrr) at sf_cold: 37.336 dB, against at least 60.
+- psrr_10k (psrr) at sf_hot: 38.445 dB, against at least 60.
 
 Runs that failed:
 
-None.
+- testmode at ss_cold_3v6: the run failed (vref_pins=1.2062, vref_override=1.237, unit_low=1.1947, unit_high=1.1985, vref_clamped=-1.4684e-07, atest_clamped=3.0106e-11, atest_vbe=0.83331, vbe_node=0.83332, atest_ptat=0.16907, core_top=0.8334, core_bottom=0.79108, atest_bias=3.5668e-06, bias_out=3.5668e-06, vref_cycle_clamped=3.3727e-07, vref_vddl_cycle=1.2062, vref_word=1.237, unit_low_word=1.1947, unit_high_word=1.1985, vref_in_dropout=0.013682, vref_dropout=1.237, trim_span_codes=7.999, vref_clamped_mv=0.00014684, atest_clamped_na=0.030106, atest_vbe_err_mv=0.0178, atest_ptat_err_pct=-0.12246, atest_bias_err_pct=-0.00011215, cycle_clamped_mv=0.00033727, vddl_cycle_err_pct=0, reset_span_codes=7.999, dropout_vref_mv=13.682 and 5 more; signoff printed: missed on the schematic: 9.617 % (at most 5) at ss_cold_3v6 row dnw_above_pwell_release, met on the schematic: 2764.222 mV (at least 0) at ss_cold_3v6 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_cold_3v6/spec).
+- testmode at ss_hot_2v7: the run failed (vref_pins=1.1919, vref_override=1.2448, unit_low=1.172, unit_high=1.1786, vref_clamped=-4.4727e-07, atest_clamped=-1.377e-10, atest_vbe=0.5506, vbe_node=0.55063, atest_ptat=0.29071, core_top=0.5507, core_bottom=0.47797, atest_bias=5.6691e-06, bias_out=5.6693e-06, vref_cycle_clamped=2.1275e-06, vref_vddl_cycle=1.1919, vref_word=1.2448, unit_low_word=1.172, unit_high_word=1.1786, vref_in_dropout=0.025162, vref_dropout=1.2448, trim_span_codes=8.0029, vref_clamped_mv=0.00044727, atest_clamped_na=0.1377, atest_vbe_err_mv=0.0323, atest_ptat_err_pct=-0.078504, atest_bias_err_pct=-0.0042333, cycle_clamped_mv=0.0021275, vddl_cycle_err_pct=0.001678, reset_span_codes=7.9998, dropout_vref_mv=25.162 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ss_hot_2v7 row dnw_above_pwell_release, met on the schematic: 2148.646 mV (at least 0) at ss_hot_2v7 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_hot_2v7/spec).
+- testmode at ff_hot_2v7: the run failed (vref_pins=1.1919, vref_override=1.2449, unit_low=1.1721, unit_high=1.1787, vref_clamped=-5.2145e-07, atest_clamped=-5.8479e-10, atest_vbe=0.54896, vbe_node=0.54899, atest_ptat=0.29157, core_top=0.54901, core_bottom=0.47615, atest_bias=7.5075e-06, bias_out=7.5082e-06, vref_cycle_clamped=-2.0389e-06, vref_vddl_cycle=1.1919, vref_word=1.2449, unit_low_word=1.1721, unit_high_word=1.1787, vref_in_dropout=0.018935, vref_dropout=1.2449, trim_span_codes=8.0003, vref_clamped_mv=0.00052145, atest_clamped_na=0.58479, atest_vbe_err_mv=0.0283, atest_ptat_err_pct=0.050991, atest_bias_err_pct=-0.0086573, cycle_clamped_mv=0.0020389, vddl_cycle_err_pct=0, reset_span_codes=8.0003, dropout_vref_mv=18.935 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ff_hot_2v7 row dnw_above_pwell_release, met on the schematic: 2150.132 mV (at least 0) at ff_hot_2v7 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_hot_2v7/spec).
+- testmode at ff_cold_3v6: the run failed (vref_pins=1.2053, vref_override=1.2361, unit_low=1.1939, unit_high=1.1977, vref_clamped=-1.691e-07, atest_clamped=3.0802e-11, atest_vbe=0.83179, vbe_node=0.8318, atest_ptat=0.16942, core_top=0.83182, core_bottom=0.7895, atest_bias=4.7182e-06, bias_out=4.7182e-06, vref_cycle_clamped=-6.2242e-07, vref_vddl_cycle=1.2053, vref_word=1.2361, unit_low_word=1.1939, unit_high_word=1.1977, vref_in_dropout=0.013456, vref_dropout=1.2361, trim_span_codes=7.9984, vref_clamped_mv=0.0001691, atest_clamped_na=0.030802, atest_vbe_err_mv=0.016, atest_ptat_err_pct=0.081698, atest_bias_err_pct=-0.00044508, cycle_clamped_mv=0.00062242, vddl_cycle_err_pct=0, reset_span_codes=7.9984, dropout_vref_mv=13.456 and 5 more; signoff printed: missed on the schematic: 9.494 % (at most 5) at ff_cold_3v6 row dnw_above_pwell_release, met on the schematic: 2767.629 mV (at least 0) at ff_cold_3v6 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_cold_3v6/spec).
+- testmode at ss_rlow_cold: the run failed (vref_pins=1.2057, vref_override=1.2364, unit_low=1.1941, unit_high=1.1979, vref_clamped=-2.1629e-07, atest_clamped=2.5381e-11, atest_vbe=0.83274, vbe_node=0.83277, atest_ptat=0.16907, core_top=0.83282, core_bottom=0.7905, atest_bias=4.7433e-06, bias_out=4.7433e-06, vref_cycle_clamped=-7.9044e-07, vref_vddl_cycle=1.2057, vref_word=1.2364, unit_low_word=1.1941, unit_high_word=1.1979, vref_in_dropout=0.01387, vref_dropout=1.2364, trim_span_codes=7.9992, vref_clamped_mv=0.00021629, atest_clamped_na=0.025381, atest_vbe_err_mv=0.0364, atest_ptat_err_pct=-0.12158, atest_bias_err_pct=-0.00010541, cycle_clamped_mv=0.00079044, vddl_cycle_err_pct=0, reset_span_codes=7.9992, dropout_vref_mv=13.87 and 5 more; signoff printed: met on the schematic: 4.78 % (at most 5) at ss_rlow_cold row dnw_above_pwell_release, met on the schematic: 1866.627 mV (at least 0) at ss_rlow_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_rlow_cold/spec).
+- testmode at ss_rlow_hot: the run failed (vref_pins=1.1925, vref_override=1.2455, unit_low=1.1725, unit_high=1.1791, vref_clamped=-5.8623e-07, atest_clamped=-1.426e-10, atest_vbe=0.5498, vbe_node=0.54983, atest_ptat=0.29137, core_top=0.54989, core_bottom=0.477, atest_bias=7.5576e-06, bias_out=7.5579e-06, vref_cycle_clamped=-2.2917e-06, vref_vddl_cycle=1.1925, vref_word=1.2455, unit_low_word=1.1725, unit_high_word=1.1791, vref_in_dropout=0.018609, vref_dropout=1.2455, trim_span_codes=8.0006, vref_clamped_mv=0.00058623, atest_clamped_na=0.1426, atest_vbe_err_mv=0.0322, atest_ptat_err_pct=-0.068355, atest_bias_err_pct=-0.0031358, cycle_clamped_mv=0.0022917, vddl_cycle_err_pct=0.00033544, reset_span_codes=8, dropout_vref_mv=18.609 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ss_rlow_hot row dnw_above_pwell_release, met on the schematic: 2149.244 mV (at least 0) at ss_rlow_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_rlow_hot/spec).
+- testmode at ff_rhigh_cold: the run failed (vref_pins=1.2058, vref_override=1.2366, unit_low=1.1943, unit_high=1.1982, vref_clamped=-1.3827e-07, atest_clamped=3.2602e-11, atest_vbe=0.83233, vbe_node=0.83235, atest_ptat=0.16937, core_top=0.83238, core_bottom=0.79008, atest_bias=3.5472e-06, bias_out=3.5472e-06, vref_cycle_clamped=5.5297e-07, vref_vddl_cycle=1.2058, vref_word=1.2366, unit_low_word=1.1943, unit_high_word=1.1982, vref_in_dropout=0.018167, vref_dropout=1.2366, trim_span_codes=7.9987, vref_clamped_mv=0.00013827, atest_clamped_na=0.032602, atest_vbe_err_mv=0.016, atest_ptat_err_pct=0.088761, atest_bias_err_pct=-0.00076117, cycle_clamped_mv=0.00055297, vddl_cycle_err_pct=0, reset_span_codes=7.9987, dropout_vref_mv=18.167 and 5 more; signoff printed: missed on the schematic: 8.419 % (at most 5) at ff_rhigh_cold row dnw_above_pwell_release, met on the schematic: 2762.55 mV (at least 0) at ff_rhigh_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_rhigh_cold/spec).
+- testmode at ff_rhigh_hot: the run failed (vref_pins=1.1916, vref_override=1.2445, unit_low=1.1718, unit_high=1.1784, vref_clamped=-3.34e-07, atest_clamped=-5.799e-10, atest_vbe=0.54979, vbe_node=0.5498, atest_ptat=0.29104, core_top=0.54984, core_bottom=0.47713, atest_bias=5.6336e-06, bias_out=5.6343e-06, vref_cycle_clamped=1.4304e-06, vref_vddl_cycle=1.1916, vref_word=1.2445, unit_low_word=1.1718, unit_high_word=1.1784, vref_in_dropout=0.021034, vref_dropout=1.2445, trim_span_codes=8.0008, vref_clamped_mv=0.000334, atest_clamped_na=0.5799, atest_vbe_err_mv=0.0184, atest_ptat_err_pct=0.064673, atest_bias_err_pct=-0.01127, cycle_clamped_mv=0.0014304, vddl_cycle_err_pct=0, reset_span_codes=8.0008, dropout_vref_mv=21.034 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ff_rhigh_hot row dnw_above_pwell_release, met on the schematic: 3049.515 mV (at least 0) at ff_rhigh_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_rhigh_hot/spec).
+- testmode at fs_cold: the run failed (vref_pins=1.2077, vref_override=1.2385, unit_low=1.196, unit_high=1.1999, vref_clamped=-1.7335e-07, atest_clamped=3.1003e-11, atest_vbe=0.83345, vbe_node=0.83346, atest_ptat=0.16964, core_top=0.83347, core_bottom=0.79114, atest_bias=4.054e-06, bias_out=4.054e-06, vref_cycle_clamped=-6.0902e-07, vref_vddl_cycle=1.2077, vref_word=1.2385, unit_low_word=1.196, unit_high_word=1.1999, vref_in_dropout=0.0061323, vref_dropout=1.2385, trim_span_codes=8.001, vref_clamped_mv=0.00017335, atest_clamped_na=0.031003, atest_vbe_err_mv=0.0177, atest_ptat_err_pct=0.18763, atest_bias_err_pct=0.00029601, cycle_clamped_mv=0.00060902, vddl_cycle_err_pct=0, reset_span_codes=8.001, dropout_vref_mv=6.1323 and 5 more; signoff printed: missed on the schematic: 13.932 % (at most 5) at fs_cold row dnw_above_pwell_release, met on the schematic: 2764.181 mV (at least 0) at fs_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/fs_cold/spec).
+- testmode at fs_hot: the run failed (vref_pins=1.1938, vref_override=1.2468, unit_low=1.1737, unit_high=1.1804, vref_clamped=-3.1154e-07, atest_clamped=-6.5862e-11, atest_vbe=0.55039, vbe_node=0.55041, atest_ptat=0.29165, core_top=0.55042, core_bottom=0.4776, atest_bias=6.4428e-06, bias_out=6.443e-06, vref_cycle_clamped=2.1331e-07, vref_vddl_cycle=1.1938, vref_word=1.2468, unit_low_word=1.1737, unit_high_word=1.1804, vref_in_dropout=0.013582, vref_dropout=1.2468, trim_span_codes=7.9997, vref_clamped_mv=0.00031154, atest_clamped_na=0.065862, atest_vbe_err_mv=0.0202, atest_ptat_err_pct=0.12551, atest_bias_err_pct=-0.0024057, cycle_clamped_mv=0.00021331, vddl_cycle_err_pct=0, reset_span_codes=7.9997, dropout_vref_mv=13.582 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at fs_hot row dnw_above_pwell_release, met on the schematic: 3048.844 mV (at least 0) at fs_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/fs_hot/spec).
+- testmode at sf_cold: the run failed (vref_pins=1.2021, vref_override=1.2327, unit_low=1.1907, unit_high=1.1945, vref_clamped=-1.6901e-07, atest_clamped=2.7024e-11, atest_vbe=0.83016, vbe_node=0.83019, atest_ptat=0.16867, core_top=0.83026, core_bottom=0.788, atest_bias=4.0311e-06, bias_out=4.0311e-06, vref_cycle_clamped=-1.9836e-07, vref_vddl_cycle=1.2021, vref_word=1.2327, unit_low_word=1.1907, unit_high_word=1.1945, vref_in_dropout=0.025439, vref_dropout=1.2327, trim_span_codes=7.9997, vref_clamped_mv=0.00016901, atest_clamped_na=0.027024, atest_vbe_err_mv=0.0299, atest_ptat_err_pct=-0.23145, atest_bias_err_pct=-0.0011411, cycle_clamped_mv=0.00019836, vddl_cycle_err_pct=8.3191e-05, reset_span_codes=7.9995, dropout_vref_mv=25.439 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at sf_cold row dnw_above_pwell_release, met on the schematic: 1869.265 mV (at least 0) at sf_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/sf_cold/spec).
+- testmode at sf_hot: the run failed (vref_pins=1.1882, vref_override=1.2411, unit_low=1.1686, unit_high=1.1752, vref_clamped=-4.6882e-07, atest_clamped=-1.2226e-09, atest_vbe=0.54797, vbe_node=0.548, atest_ptat=0.29042, core_top=0.54809, core_bottom=0.47538, atest_bias=6.4146e-06, bias_out=6.4159e-06, vref_cycle_clamped=-7.5559e-07, vref_vddl_cycle=1.1882, vref_word=1.2411, unit_low_word=1.1686, unit_high_word=1.1752, vref_in_dropout=0.028249, vref_dropout=1.2411, trim_span_codes=8.002, vref_clamped_mv=0.00046882, atest_clamped_na=1.2226, atest_vbe_err_mv=0.0281, atest_ptat_err_pct=-0.13644, atest_bias_err_pct=-0.019187, cycle_clamped_mv=0.00075559, vddl_cycle_err_pct=0.00058911, reset_span_codes=8.0009, dropout_vref_mv=28.249 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at sf_hot row dnw_above_pwell_release, met on the schematic: 2151.171 mV (at least 0) at sf_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/sf_hot/spec).
 
 ## startup
 
@@ -89,20 +100,20 @@ Blocks: ptat_core, startup. The 10 us ramp, the harder of the row's two, from VD
 
 Each case: `signoff sim benches/crossings.toml startup --corner CROSSING --at ramp=10u -j 1 --out build/crossings/startup/CROSSING`
 
-| Crossing | startup (us) | Other figures | Rows met | Rows missed |
-|---|---|---|---|---|
-| ss_cold_3v6 | 6.7898 | supply_start_us = 7.5, vref_final_v = 1.2067 | 1 of 1 | none |
-| ss_hot_2v7 | 3.7705 | supply_start_us = 10, vref_final_v = 1.1922 | 1 of 1 | none |
-| ff_hot_2v7 | 4.2681 | supply_start_us = 10, vref_final_v = 1.1914 | 1 of 1 | none |
-| ff_cold_3v6 | 4.9959 | supply_start_us = 7.5, vref_final_v = 1.205 | 1 of 1 | none |
-| ss_rlow_cold | 3.4994 | supply_start_us = 10, vref_final_v = 1.206 | 1 of 1 | none |
-| ss_rlow_hot | 4.924 | supply_start_us = 10, vref_final_v = 1.1927 | 1 of 1 | none |
-| ff_rhigh_cold | 6.4085 | supply_start_us = 7.5, vref_final_v = 1.2054 | 1 of 1 | none |
-| ff_rhigh_hot | 4.3918 | supply_start_us = 7.5, vref_final_v = 1.191 | 1 of 1 | none |
-| fs_cold | 5.6125 | supply_start_us = 7.5, vref_final_v = 1.2069 | 1 of 1 | none |
-| fs_hot | 2.8203 | supply_start_us = 7.5, vref_final_v = 1.1928 | 1 of 1 | none |
-| sf_cold | 4.8815 | supply_start_us = 10, vref_final_v = 1.2028 | 1 of 1 | none |
-| sf_hot | 4.8925 | supply_start_us = 10, vref_final_v = 1.189 | 1 of 1 | none |
+| Crossing | startup (us) | startup_overshoot (%) | dnw_above_pwell_startup (mV) | Other figures | Rows met | Rows missed |
+|---|---|---|---|---|---|---|
+| ss_cold_3v6 | 16.977 | 0.328 | 13.816 | supply_live = 2.7778e-07, dnw_gap_least = 0.013816, supply_start_us = 7.5, vref_final_v = 1.2062 | 3 of 3 | none |
+| ss_hot_2v7 | 32.659 | 0 | 15.066 | supply_live = 3.7037e-07, dnw_gap_least = 0.015066, supply_start_us = 10, vref_final_v = 1.1919 | 3 of 3 | none |
+| ff_hot_2v7 | 25.181 | 0 | 13.369 | supply_live = 3.7037e-07, dnw_gap_least = 0.013369, supply_start_us = 10, vref_final_v = 1.1919 | 3 of 3 | none |
+| ff_cold_3v6 | 14.584 | 0 | 14.4 | supply_live = 2.7778e-07, dnw_gap_least = 0.0144, supply_start_us = 7.5, vref_final_v = 1.2053 | 3 of 3 | none |
+| ss_rlow_cold | 29.381 | 0 | 11.115 | supply_live = 3.7037e-07, dnw_gap_least = 0.011115, supply_start_us = 10, vref_final_v = 1.2057 | 3 of 3 | none |
+| ss_rlow_hot | 31.657 | 0 | 15.203 | supply_live = 3.7037e-07, dnw_gap_least = 0.015203, supply_start_us = 10, vref_final_v = 1.1925 | 3 of 3 | none |
+| ff_rhigh_cold | 14.482 | 1.703 | 13.358 | supply_live = 2.7778e-07, dnw_gap_least = 0.013358, supply_start_us = 7.5, vref_final_v = 1.2058 | 3 of 3 | none |
+| ff_rhigh_hot | 18.924 | 0 | 13.388 | supply_live = 2.7778e-07, dnw_gap_least = 0.013388, supply_start_us = 7.5, vref_final_v = 1.1916 | 3 of 3 | none |
+| fs_cold | 14.975 | 0.332 | 14.036 | supply_live = 2.7778e-07, dnw_gap_least = 0.014036, supply_start_us = 7.5, vref_final_v = 1.2077 | 3 of 3 | none |
+| fs_hot | 19.116 | 0 | 13.461 | supply_live = 2.7778e-07, dnw_gap_least = 0.013461, supply_start_us = 7.5, vref_final_v = 1.1938 | 3 of 3 | none |
+| sf_cold | 29.052 | 0 | 10.684 | supply_live = 3.7037e-07, dnw_gap_least = 0.010684, supply_start_us = 10, vref_final_v = 1.2021 | 3 of 3 | none |
+| sf_hot | 30.138 | 0 | 15.127 | supply_live = 3.7037e-07, dnw_gap_least = 0.015127, supply_start_us = 10, vref_final_v = 1.1882 | 3 of 3 | none |
 
 ## line
 
@@ -112,16 +123,16 @@ Each case: `signoff sim benches/crossings.toml line --corner CROSSING -j 1 --out
 
 | Crossing | line (mV) | core_saturation (mV) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|---|
-| ss_hot_2v7 | 0.1527 | 174.26 | vref_low_v = 1.2253, vref_high_v = 1.2254 | 2 of 2 | none |
-| ff_cold_3v6 | 0.16192 | 116.3 | vref_low_v = 1.224, vref_high_v = 1.2242 | 2 of 2 | none |
-| ss_rlow_cold | 0.1977 | 105.24 | vref_low_v = 1.2253, vref_high_v = 1.2255 | 2 of 2 | none |
-| ss_rlow_hot | 0.14508 | 166.38 | vref_low_v = 1.2259, vref_high_v = 1.226 | 2 of 2 | none |
-| ff_rhigh_cold | 0.17609 | 120.73 | vref_low_v = 1.2245, vref_high_v = 1.2246 | 2 of 2 | none |
-| ff_rhigh_hot | 0.13366 | 186.94 | vref_low_v = 1.2239, vref_high_v = 1.224 | 2 of 2 | none |
-| fs_cold | 0.18291 | 104.2 | vref_low_v = 1.226, vref_high_v = 1.2262 | 2 of 2 | none |
-| fs_hot | 0.13657 | 167.87 | vref_low_v = 1.2257, vref_high_v = 1.2259 | 2 of 2 | none |
-| sf_cold | 0.18156 | 122.42 | vref_low_v = 1.2221, vref_high_v = 1.2222 | 2 of 2 | none |
-| sf_hot | 0.12941 | 186.58 | vref_low_v = 1.222, vref_high_v = 1.2221 | 2 of 2 | none |
+| ss_hot_2v7 | 0.14285 | 174.25 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 2 of 2 | none |
+| ff_cold_3v6 | 0.16332 | 116.41 | vref_low_v = 1.2244, vref_high_v = 1.2246 | 2 of 2 | none |
+| ss_rlow_cold | 0.19145 | 105.16 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 2 of 2 | none |
+| ss_rlow_hot | 0.13654 | 166.35 | vref_low_v = 1.2256, vref_high_v = 1.2257 | 2 of 2 | none |
+| ff_rhigh_cold | 0.17783 | 120.83 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 2 of 2 | none |
+| ff_rhigh_hot | 0.13527 | 187.12 | vref_low_v = 1.2245, vref_high_v = 1.2247 | 2 of 2 | none |
+| fs_cold | 0.18401 | 104.01 | vref_low_v = 1.2268, vref_high_v = 1.227 | 2 of 2 | none |
+| fs_hot | 0.13782 | 167.72 | vref_low_v = 1.2268, vref_high_v = 1.2269 | 2 of 2 | none |
+| sf_cold | 0.18275 | 122.64 | vref_low_v = 1.2212, vref_high_v = 1.2214 | 2 of 2 | none |
+| sf_hot | 0.13063 | 186.88 | vref_low_v = 1.2213, vref_high_v = 1.2214 | 2 of 2 | none |
 
 ## untrimmed
 
@@ -131,18 +142,18 @@ Each case: `signoff sim benches/crossings.toml untrimmed --corner CROSSING --sam
 
 | Crossing | Figures | Rows met | Rows missed |
 |---|---|---|---|
-| ss_cold_3v6 | vref_err_pct = -0.22562, vref_v = 1.2259 | left out (nominal) | none |
-| ss_hot_2v7 | vref_err_pct = -0.27867, vref_v = 1.2253 | left out (nominal) | none |
-| ff_hot_2v7 | vref_err_pct = -0.34056, vref_v = 1.2245 | left out (nominal) | none |
-| ff_cold_3v6 | vref_err_pct = -0.36352, vref_v = 1.2242 | left out (nominal) | none |
-| ss_rlow_cold | vref_err_pct = -0.27635, vref_v = 1.2253 | left out (nominal) | none |
-| ss_rlow_hot | vref_err_pct = -0.22729, vref_v = 1.2259 | left out (nominal) | none |
-| ff_rhigh_cold | vref_err_pct = -0.32878, vref_v = 1.2246 | left out (nominal) | none |
-| ff_rhigh_hot | vref_err_pct = -0.37935, vref_v = 1.224 | left out (nominal) | none |
-| fs_cold | vref_err_pct = -0.20545, vref_v = 1.2262 | left out (nominal) | none |
-| fs_hot | vref_err_pct = -0.22715, vref_v = 1.2259 | left out (nominal) | none |
-| sf_cold | vref_err_pct = -0.53884, vref_v = 1.2221 | left out (nominal) | none |
-| sf_hot | vref_err_pct = -0.5426, vref_v = 1.222 | left out (nominal) | none |
+| ss_cold_3v6 | vref_err_pct = -0.26232, vref_v = 1.2255 | left out (nominal) | none |
+| ss_hot_2v7 | vref_err_pct = -0.30427, vref_v = 1.2249 | left out (nominal) | none |
+| ff_hot_2v7 | vref_err_pct = -0.29636, vref_v = 1.225 | left out (nominal) | none |
+| ff_cold_3v6 | vref_err_pct = -0.33279, vref_v = 1.2246 | left out (nominal) | none |
+| ss_rlow_cold | vref_err_pct = -0.30837, vref_v = 1.2249 | left out (nominal) | none |
+| ss_rlow_hot | vref_err_pct = -0.25147, vref_v = 1.2256 | left out (nominal) | none |
+| ff_rhigh_cold | vref_err_pct = -0.29437, vref_v = 1.2251 | left out (nominal) | none |
+| ff_rhigh_hot | vref_err_pct = -0.32718, vref_v = 1.2247 | left out (nominal) | none |
+| fs_cold | vref_err_pct = -0.13856, vref_v = 1.227 | left out (nominal) | none |
+| fs_hot | vref_err_pct = -0.14119, vref_v = 1.2269 | left out (nominal) | none |
+| sf_cold | vref_err_pct = -0.60622, vref_v = 1.2212 | left out (nominal) | none |
+| sf_hot | vref_err_pct = -0.6039, vref_v = 1.2213 | left out (nominal) | none |
 
 ## trim
 
@@ -152,10 +163,10 @@ Each case: `signoff sim benches/crossings.toml trim --corner CROSSING --samples 
 
 | Crossing | Figures | Rows met | Rows missed |
 |---|---|---|---|
-| ss_rlow_cold | vref_err_pct = 0.04548, trim_code = 0, vref_trimmed_v = 1.2292 | left out (nominal) | none |
-| ff_rhigh_cold | vref_err_pct = -0.03187, trim_code = 0, vref_trimmed_v = 1.2283 | left out (nominal) | none |
-| fs_cold | vref_err_pct = 0.09105, trim_code = 0, vref_trimmed_v = 1.2298 | left out (nominal) | none |
-| sf_cold | vref_err_pct = 0.18539, trim_code = 1, vref_trimmed_v = 1.231 | left out (nominal) | none |
+| ss_rlow_cold | vref_err_pct = 0.01256, trim_code = 0, vref_trimmed_v = 1.2288 | left out (nominal) | none |
+| ff_rhigh_cold | vref_err_pct = 0.00424, trim_code = 0, vref_trimmed_v = 1.2287 | left out (nominal) | none |
+| fs_cold | vref_err_pct = 0.16081, trim_code = 0, vref_trimmed_v = 1.2307 | left out (nominal) | none |
+| sf_cold | vref_err_pct = 0.11498, trim_code = 1, vref_trimmed_v = 1.2301 | left out (nominal) | none |
 
 ## loop
 
@@ -165,18 +176,18 @@ Each case: `signoff sim benches/crossings.toml loop --corner CROSSING -j 1 --out
 
 | Crossing | buffer_pm (deg) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|
-| ss_cold_3v6 | 80.34 | gbw_hz = 7.218e+05 | 1 of 1 | none |
-| ss_hot_2v7 | 77.33 | gbw_hz = 6.747e+05 | 1 of 1 | none |
-| ff_hot_2v7 | 68.88 | gbw_hz = 1.033e+06 | 1 of 1 | none |
-| ff_cold_3v6 | 70.92 | gbw_hz = 1.098e+06 | 1 of 1 | none |
-| ss_rlow_cold | 69.27 | gbw_hz = 1.05e+06 | 1 of 1 | none |
-| ss_rlow_hot | 67.72 | gbw_hz = 1.023e+06 | 1 of 1 | none |
-| ff_rhigh_cold | 79.76 | gbw_hz = 7.213e+05 | 1 of 1 | none |
-| ff_rhigh_hot | 78.73 | gbw_hz = 6.965e+05 | 1 of 1 | none |
-| fs_cold | 75.45 | gbw_hz = 8.807e+05 | 1 of 1 | none |
-| fs_hot | 74.16 | gbw_hz = 8.485e+05 | 1 of 1 | none |
-| sf_cold | 74.94 | gbw_hz = 8.439e+05 | 1 of 1 | none |
-| sf_hot | 73.51 | gbw_hz = 8.227e+05 | 1 of 1 | none |
+| ss_cold_3v6 | 79.43 | gbw_hz = 7.201e+05 | 1 of 1 | none |
+| ss_hot_2v7 | 77.26 | gbw_hz = 6.749e+05 | 1 of 1 | none |
+| ff_hot_2v7 | 68.9 | gbw_hz = 1.035e+06 | 1 of 1 | none |
+| ff_cold_3v6 | 70.98 | gbw_hz = 1.1e+06 | 1 of 1 | none |
+| ss_rlow_cold | 69.13 | gbw_hz = 1.05e+06 | 1 of 1 | none |
+| ss_rlow_hot | 67.66 | gbw_hz = 1.023e+06 | 1 of 1 | none |
+| ff_rhigh_cold | 79.84 | gbw_hz = 7.236e+05 | 1 of 1 | none |
+| ff_rhigh_hot | 78.77 | gbw_hz = 6.978e+05 | 1 of 1 | none |
+| fs_cold | 75.52 | gbw_hz = 8.837e+05 | 1 of 1 | none |
+| fs_hot | 74.2 | gbw_hz = 8.502e+05 | 1 of 1 | none |
+| sf_cold | 74.93 | gbw_hz = 8.434e+05 | 1 of 1 | none |
+| sf_hot | 73.49 | gbw_hz = 8.221e+05 | 1 of 1 | none |
 
 ## top
 
@@ -186,18 +197,18 @@ Each case: `signoff sim benches/crossings.toml top --corner CROSSING -j 1 --out 
 
 | Crossing | vref_corners (V) | ibias_ptat (%) | trim_pins_span (codes) | supply_current, tt only (uA) | ibias_typical, tt only (uA) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_3v6 | 1.2067 | -8.0657 | 7.9992 | 24.587 | 3.5706 | vref_pins = 1.2067, ib0 = 3.5706e-06, ib1 = 3.5706e-06, ib2 = 3.5706e-06, ib3 = 3.5706e-06, idd = -3.8869e-05, iddl = -1.4616e-11, temp_run = -40, vref_override = 1.2374, unit_low = 1.1951, unit_high = 1.1989 | 3 of 3 | none |
-| ss_hot_2v7 | 1.1922 | -14.484 | 8.0009 | 36.769 | 5.6718 | vref_pins = 1.1922, ib0 = 5.6718e-06, ib1 = 5.6718e-06, ib2 = 5.6718e-06, ib3 = 5.6718e-06, idd = -5.9455e-05, iddl = -1.0515e-09, temp_run = 125, vref_override = 1.2451, unit_low = 1.1723, unit_high = 1.1789 | 3 of 3 | none |
-| ff_hot_2v7 | 1.1914 | 13.116 | 8.0003 | 48.552 | 7.5024 | vref_pins = 1.1914, ib0 = 7.5024e-06, ib1 = 7.5024e-06, ib2 = 7.5024e-06, ib3 = 7.5024e-06, idd = -7.8556e-05, iddl = -5.5076e-09, temp_run = 125, vref_override = 1.2444, unit_low = 1.1716, unit_high = 1.1782 | 3 of 3 | none |
-| ff_cold_3v6 | 1.205 | 21.371 | 7.9995 | 31.724 | 4.7139 | vref_pins = 1.205, ib0 = 4.7139e-06, ib1 = 4.7139e-06, ib2 = 4.7139e-06, ib3 = 4.7139e-06, idd = -5.058e-05, iddl = -1.4931e-11, temp_run = -40, vref_override = 1.2358, unit_low = 1.1935, unit_high = 1.1974 | 2 of 3 | ibias_ptat 21.371 |
-| ss_rlow_cold | 1.206 | 22.243 | 8.0003 | 31.013 | 4.7478 | vref_pins = 1.206, ib0 = 4.7478e-06, ib1 = 4.7478e-06, ib2 = 4.7478e-06, ib3 = 4.7478e-06, idd = -5.0004e-05, iddl = -1.4631e-11, temp_run = -40, vref_override = 1.2368, unit_low = 1.1945, unit_high = 1.1983 | 2 of 3 | ibias_ptat 22.243 |
-| ss_rlow_hot | 1.1927 | 13.999 | 7.9997 | 48.86 | 7.561 | vref_pins = 1.1927, ib0 = 7.561e-06, ib1 = 7.561e-06, ib2 = 7.561e-06, ib3 = 7.561e-06, idd = -7.9103e-05, iddl = -9.157e-10, temp_run = 125, vref_override = 1.2458, unit_low = 1.1728, unit_high = 1.1794 | 3 of 3 | none |
-| ff_rhigh_cold | 1.2054 | -8.7627 | 8.001 | 24.067 | 3.5436 | vref_pins = 1.2054, ib0 = 3.5436e-06, ib1 = 3.5436e-06, ib2 = 3.5436e-06, ib3 = 3.5436e-06, idd = -3.8241e-05, iddl = -1.8213e-11, temp_run = -40, vref_override = 1.2362, unit_low = 1.1939, unit_high = 1.1978 | 3 of 3 | none |
-| ff_rhigh_hot | 1.191 | -15.128 | 7.9995 | 37.003 | 5.6292 | vref_pins = 1.191, ib0 = 5.6292e-06, ib1 = 5.6292e-06, ib2 = 5.6292e-06, ib3 = 5.6292e-06, idd = -5.9514e-05, iddl = -5.5076e-09, temp_run = 125, vref_override = 1.2438, unit_low = 1.1712, unit_high = 1.1778 | 3 of 3 | none |
-| fs_cold | 1.2069 | 4.1719 | 7.9995 | 27.306 | 4.0459 | vref_pins = 1.2069, ib0 = 4.0459e-06, ib1 = 4.0459e-06, ib2 = 4.0459e-06, ib3 = 4.0459e-06, idd = -4.349e-05, iddl = -1.4649e-11, temp_run = -40, vref_override = 1.2377, unit_low = 1.1953, unit_high = 1.1991 | 3 of 3 | none |
-| fs_hot | 1.1928 | -3.0018 | 7.9998 | 42.123 | 6.4334 | vref_pins = 1.1928, ib0 = 6.4334e-06, ib1 = 6.4334e-06, ib2 = 6.4334e-06, ib3 = 6.4334e-06, idd = -6.7857e-05, iddl = -4.8485e-10, temp_run = 125, vref_override = 1.2457, unit_low = 1.1727, unit_high = 1.1794 | 3 of 3 | none |
-| sf_cold | 1.2028 | 4.0001 | 7.999 | 26.463 | 4.0393 | vref_pins = 1.2028, ib0 = 4.0393e-06, ib1 = 4.0393e-06, ib2 = 4.0393e-06, ib3 = 4.0393e-06, idd = -4.262e-05, iddl = -2.0697e-11, temp_run = -40, vref_override = 1.2336, unit_low = 1.1915, unit_high = 1.1953 | 3 of 3 | none |
-| sf_hot | 1.189 | -3.1638 | 8.0009 | 41.677 | 6.4227 | vref_pins = 1.189, ib0 = 6.4227e-06, ib1 = 6.4227e-06, ib2 = 6.4227e-06, ib3 = 6.4227e-06, idd = -6.7356e-05, iddl = -1.1841e-08, temp_run = 125, vref_override = 1.2418, unit_low = 1.1693, unit_high = 1.1759 | 3 of 3 | none |
+| ss_cold_3v6 | 1.2062 | -8.1642 | 7.999 | 27.724 | 3.5668 | vref_pins = 1.2062, ib0 = 3.5668e-06, ib1 = 3.5668e-06, ib2 = 3.5668e-06, ib3 = 3.5668e-06, idd = -4.1992e-05, iddl = -1.4608e-11, temp_run = -40, vref_override = 1.237, unit_low = 1.1947, unit_high = 1.1985 | 3 of 3 | none |
+| ss_hot_2v7 | 1.1919 | -14.522 | 7.9998 | 42.4 | 5.6693 | vref_pins = 1.1919, ib0 = 5.6693e-06, ib1 = 5.6693e-06, ib2 = 5.6693e-06, ib3 = 5.6693e-06, idd = -6.5077e-05, iddl = -1.0515e-09, temp_run = 125, vref_override = 1.2448, unit_low = 1.172, unit_high = 1.1786 | 3 of 3 | none |
+| ff_hot_2v7 | 1.1919 | 13.202 | 8.0003 | 56.084 | 7.5082 | vref_pins = 1.1919, ib0 = 7.5082e-06, ib1 = 7.5082e-06, ib2 = 7.5082e-06, ib3 = 7.5082e-06, idd = -8.6112e-05, iddl = -5.5076e-09, temp_run = 125, vref_override = 1.2449, unit_low = 1.1721, unit_high = 1.1787 | 3 of 3 | none |
+| ff_cold_3v6 | 1.2053 | 21.482 | 7.9984 | 36.49 | 4.7182 | vref_pins = 1.2053, ib0 = 4.7182e-06, ib1 = 4.7182e-06, ib2 = 4.7182e-06, ib3 = 4.7182e-06, idd = -5.5362e-05, iddl = -1.4919e-11, temp_run = -40, vref_override = 1.2361, unit_low = 1.1939, unit_high = 1.1977 | 2 of 3 | ibias_ptat 21.482 |
+| ss_rlow_cold | 1.2057 | 22.127 | 7.9992 | 35.689 | 4.7433 | vref_pins = 1.2057, ib0 = 4.7433e-06, ib1 = 4.7433e-06, ib2 = 4.7433e-06, ib3 = 4.7433e-06, idd = -5.4662e-05, iddl = -1.459e-11, temp_run = -40, vref_override = 1.2364, unit_low = 1.1941, unit_high = 1.1979 | 2 of 3 | ibias_ptat 22.127 |
+| ss_rlow_hot | 1.1925 | 13.952 | 8 | 56.386 | 7.5579 | vref_pins = 1.1925, ib0 = 7.5579e-06, ib1 = 7.5579e-06, ib2 = 7.5579e-06, ib3 = 7.5579e-06, idd = -8.6616e-05, iddl = -9.157e-10, temp_run = 125, vref_override = 1.2455, unit_low = 1.1725, unit_high = 1.1791 | 3 of 3 | none |
+| ff_rhigh_cold | 1.2058 | -8.6692 | 7.9987 | 27.653 | 3.5472 | vref_pins = 1.2058, ib0 = 3.5472e-06, ib1 = 3.5472e-06, ib2 = 3.5472e-06, ib3 = 3.5472e-06, idd = -4.1842e-05, iddl = -1.821e-11, temp_run = -40, vref_override = 1.2366, unit_low = 1.1943, unit_high = 1.1982 | 3 of 3 | none |
+| ff_rhigh_hot | 1.1916 | -15.051 | 8.0008 | 42.644 | 5.6343 | vref_pins = 1.1916, ib0 = 5.6343e-06, ib1 = 5.6343e-06, ib2 = 5.6343e-06, ib3 = 5.6343e-06, idd = -6.5176e-05, iddl = -5.5076e-09, temp_run = 125, vref_override = 1.2445, unit_low = 1.1718, unit_high = 1.1784 | 3 of 3 | none |
+| fs_cold | 1.2077 | 4.3793 | 8.001 | 31.42 | 4.054 | vref_pins = 1.2077, ib0 = 4.054e-06, ib1 = 4.054e-06, ib2 = 4.054e-06, ib3 = 4.054e-06, idd = -4.7636e-05, iddl = -1.4581e-11, temp_run = -40, vref_override = 1.2385, unit_low = 1.196, unit_high = 1.1999 | 3 of 3 | none |
+| fs_hot | 1.1938 | -2.8576 | 7.9997 | 48.622 | 6.443 | vref_pins = 1.1938, ib0 = 6.443e-06, ib1 = 6.443e-06, ib2 = 6.443e-06, ib3 = 6.443e-06, idd = -7.4393e-05, iddl = -4.8484e-10, temp_run = 125, vref_override = 1.2468, unit_low = 1.1737, unit_high = 1.1804 | 3 of 3 | none |
+| sf_cold | 1.2021 | 3.7913 | 7.9995 | 30.483 | 4.0311 | vref_pins = 1.2021, ib0 = 4.0311e-06, ib1 = 4.0311e-06, ib2 = 4.0311e-06, ib3 = 4.0311e-06, idd = -4.6607e-05, iddl = -2.0657e-11, temp_run = -40, vref_override = 1.2327, unit_low = 1.1907, unit_high = 1.1945 | 3 of 3 | none |
+| sf_hot | 1.1882 | -3.2666 | 8.0009 | 48.025 | 6.4159 | vref_pins = 1.1882, ib0 = 6.4159e-06, ib1 = 6.4159e-06, ib2 = 6.4159e-06, ib3 = 6.4159e-06, idd = -7.3677e-05, iddl = -1.1841e-08, temp_run = 125, vref_override = 1.2411, unit_low = 1.1686, unit_high = 1.1752 | 3 of 3 | none |
 
 ## ctrl_path
 
@@ -207,18 +218,18 @@ Each case: `signoff sim benches/crossings.toml ctrl_path --corner CROSSING -j 1 
 
 | Crossing | control_lines | vddl_threshold (V) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|---|
-| ss_cold_3v6 | 0 | 1.0292 | check_points = 15, line_low_worst_mv = 0.009788, line_high_worst_mv = 0.003, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vdd_ua = 0.16446, iq_vddl_ua = 1.4712e-05, iq_vdd_vddl_down_ua = 0.00033374, vddl_fall_threshold_v = 0.99134, atest_vbe_mv = 720 | 2 of 2 | none |
-| ss_hot_2v7 | 0 | 0.78017 | check_points = 15, line_low_worst_mv = 0.012642, line_high_worst_mv = 0.004, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vdd_ua = 0.010395, iq_vddl_ua = 0.0010628, iq_vdd_vddl_down_ua = 0.0097817, vddl_fall_threshold_v = 0.70278, atest_vbe_mv = 719.99 | 2 of 2 | none |
-| ff_hot_2v7 | 0 | 0.72919 | check_points = 15, line_low_worst_mv = 0.0031623, line_high_worst_mv = 0.017, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vdd_ua = 0.050945, iq_vddl_ua = 0.0055079, iq_vdd_vddl_down_ua = 0.049347, vddl_fall_threshold_v = 0.66393, atest_vbe_mv = 719.98 | 2 of 2 | none |
-| ff_cold_3v6 | 0 | 0.97597 | check_points = 15, line_low_worst_mv = 0.025578, line_high_worst_mv = 0.001, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vdd_ua = 0.23429, iq_vddl_ua = 1.5011e-05, iq_vdd_vddl_down_ua = 0.00033291, vddl_fall_threshold_v = 0.94341, atest_vbe_mv = 720 | 2 of 2 | none |
-| ss_rlow_cold | 0 | 0.9611 | check_points = 15, line_low_worst_mv = 0.010221, line_high_worst_mv = 0.013, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vdd_ua = 0.001261, iq_vddl_ua = 1.4608e-05, iq_vdd_vddl_down_ua = 0.00024843, vddl_fall_threshold_v = 0.89896, atest_vbe_mv = 720 | 2 of 2 | none |
-| ss_rlow_hot | 0 | 0.77369 | check_points = 15, line_low_worst_mv = 0.010966, line_high_worst_mv = 0.006, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vdd_ua = 0.019936, iq_vddl_ua = 0.0009157, iq_vdd_vddl_down_ua = 0.009788, vddl_fall_threshold_v = 0.70611, atest_vbe_mv = 720 | 2 of 2 | none |
-| ff_rhigh_cold | 0 | 0.97811 | check_points = 15, line_low_worst_mv = 0.024087, line_high_worst_mv = 0.001, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vdd_ua = 0.099666, iq_vddl_ua = 1.832e-05, iq_vdd_vddl_down_ua = 0.00033283, vddl_fall_threshold_v = 0.94129, atest_vbe_mv = 720 | 2 of 2 | none |
-| ff_rhigh_hot | 0 | 0.80455 | check_points = 15, line_low_worst_mv = 0.0081388, line_high_worst_mv = 0.019, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vdd_ua = 0.17014, iq_vddl_ua = 0.0055077, iq_vdd_vddl_down_ua = 0.064864, vddl_fall_threshold_v = 0.75641, atest_vbe_mv = 719.99 | 2 of 2 | none |
-| fs_cold | 0 | 1.0747 | check_points = 15, line_low_worst_mv = 0.00043084, line_high_worst_mv = 0.001, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vdd_ua = 0.22366, iq_vddl_ua = 1.4756e-05, iq_vdd_vddl_down_ua = 0.00034062, vddl_fall_threshold_v = 1.0403, atest_vbe_mv = 720 | 2 of 2 | none |
-| fs_hot | 0 | 0.9003 | check_points = 15, line_low_worst_mv = 0.0010744, line_high_worst_mv = 0.002, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vdd_ua = 0.19258, iq_vddl_ua = 0.00048496, iq_vdd_vddl_down_ua = 0.0091256, vddl_fall_threshold_v = 0.85481, atest_vbe_mv = 720 | 2 of 2 | none |
-| sf_cold | 0 | 0.86588 | check_points = 15, line_low_worst_mv = 0.0094566, line_high_worst_mv = 0.003, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vdd_ua = 0.0003546, iq_vddl_ua = 4.7604e-05, iq_vdd_vddl_down_ua = 0.0002647, vddl_fall_threshold_v = 0.80249, atest_vbe_mv = 720 | 2 of 2 | none |
-| sf_hot | 0 | 0.682 | check_points = 15, line_low_worst_mv = 0.026711, line_high_worst_mv = 0.043, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vdd_ua = 0.10333, iq_vddl_ua = 0.011861, iq_vdd_vddl_down_ua = 0.10146, vddl_fall_threshold_v = 0.61135, atest_vbe_mv = 719.97 | 2 of 2 | none |
+| ss_cold_3v6 | 0 | 1.0294 | check_points = 18, line_low_worst_mv = 0.0052823, line_high_worst_mv = 0.006, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.463e-05, vddl_fall_threshold_v = 0.9913, atest_vbe_mv = 833.31, atest_vbe_err_mv = 0.0177 | 2 of 2 | none |
+| ss_hot_2v7 | 0 | 0.78017 | check_points = 18, line_low_worst_mv = 0.098339, line_high_worst_mv = 0.044, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.0010631, vddl_fall_threshold_v = 0.70131, atest_vbe_mv = 550.51, atest_vbe_err_mv = 0.0323 | 2 of 2 | none |
+| ff_hot_2v7 | 0 | 0.72912 | check_points = 18, line_low_worst_mv = 0.014606, line_high_worst_mv = 0.017, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.005508, vddl_fall_threshold_v = 0.66392, atest_vbe_mv = 548.96, atest_vbe_err_mv = 0.0283 | 2 of 2 | none |
+| ff_cold_3v6 | 0 | 0.97593 | check_points = 18, line_low_worst_mv = 0.025196, line_high_worst_mv = 0.011, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.4906e-05, vddl_fall_threshold_v = 0.94339, atest_vbe_mv = 831.79, atest_vbe_err_mv = 0.016 | 2 of 2 | none |
+| ss_rlow_cold | 0 | 0.96132 | check_points = 18, line_low_worst_mv = 0.047315, line_high_worst_mv = 0.06, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.5067e-05, vddl_fall_threshold_v = 0.8975, atest_vbe_mv = 832.73, atest_vbe_err_mv = 0.0365 | 2 of 2 | none |
+| ss_rlow_hot | 0 | 0.77568 | check_points = 18, line_low_worst_mv = 0.036692, line_high_worst_mv = 0.017, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.00091757, vddl_fall_threshold_v = 0.70639, atest_vbe_mv = 549.77, atest_vbe_err_mv = 0.0321 | 2 of 2 | none |
+| ff_rhigh_cold | 0 | 0.97816 | check_points = 18, line_low_worst_mv = 0.040286, line_high_worst_mv = 0.039, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.8193e-05, vddl_fall_threshold_v = 0.9412, atest_vbe_mv = 832.33, atest_vbe_err_mv = 0.016 | 2 of 2 | none |
+| ff_rhigh_hot | 0 | 0.80454 | check_points = 18, line_low_worst_mv = 0.06161, line_high_worst_mv = 0.044, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.0055076, vddl_fall_threshold_v = 0.75638, atest_vbe_mv = 549.78, atest_vbe_err_mv = 0.0185 | 2 of 2 | none |
+| fs_cold | 0 | 1.0755 | check_points = 18, line_low_worst_mv = 0.045515, line_high_worst_mv = 0.04, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.4572e-05, vddl_fall_threshold_v = 1.0402, atest_vbe_mv = 833.45, atest_vbe_err_mv = 0.0177 | 2 of 2 | none |
+| fs_hot | 0 | 0.9004 | check_points = 18, line_low_worst_mv = 0.060198, line_high_worst_mv = 0.012, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.00048485, vddl_fall_threshold_v = 0.85477, atest_vbe_mv = 550.39, atest_vbe_err_mv = 0.0203 | 2 of 2 | none |
+| sf_cold | 0 | 0.8659 | check_points = 18, line_low_worst_mv = 0.050562, line_high_worst_mv = 0.009, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 4.6685e-05, vddl_fall_threshold_v = 0.8028, atest_vbe_mv = 830.15, atest_vbe_err_mv = 0.0299 | 2 of 2 | none |
+| sf_hot | 0 | 0.68201 | check_points = 18, line_low_worst_mv = 0.020159, line_high_worst_mv = 0.042, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.011863, vddl_fall_threshold_v = 0.61117, atest_vbe_mv = 547.96, atest_vbe_err_mv = 0.0281 | 2 of 2 | none |
 
 ## testmode
 
@@ -226,20 +237,20 @@ Blocks: test_mux, and the su_off clamp and release. The test channels through th
 
 Each case: `signoff sim benches/crossings.toml testmode --corner CROSSING -j 1 --out build/crossings/testmode/CROSSING`
 
-| Crossing | testport_after_vddl_first (codes) | vref_clamped (mV) | bias_channel_clamped (nA) | release_settle (us) | atest_vbe (mV) | atest_ptat (%) | atest_bias (%) | vddl_cycle_keeps_reset_state (%) | vdd_dropout (%) | Other figures | Rows met | Rows missed |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v6 | 7.9992 | 0.00017266 | 0.054656 | 7.3799 | 0.0177 | -0.015064 | -2.8006e-05 | 0 | 0 | vref_pins = 1.2067, vref_override = 1.2374, unit_low = 1.1951, unit_high = 1.1989, vref_clamped = -1.7266e-07, atest_clamped = 5.4656e-11, atest_vbe = 0.83333, vbe_node = 0.83335, atest_ptat = 0.16925, core_top = 0.8334, core_bottom = 0.79108, atest_bias = 3.5706e-06, bias_out = 3.5706e-06, vref_vddl_cycle = 1.2067, vref_dropout = 1.2067 | 9 of 9 | none |
-| ss_hot_2v7 | 8.0009 | 0.00055599 | 0.17436 | 6.1316 | 0.0326 | -0.022688 | -0.0061003 | 8.3879e-05 | 0 | vref_pins = 1.1922, vref_override = 1.2451, unit_low = 1.1723, unit_high = 1.1789, vref_clamped = -5.5599e-07, atest_clamped = -1.7436e-10, atest_vbe = 0.55061, vbe_node = 0.55064, atest_ptat = 0.29084, core_top = 0.55069, core_bottom = 0.47797, atest_bias = 5.6715e-06, bias_out = 5.6718e-06, vref_vddl_cycle = 1.1922, vref_dropout = 1.1922 | 9 of 9 | none |
-| ff_hot_2v7 | 8.0003 | 0.00060995 | 0.96313 | 2.7269 | 0.0299 | -0.016575 | -0.014782 | 0 | 0 | vref_pins = 1.1914, vref_override = 1.2444, unit_low = 1.1716, unit_high = 1.1782, vref_clamped = -6.0995e-07, atest_clamped = -9.6313e-10, atest_vbe = 0.54893, vbe_node = 0.54896, atest_ptat = 0.29135, core_top = 0.549, core_bottom = 0.47615, atest_bias = 7.5013e-06, bias_out = 7.5024e-06, vref_vddl_cycle = 1.1914, vref_dropout = 1.1914 | 9 of 9 | none |
-| ff_cold_3v6 | 7.9995 | 0.00018882 | 0.067265 | 5.9451 | 0.016 | -0.0091564 | -0.00040306 | 0 | 0 | vref_pins = 1.205, vref_override = 1.2358, unit_low = 1.1935, unit_high = 1.1974, vref_clamped = -1.8882e-07, atest_clamped = 6.7265e-11, atest_vbe = 0.83177, vbe_node = 0.83178, atest_ptat = 0.16926, core_top = 0.83182, core_bottom = 0.7895, atest_bias = 4.7139e-06, bias_out = 4.7139e-06, vref_vddl_cycle = 1.205, vref_dropout = 1.205 | 9 of 9 | none |
-| ss_rlow_cold | 8.0003 | 0.00024083 | 0.060908 | 5.8181 | 0.0364 | -0.026407 | -0.00027381 | 0 | 0 | vref_pins = 1.206, vref_override = 1.2368, unit_low = 1.1945, unit_high = 1.1983, vref_clamped = -2.4083e-07, atest_clamped = 6.0908e-11, atest_vbe = 0.83276, vbe_node = 0.83279, atest_ptat = 0.16923, core_top = 0.83282, core_bottom = 0.7905, atest_bias = 4.7478e-06, bias_out = 4.7478e-06, vref_vddl_cycle = 1.206, vref_dropout = 1.206 | 9 of 9 | none |
-| ss_rlow_hot | 7.9997 | 0.00067781 | 0.17554 | 4.3324 | 0.0325 | -0.018042 | -0.0046819 | 0 | 0 | vref_pins = 1.1927, vref_override = 1.2458, unit_low = 1.1728, unit_high = 1.1794, vref_clamped = -6.7781e-07, atest_clamped = -1.7554e-10, atest_vbe = 0.54981, vbe_node = 0.54984, atest_ptat = 0.29149, core_top = 0.54988, core_bottom = 0.477, atest_bias = 7.5607e-06, bias_out = 7.561e-06, vref_vddl_cycle = 1.1927, vref_dropout = 1.1927 | 9 of 9 | none |
-| ff_rhigh_cold | 8.001 | 0.0001596 | 0.054458 | 7.2382 | 0.016 | -0.013237 | -0.00067729 | 0 | 0 | vref_pins = 1.2054, vref_override = 1.2362, unit_low = 1.1939, unit_high = 1.1978, vref_clamped = -1.596e-07, atest_clamped = 5.4458e-11, atest_vbe = 0.83231, vbe_node = 0.83233, atest_ptat = 0.1692, core_top = 0.83238, core_bottom = 0.79008, atest_bias = 3.5435e-06, bias_out = 3.5436e-06, vref_vddl_cycle = 1.2054, vref_dropout = 1.2054 | 9 of 9 | none |
-| ff_rhigh_hot | 7.9995 | 0.00039679 | 0.95232 | 7.4058 | 0.0196 | -0.01403 | -0.019079 | 0 | 0 | vref_pins = 1.191, vref_override = 1.2438, unit_low = 1.1712, unit_high = 1.1778, vref_clamped = -3.9679e-07, atest_clamped = -9.5232e-10, atest_vbe = 0.54975, vbe_node = 0.54977, atest_ptat = 0.29077, core_top = 0.54983, core_bottom = 0.47712, atest_bias = 5.6281e-06, bias_out = 5.6292e-06, vref_vddl_cycle = 1.191, vref_dropout = 1.191 | 9 of 9 | none |
-| fs_cold | 7.9995 | 0.00019613 | 0.058101 | 6.4635 | 0.0177 | -0.010926 | 0.00037074 | 0 | 0 | vref_pins = 1.2069, vref_override = 1.2377, unit_low = 1.1953, unit_high = 1.1991, vref_clamped = -1.9613e-07, atest_clamped = 5.8101e-11, atest_vbe = 0.83341, vbe_node = 0.83342, atest_ptat = 0.16931, core_top = 0.83347, core_bottom = 0.79114, atest_bias = 4.0459e-06, bias_out = 4.0459e-06, vref_vddl_cycle = 1.2069, vref_dropout = 1.2069 | 9 of 9 | none |
-| fs_hot | 7.9998 | 0.00039916 | 0.0561 | 6.496 | 0.0203 | -0.012669 | -0.0032642 | 0 | 0 | vref_pins = 1.1928, vref_override = 1.2457, unit_low = 1.1727, unit_high = 1.1794, vref_clamped = -3.9916e-07, atest_clamped = -5.61e-11, atest_vbe = 0.55034, vbe_node = 0.55036, atest_ptat = 0.29122, core_top = 0.55041, core_bottom = 0.4776, atest_bias = 6.4332e-06, bias_out = 6.4334e-06, vref_vddl_cycle = 1.1928, vref_dropout = 1.1928 | 9 of 9 | none |
-| sf_cold | 7.999 | 0.0002043 | 0.063098 | 6.9096 | 0.0299 | -0.030639 | -0.0012626 | 0 | 0 | vref_pins = 1.2028, vref_override = 1.2336, unit_low = 1.1915, unit_high = 1.1953, vref_clamped = -2.043e-07, atest_clamped = 6.3098e-11, atest_vbe = 0.8302, vbe_node = 0.83023, atest_ptat = 0.16901, core_top = 0.83026, core_bottom = 0.788, atest_bias = 4.0392e-06, bias_out = 4.0393e-06, vref_vddl_cycle = 1.2028, vref_dropout = 1.2028 | 9 of 9 | none |
-| sf_hot | 8.0009 | 0.00056372 | 2.0929 | 3.696 | 0.0333 | -0.01998 | -0.033942 | 0 | 0 | vref_pins = 1.189, vref_override = 1.2418, unit_low = 1.1693, unit_high = 1.1759, vref_clamped = -5.6372e-07, atest_clamped = -2.0929e-09, atest_vbe = 0.548, vbe_node = 0.54803, atest_ptat = 0.29073, core_top = 0.54807, core_bottom = 0.47538, atest_bias = 6.4205e-06, bias_out = 6.4227e-06, vref_vddl_cycle = 1.189, vref_dropout = 1.189 | 9 of 9 | none |
+| Crossing | testport_after_vddl_first (codes) | vref_clamped (mV) | bias_channel_clamped (nA) | release_settle (us) | atest_vbe (mV) | atest_ptat (%) | atest_bias (%) | vref_clamped_before_cycle (mV) | vddl_cycle_keeps_reset_state (%) | testport_after_reset (codes) | vdd_dropout (%) | release_overshoot (%) | dnw_above_pwell_release (mV) | Other figures | Rows met | Rows missed |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_3v6 | run failed: vref_pins=1.2062, vref_override=1.237, unit_low=1.1947, unit_high=1.1985, vref_clamped=-1.4684e-07, atest_clamped=3.0106e-11, atest_vbe=0.83331, vbe_node=0.83332, atest_ptat=0.16907, core_top=0.8334, core_bottom=0.79108, atest_bias=3.5668e-06, bias_out=3.5668e-06, vref_cycle_clamped=3.3727e-07, vref_vddl_cycle=1.2062, vref_word=1.237, unit_low_word=1.1947, unit_high_word=1.1985, vref_in_dropout=0.013682, vref_dropout=1.237, trim_span_codes=7.999, vref_clamped_mv=0.00014684, atest_clamped_na=0.030106, atest_vbe_err_mv=0.0178, atest_ptat_err_pct=-0.12246, atest_bias_err_pct=-0.00011215, cycle_clamped_mv=0.00033727, vddl_cycle_err_pct=0, reset_span_codes=7.999, dropout_vref_mv=13.682 and 5 more; signoff printed: missed on the schematic: 9.617 % (at most 5) at ss_cold_3v6 row dnw_above_pwell_release, met on the schematic: 2764.222 mV (at least 0) at ss_cold_3v6 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_cold_3v6/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| ss_hot_2v7 | run failed: vref_pins=1.1919, vref_override=1.2448, unit_low=1.172, unit_high=1.1786, vref_clamped=-4.4727e-07, atest_clamped=-1.377e-10, atest_vbe=0.5506, vbe_node=0.55063, atest_ptat=0.29071, core_top=0.5507, core_bottom=0.47797, atest_bias=5.6691e-06, bias_out=5.6693e-06, vref_cycle_clamped=2.1275e-06, vref_vddl_cycle=1.1919, vref_word=1.2448, unit_low_word=1.172, unit_high_word=1.1786, vref_in_dropout=0.025162, vref_dropout=1.2448, trim_span_codes=8.0029, vref_clamped_mv=0.00044727, atest_clamped_na=0.1377, atest_vbe_err_mv=0.0323, atest_ptat_err_pct=-0.078504, atest_bias_err_pct=-0.0042333, cycle_clamped_mv=0.0021275, vddl_cycle_err_pct=0.001678, reset_span_codes=7.9998, dropout_vref_mv=25.162 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ss_hot_2v7 row dnw_above_pwell_release, met on the schematic: 2148.646 mV (at least 0) at ss_hot_2v7 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_hot_2v7/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| ff_hot_2v7 | run failed: vref_pins=1.1919, vref_override=1.2449, unit_low=1.1721, unit_high=1.1787, vref_clamped=-5.2145e-07, atest_clamped=-5.8479e-10, atest_vbe=0.54896, vbe_node=0.54899, atest_ptat=0.29157, core_top=0.54901, core_bottom=0.47615, atest_bias=7.5075e-06, bias_out=7.5082e-06, vref_cycle_clamped=-2.0389e-06, vref_vddl_cycle=1.1919, vref_word=1.2449, unit_low_word=1.1721, unit_high_word=1.1787, vref_in_dropout=0.018935, vref_dropout=1.2449, trim_span_codes=8.0003, vref_clamped_mv=0.00052145, atest_clamped_na=0.58479, atest_vbe_err_mv=0.0283, atest_ptat_err_pct=0.050991, atest_bias_err_pct=-0.0086573, cycle_clamped_mv=0.0020389, vddl_cycle_err_pct=0, reset_span_codes=8.0003, dropout_vref_mv=18.935 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ff_hot_2v7 row dnw_above_pwell_release, met on the schematic: 2150.132 mV (at least 0) at ff_hot_2v7 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_hot_2v7/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| ff_cold_3v6 | run failed: vref_pins=1.2053, vref_override=1.2361, unit_low=1.1939, unit_high=1.1977, vref_clamped=-1.691e-07, atest_clamped=3.0802e-11, atest_vbe=0.83179, vbe_node=0.8318, atest_ptat=0.16942, core_top=0.83182, core_bottom=0.7895, atest_bias=4.7182e-06, bias_out=4.7182e-06, vref_cycle_clamped=-6.2242e-07, vref_vddl_cycle=1.2053, vref_word=1.2361, unit_low_word=1.1939, unit_high_word=1.1977, vref_in_dropout=0.013456, vref_dropout=1.2361, trim_span_codes=7.9984, vref_clamped_mv=0.0001691, atest_clamped_na=0.030802, atest_vbe_err_mv=0.016, atest_ptat_err_pct=0.081698, atest_bias_err_pct=-0.00044508, cycle_clamped_mv=0.00062242, vddl_cycle_err_pct=0, reset_span_codes=7.9984, dropout_vref_mv=13.456 and 5 more; signoff printed: missed on the schematic: 9.494 % (at most 5) at ff_cold_3v6 row dnw_above_pwell_release, met on the schematic: 2767.629 mV (at least 0) at ff_cold_3v6 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_cold_3v6/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| ss_rlow_cold | run failed: vref_pins=1.2057, vref_override=1.2364, unit_low=1.1941, unit_high=1.1979, vref_clamped=-2.1629e-07, atest_clamped=2.5381e-11, atest_vbe=0.83274, vbe_node=0.83277, atest_ptat=0.16907, core_top=0.83282, core_bottom=0.7905, atest_bias=4.7433e-06, bias_out=4.7433e-06, vref_cycle_clamped=-7.9044e-07, vref_vddl_cycle=1.2057, vref_word=1.2364, unit_low_word=1.1941, unit_high_word=1.1979, vref_in_dropout=0.01387, vref_dropout=1.2364, trim_span_codes=7.9992, vref_clamped_mv=0.00021629, atest_clamped_na=0.025381, atest_vbe_err_mv=0.0364, atest_ptat_err_pct=-0.12158, atest_bias_err_pct=-0.00010541, cycle_clamped_mv=0.00079044, vddl_cycle_err_pct=0, reset_span_codes=7.9992, dropout_vref_mv=13.87 and 5 more; signoff printed: met on the schematic: 4.78 % (at most 5) at ss_rlow_cold row dnw_above_pwell_release, met on the schematic: 1866.627 mV (at least 0) at ss_rlow_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_rlow_cold/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| ss_rlow_hot | run failed: vref_pins=1.1925, vref_override=1.2455, unit_low=1.1725, unit_high=1.1791, vref_clamped=-5.8623e-07, atest_clamped=-1.426e-10, atest_vbe=0.5498, vbe_node=0.54983, atest_ptat=0.29137, core_top=0.54989, core_bottom=0.477, atest_bias=7.5576e-06, bias_out=7.5579e-06, vref_cycle_clamped=-2.2917e-06, vref_vddl_cycle=1.1925, vref_word=1.2455, unit_low_word=1.1725, unit_high_word=1.1791, vref_in_dropout=0.018609, vref_dropout=1.2455, trim_span_codes=8.0006, vref_clamped_mv=0.00058623, atest_clamped_na=0.1426, atest_vbe_err_mv=0.0322, atest_ptat_err_pct=-0.068355, atest_bias_err_pct=-0.0031358, cycle_clamped_mv=0.0022917, vddl_cycle_err_pct=0.00033544, reset_span_codes=8, dropout_vref_mv=18.609 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ss_rlow_hot row dnw_above_pwell_release, met on the schematic: 2149.244 mV (at least 0) at ss_rlow_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_rlow_hot/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| ff_rhigh_cold | run failed: vref_pins=1.2058, vref_override=1.2366, unit_low=1.1943, unit_high=1.1982, vref_clamped=-1.3827e-07, atest_clamped=3.2602e-11, atest_vbe=0.83233, vbe_node=0.83235, atest_ptat=0.16937, core_top=0.83238, core_bottom=0.79008, atest_bias=3.5472e-06, bias_out=3.5472e-06, vref_cycle_clamped=5.5297e-07, vref_vddl_cycle=1.2058, vref_word=1.2366, unit_low_word=1.1943, unit_high_word=1.1982, vref_in_dropout=0.018167, vref_dropout=1.2366, trim_span_codes=7.9987, vref_clamped_mv=0.00013827, atest_clamped_na=0.032602, atest_vbe_err_mv=0.016, atest_ptat_err_pct=0.088761, atest_bias_err_pct=-0.00076117, cycle_clamped_mv=0.00055297, vddl_cycle_err_pct=0, reset_span_codes=7.9987, dropout_vref_mv=18.167 and 5 more; signoff printed: missed on the schematic: 8.419 % (at most 5) at ff_rhigh_cold row dnw_above_pwell_release, met on the schematic: 2762.55 mV (at least 0) at ff_rhigh_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_rhigh_cold/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| ff_rhigh_hot | run failed: vref_pins=1.1916, vref_override=1.2445, unit_low=1.1718, unit_high=1.1784, vref_clamped=-3.34e-07, atest_clamped=-5.799e-10, atest_vbe=0.54979, vbe_node=0.5498, atest_ptat=0.29104, core_top=0.54984, core_bottom=0.47713, atest_bias=5.6336e-06, bias_out=5.6343e-06, vref_cycle_clamped=1.4304e-06, vref_vddl_cycle=1.1916, vref_word=1.2445, unit_low_word=1.1718, unit_high_word=1.1784, vref_in_dropout=0.021034, vref_dropout=1.2445, trim_span_codes=8.0008, vref_clamped_mv=0.000334, atest_clamped_na=0.5799, atest_vbe_err_mv=0.0184, atest_ptat_err_pct=0.064673, atest_bias_err_pct=-0.01127, cycle_clamped_mv=0.0014304, vddl_cycle_err_pct=0, reset_span_codes=8.0008, dropout_vref_mv=21.034 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ff_rhigh_hot row dnw_above_pwell_release, met on the schematic: 3049.515 mV (at least 0) at ff_rhigh_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_rhigh_hot/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| fs_cold | run failed: vref_pins=1.2077, vref_override=1.2385, unit_low=1.196, unit_high=1.1999, vref_clamped=-1.7335e-07, atest_clamped=3.1003e-11, atest_vbe=0.83345, vbe_node=0.83346, atest_ptat=0.16964, core_top=0.83347, core_bottom=0.79114, atest_bias=4.054e-06, bias_out=4.054e-06, vref_cycle_clamped=-6.0902e-07, vref_vddl_cycle=1.2077, vref_word=1.2385, unit_low_word=1.196, unit_high_word=1.1999, vref_in_dropout=0.0061323, vref_dropout=1.2385, trim_span_codes=8.001, vref_clamped_mv=0.00017335, atest_clamped_na=0.031003, atest_vbe_err_mv=0.0177, atest_ptat_err_pct=0.18763, atest_bias_err_pct=0.00029601, cycle_clamped_mv=0.00060902, vddl_cycle_err_pct=0, reset_span_codes=8.001, dropout_vref_mv=6.1323 and 5 more; signoff printed: missed on the schematic: 13.932 % (at most 5) at fs_cold row dnw_above_pwell_release, met on the schematic: 2764.181 mV (at least 0) at fs_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/fs_cold/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| fs_hot | run failed: vref_pins=1.1938, vref_override=1.2468, unit_low=1.1737, unit_high=1.1804, vref_clamped=-3.1154e-07, atest_clamped=-6.5862e-11, atest_vbe=0.55039, vbe_node=0.55041, atest_ptat=0.29165, core_top=0.55042, core_bottom=0.4776, atest_bias=6.4428e-06, bias_out=6.443e-06, vref_cycle_clamped=2.1331e-07, vref_vddl_cycle=1.1938, vref_word=1.2468, unit_low_word=1.1737, unit_high_word=1.1804, vref_in_dropout=0.013582, vref_dropout=1.2468, trim_span_codes=7.9997, vref_clamped_mv=0.00031154, atest_clamped_na=0.065862, atest_vbe_err_mv=0.0202, atest_ptat_err_pct=0.12551, atest_bias_err_pct=-0.0024057, cycle_clamped_mv=0.00021331, vddl_cycle_err_pct=0, reset_span_codes=7.9997, dropout_vref_mv=13.582 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at fs_hot row dnw_above_pwell_release, met on the schematic: 3048.844 mV (at least 0) at fs_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/fs_hot/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| sf_cold | run failed: vref_pins=1.2021, vref_override=1.2327, unit_low=1.1907, unit_high=1.1945, vref_clamped=-1.6901e-07, atest_clamped=2.7024e-11, atest_vbe=0.83016, vbe_node=0.83019, atest_ptat=0.16867, core_top=0.83026, core_bottom=0.788, atest_bias=4.0311e-06, bias_out=4.0311e-06, vref_cycle_clamped=-1.9836e-07, vref_vddl_cycle=1.2021, vref_word=1.2327, unit_low_word=1.1907, unit_high_word=1.1945, vref_in_dropout=0.025439, vref_dropout=1.2327, trim_span_codes=7.9997, vref_clamped_mv=0.00016901, atest_clamped_na=0.027024, atest_vbe_err_mv=0.0299, atest_ptat_err_pct=-0.23145, atest_bias_err_pct=-0.0011411, cycle_clamped_mv=0.00019836, vddl_cycle_err_pct=8.3191e-05, reset_span_codes=7.9995, dropout_vref_mv=25.439 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at sf_cold row dnw_above_pwell_release, met on the schematic: 1869.265 mV (at least 0) at sf_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/sf_cold/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| sf_hot | run failed: vref_pins=1.1882, vref_override=1.2411, unit_low=1.1686, unit_high=1.1752, vref_clamped=-4.6882e-07, atest_clamped=-1.2226e-09, atest_vbe=0.54797, vbe_node=0.548, atest_ptat=0.29042, core_top=0.54809, core_bottom=0.47538, atest_bias=6.4146e-06, bias_out=6.4159e-06, vref_cycle_clamped=-7.5559e-07, vref_vddl_cycle=1.1882, vref_word=1.2411, unit_low_word=1.1686, unit_high_word=1.1752, vref_in_dropout=0.028249, vref_dropout=1.2411, trim_span_codes=8.002, vref_clamped_mv=0.00046882, atest_clamped_na=1.2226, atest_vbe_err_mv=0.0281, atest_ptat_err_pct=-0.13644, atest_bias_err_pct=-0.019187, cycle_clamped_mv=0.00075559, vddl_cycle_err_pct=0.00058911, reset_span_codes=8.0009, dropout_vref_mv=28.249 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at sf_hot row dnw_above_pwell_release, met on the schematic: 2151.171 mV (at least 0) at sf_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/sf_hot/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
 
 ## psrr
 
@@ -249,15 +260,15 @@ Each case: `signoff sim benches/crossings.toml psrr --corner CROSSING -j 1 --out
 
 | Crossing | psrr_10k, stretch (dB) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|
-| ss_cold_3v6 | 39.767 | tap_psrr_db = 39.793 | stretch only | psrr_10k 39.767 (stretch) |
-| ss_hot_2v7 | 38.947 | tap_psrr_db = 38.95 | stretch only | psrr_10k 38.947 (stretch) |
-| ff_hot_2v7 | 41.365 | tap_psrr_db = 41.359 | stretch only | psrr_10k 41.365 (stretch) |
-| ff_cold_3v6 | 42.247 | tap_psrr_db = 42.242 | stretch only | psrr_10k 42.247 (stretch) |
-| ss_rlow_cold | 39.935 | tap_psrr_db = 39.935 | stretch only | psrr_10k 39.935 (stretch) |
-| ss_rlow_hot | 41.149 | tap_psrr_db = 41.148 | stretch only | psrr_10k 41.149 (stretch) |
-| ff_rhigh_cold | 39.781 | tap_psrr_db = 39.774 | stretch only | psrr_10k 39.781 (stretch) |
-| ff_rhigh_hot | 39.318 | tap_psrr_db = 39.311 | stretch only | psrr_10k 39.318 (stretch) |
-| fs_cold | 40.913 | tap_psrr_db = 40.906 | stretch only | psrr_10k 40.913 (stretch) |
-| fs_hot | 40.38 | tap_psrr_db = 40.373 | stretch only | psrr_10k 40.38 (stretch) |
-| sf_cold | 38.545 | tap_psrr_db = 38.536 | stretch only | psrr_10k 38.545 (stretch) |
-| sf_hot | 39.974 | tap_psrr_db = 39.967 | stretch only | psrr_10k 39.974 (stretch) |
+| ss_cold_3v6 | 38.222 | tap_psrr_db = 38.216 | stretch only | psrr_10k 38.222 (stretch) |
+| ss_hot_2v7 | 37.381 | tap_psrr_db = 37.374 | stretch only | psrr_10k 37.381 (stretch) |
+| ff_hot_2v7 | 39.809 | tap_psrr_db = 39.804 | stretch only | psrr_10k 39.809 (stretch) |
+| ff_cold_3v6 | 40.684 | tap_psrr_db = 40.679 | stretch only | psrr_10k 40.684 (stretch) |
+| ss_rlow_cold | 38.678 | tap_psrr_db = 38.671 | stretch only | psrr_10k 38.678 (stretch) |
+| ss_rlow_hot | 39.606 | tap_psrr_db = 39.6 | stretch only | psrr_10k 39.606 (stretch) |
+| ff_rhigh_cold | 38.223 | tap_psrr_db = 38.217 | stretch only | psrr_10k 38.223 (stretch) |
+| ff_rhigh_hot | 37.714 | tap_psrr_db = 37.708 | stretch only | psrr_10k 37.714 (stretch) |
+| fs_cold | 39.311 | tap_psrr_db = 39.305 | stretch only | psrr_10k 39.311 (stretch) |
+| fs_hot | 38.74 | tap_psrr_db = 38.735 | stretch only | psrr_10k 38.74 (stretch) |
+| sf_cold | 37.336 | tap_psrr_db = 37.328 | stretch only | psrr_10k 37.336 (stretch) |
+| sf_hot | 38.445 | tap_psrr_db = 38.439 | stretch only | psrr_10k 38.445 (stretch) |
