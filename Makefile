@@ -22,7 +22,7 @@ CORE_CELLS := ptat_core startup
 layout: $(CORE_CELLS:%=build/layout/%.gds)
 
 # Magic reports a script error and still exits 0, so the old GDS goes first.
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1

@@ -92,7 +92,7 @@ While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`
 |---|---|
 | spice/ | one subcircuit a block, and the analog top scabgr.spice; out_branch.spice is typed out by gen_out_branch.py |
 | rtl/ | scabgr_ctrl.sv, the serial test controller |
-| layout/ | Magic scripts of the drawn core (ptat_core.tcl, startup.tcl) and png.py, which draws their pictures |
+| layout/ | Magic scripts of the drawn core (ptat_core.tcl, startup.tcl), their shared drawing helpers (draw.tcl), and png.py, which draws their pictures |
 | benches/ | ngspice decks, the command benches (trim.py, tc.py), the stimulus generators with their generated .inc files, and the crossings (crossings.toml, crossings.py) |
 | scabgr/ | measurements (box TC, settling, overshoot, phase margin, trim search), the figures of the benches' waveforms (post.py), the wrdata reader and the deck builder of the command benches |
 | tests/ | pytest tests of the measurements and of the crossings script; tests/cases holds their inputs, tests/faults the planted faults |
