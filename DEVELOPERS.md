@@ -8,7 +8,7 @@ PMOS devices that see more than about 1 V of VSD must stay out of the 2 to 4 um 
 
 ## Layout
 
-The PTAT cell and its start-up are drawn. layout/ptat_core.tcl and layout/startup.tcl place the kit's own device layouts with Magic's sky130 generators and draw the wires between them on a fixed grid. `make layout` builds build/layout/ptat_core.gds and build/layout/startup.gds, which are never committed, and `make pictures` remakes doc/layout_ptat_core.png and doc/layout_startup.png from them.
+The PTAT cell and its start-up are drawn. layout/ptat_core.tcl and layout/startup.tcl, with the helpers of layout/draw.tcl, place the kit's own device layouts with Magic's sky130 generators and draw the wires between them on a fixed grid. `make layout` builds build/layout/ptat_core.gds and build/layout/startup.gds, which are never committed, and `make pictures` remakes doc/layout_ptat_core.png and doc/layout_startup.png from them.
 
 | Cell | Size (um) | Area (um2) | Arrangement |
 |---|---|---|---|

@@ -13,7 +13,7 @@ The kit's pnp has no process corner. Its parameters sit in the device's own subc
 them, so the spread of VBE comes only from temperature and mismatch. These runs have no mismatch, so VBE moves here
 only with temperature and with the current that the core gives it.
 
-This run was made on 2026-12-25 with `make crossings` (98 runs, two at a time, 15.8 min).
+This run was made on 2026-12-25 with `make crossings` (98 runs, two at a time, 18.4 min).
 
 ## Crossings run
 
@@ -63,6 +63,10 @@ Binding rows missed at a crossing:
 
 - ibias_ptat (top) at ff_cold_3v6: 21.482 %, against at least -20, at most 20.
 - ibias_ptat (top) at ss_rlow_cold: 22.127 %, against at least -20, at most 20.
+- release_overshoot (testmode) at ss_cold_3v6: 9.617 %, against at most 5.
+- release_overshoot (testmode) at ff_cold_3v6: 9.494 %, against at most 5.
+- release_overshoot (testmode) at ff_rhigh_cold: 8.419 %, against at most 5.
+- release_overshoot (testmode) at fs_cold: 13.932 %, against at most 5.
 
 Stretch rows missed:
 
@@ -81,18 +85,7 @@ Stretch rows missed:
 
 Runs that failed:
 
-- testmode at ss_cold_3v6: the run failed (vref_pins=1.2062, vref_override=1.237, unit_low=1.1947, unit_high=1.1985, vref_clamped=-1.4684e-07, atest_clamped=3.0106e-11, atest_vbe=0.83331, vbe_node=0.83332, atest_ptat=0.16907, core_top=0.8334, core_bottom=0.79108, atest_bias=3.5668e-06, bias_out=3.5668e-06, vref_cycle_clamped=3.3727e-07, vref_vddl_cycle=1.2062, vref_word=1.237, unit_low_word=1.1947, unit_high_word=1.1985, vref_in_dropout=0.013682, vref_dropout=1.237, trim_span_codes=7.999, vref_clamped_mv=0.00014684, atest_clamped_na=0.030106, atest_vbe_err_mv=0.0178, atest_ptat_err_pct=-0.12246, atest_bias_err_pct=-0.00011215, cycle_clamped_mv=0.00033727, vddl_cycle_err_pct=0, reset_span_codes=7.999, dropout_vref_mv=13.682 and 5 more; signoff printed: missed on the schematic: 9.617 % (at most 5) at ss_cold_3v6 row dnw_above_pwell_release, met on the schematic: 2764.222 mV (at least 0) at ss_cold_3v6 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_cold_3v6/spec).
-- testmode at ss_hot_2v7: the run failed (vref_pins=1.1919, vref_override=1.2448, unit_low=1.172, unit_high=1.1786, vref_clamped=-4.4727e-07, atest_clamped=-1.377e-10, atest_vbe=0.5506, vbe_node=0.55063, atest_ptat=0.29071, core_top=0.5507, core_bottom=0.47797, atest_bias=5.6691e-06, bias_out=5.6693e-06, vref_cycle_clamped=2.1275e-06, vref_vddl_cycle=1.1919, vref_word=1.2448, unit_low_word=1.172, unit_high_word=1.1786, vref_in_dropout=0.025162, vref_dropout=1.2448, trim_span_codes=8.0029, vref_clamped_mv=0.00044727, atest_clamped_na=0.1377, atest_vbe_err_mv=0.0323, atest_ptat_err_pct=-0.078504, atest_bias_err_pct=-0.0042333, cycle_clamped_mv=0.0021275, vddl_cycle_err_pct=0.001678, reset_span_codes=7.9998, dropout_vref_mv=25.162 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ss_hot_2v7 row dnw_above_pwell_release, met on the schematic: 2148.646 mV (at least 0) at ss_hot_2v7 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_hot_2v7/spec).
-- testmode at ff_hot_2v7: the run failed (vref_pins=1.1919, vref_override=1.2449, unit_low=1.1721, unit_high=1.1787, vref_clamped=-5.2145e-07, atest_clamped=-5.8479e-10, atest_vbe=0.54896, vbe_node=0.54899, atest_ptat=0.29157, core_top=0.54901, core_bottom=0.47615, atest_bias=7.5075e-06, bias_out=7.5082e-06, vref_cycle_clamped=-2.0389e-06, vref_vddl_cycle=1.1919, vref_word=1.2449, unit_low_word=1.1721, unit_high_word=1.1787, vref_in_dropout=0.018935, vref_dropout=1.2449, trim_span_codes=8.0003, vref_clamped_mv=0.00052145, atest_clamped_na=0.58479, atest_vbe_err_mv=0.0283, atest_ptat_err_pct=0.050991, atest_bias_err_pct=-0.0086573, cycle_clamped_mv=0.0020389, vddl_cycle_err_pct=0, reset_span_codes=8.0003, dropout_vref_mv=18.935 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ff_hot_2v7 row dnw_above_pwell_release, met on the schematic: 2150.132 mV (at least 0) at ff_hot_2v7 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_hot_2v7/spec).
-- testmode at ff_cold_3v6: the run failed (vref_pins=1.2053, vref_override=1.2361, unit_low=1.1939, unit_high=1.1977, vref_clamped=-1.691e-07, atest_clamped=3.0802e-11, atest_vbe=0.83179, vbe_node=0.8318, atest_ptat=0.16942, core_top=0.83182, core_bottom=0.7895, atest_bias=4.7182e-06, bias_out=4.7182e-06, vref_cycle_clamped=-6.2242e-07, vref_vddl_cycle=1.2053, vref_word=1.2361, unit_low_word=1.1939, unit_high_word=1.1977, vref_in_dropout=0.013456, vref_dropout=1.2361, trim_span_codes=7.9984, vref_clamped_mv=0.0001691, atest_clamped_na=0.030802, atest_vbe_err_mv=0.016, atest_ptat_err_pct=0.081698, atest_bias_err_pct=-0.00044508, cycle_clamped_mv=0.00062242, vddl_cycle_err_pct=0, reset_span_codes=7.9984, dropout_vref_mv=13.456 and 5 more; signoff printed: missed on the schematic: 9.494 % (at most 5) at ff_cold_3v6 row dnw_above_pwell_release, met on the schematic: 2767.629 mV (at least 0) at ff_cold_3v6 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_cold_3v6/spec).
-- testmode at ss_rlow_cold: the run failed (vref_pins=1.2057, vref_override=1.2364, unit_low=1.1941, unit_high=1.1979, vref_clamped=-2.1629e-07, atest_clamped=2.5381e-11, atest_vbe=0.83274, vbe_node=0.83277, atest_ptat=0.16907, core_top=0.83282, core_bottom=0.7905, atest_bias=4.7433e-06, bias_out=4.7433e-06, vref_cycle_clamped=-7.9044e-07, vref_vddl_cycle=1.2057, vref_word=1.2364, unit_low_word=1.1941, unit_high_word=1.1979, vref_in_dropout=0.01387, vref_dropout=1.2364, trim_span_codes=7.9992, vref_clamped_mv=0.00021629, atest_clamped_na=0.025381, atest_vbe_err_mv=0.0364, atest_ptat_err_pct=-0.12158, atest_bias_err_pct=-0.00010541, cycle_clamped_mv=0.00079044, vddl_cycle_err_pct=0, reset_span_codes=7.9992, dropout_vref_mv=13.87 and 5 more; signoff printed: met on the schematic: 4.78 % (at most 5) at ss_rlow_cold row dnw_above_pwell_release, met on the schematic: 1866.627 mV (at least 0) at ss_rlow_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_rlow_cold/spec).
-- testmode at ss_rlow_hot: the run failed (vref_pins=1.1925, vref_override=1.2455, unit_low=1.1725, unit_high=1.1791, vref_clamped=-5.8623e-07, atest_clamped=-1.426e-10, atest_vbe=0.5498, vbe_node=0.54983, atest_ptat=0.29137, core_top=0.54989, core_bottom=0.477, atest_bias=7.5576e-06, bias_out=7.5579e-06, vref_cycle_clamped=-2.2917e-06, vref_vddl_cycle=1.1925, vref_word=1.2455, unit_low_word=1.1725, unit_high_word=1.1791, vref_in_dropout=0.018609, vref_dropout=1.2455, trim_span_codes=8.0006, vref_clamped_mv=0.00058623, atest_clamped_na=0.1426, atest_vbe_err_mv=0.0322, atest_ptat_err_pct=-0.068355, atest_bias_err_pct=-0.0031358, cycle_clamped_mv=0.0022917, vddl_cycle_err_pct=0.00033544, reset_span_codes=8, dropout_vref_mv=18.609 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ss_rlow_hot row dnw_above_pwell_release, met on the schematic: 2149.244 mV (at least 0) at ss_rlow_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_rlow_hot/spec).
-- testmode at ff_rhigh_cold: the run failed (vref_pins=1.2058, vref_override=1.2366, unit_low=1.1943, unit_high=1.1982, vref_clamped=-1.3827e-07, atest_clamped=3.2602e-11, atest_vbe=0.83233, vbe_node=0.83235, atest_ptat=0.16937, core_top=0.83238, core_bottom=0.79008, atest_bias=3.5472e-06, bias_out=3.5472e-06, vref_cycle_clamped=5.5297e-07, vref_vddl_cycle=1.2058, vref_word=1.2366, unit_low_word=1.1943, unit_high_word=1.1982, vref_in_dropout=0.018167, vref_dropout=1.2366, trim_span_codes=7.9987, vref_clamped_mv=0.00013827, atest_clamped_na=0.032602, atest_vbe_err_mv=0.016, atest_ptat_err_pct=0.088761, atest_bias_err_pct=-0.00076117, cycle_clamped_mv=0.00055297, vddl_cycle_err_pct=0, reset_span_codes=7.9987, dropout_vref_mv=18.167 and 5 more; signoff printed: missed on the schematic: 8.419 % (at most 5) at ff_rhigh_cold row dnw_above_pwell_release, met on the schematic: 2762.55 mV (at least 0) at ff_rhigh_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_rhigh_cold/spec).
-- testmode at ff_rhigh_hot: the run failed (vref_pins=1.1916, vref_override=1.2445, unit_low=1.1718, unit_high=1.1784, vref_clamped=-3.34e-07, atest_clamped=-5.799e-10, atest_vbe=0.54979, vbe_node=0.5498, atest_ptat=0.29104, core_top=0.54984, core_bottom=0.47713, atest_bias=5.6336e-06, bias_out=5.6343e-06, vref_cycle_clamped=1.4304e-06, vref_vddl_cycle=1.1916, vref_word=1.2445, unit_low_word=1.1718, unit_high_word=1.1784, vref_in_dropout=0.021034, vref_dropout=1.2445, trim_span_codes=8.0008, vref_clamped_mv=0.000334, atest_clamped_na=0.5799, atest_vbe_err_mv=0.0184, atest_ptat_err_pct=0.064673, atest_bias_err_pct=-0.01127, cycle_clamped_mv=0.0014304, vddl_cycle_err_pct=0, reset_span_codes=8.0008, dropout_vref_mv=21.034 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ff_rhigh_hot row dnw_above_pwell_release, met on the schematic: 3049.515 mV (at least 0) at ff_rhigh_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_rhigh_hot/spec).
-- testmode at fs_cold: the run failed (vref_pins=1.2077, vref_override=1.2385, unit_low=1.196, unit_high=1.1999, vref_clamped=-1.7335e-07, atest_clamped=3.1003e-11, atest_vbe=0.83345, vbe_node=0.83346, atest_ptat=0.16964, core_top=0.83347, core_bottom=0.79114, atest_bias=4.054e-06, bias_out=4.054e-06, vref_cycle_clamped=-6.0902e-07, vref_vddl_cycle=1.2077, vref_word=1.2385, unit_low_word=1.196, unit_high_word=1.1999, vref_in_dropout=0.0061323, vref_dropout=1.2385, trim_span_codes=8.001, vref_clamped_mv=0.00017335, atest_clamped_na=0.031003, atest_vbe_err_mv=0.0177, atest_ptat_err_pct=0.18763, atest_bias_err_pct=0.00029601, cycle_clamped_mv=0.00060902, vddl_cycle_err_pct=0, reset_span_codes=8.001, dropout_vref_mv=6.1323 and 5 more; signoff printed: missed on the schematic: 13.932 % (at most 5) at fs_cold row dnw_above_pwell_release, met on the schematic: 2764.181 mV (at least 0) at fs_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/fs_cold/spec).
-- testmode at fs_hot: the run failed (vref_pins=1.1938, vref_override=1.2468, unit_low=1.1737, unit_high=1.1804, vref_clamped=-3.1154e-07, atest_clamped=-6.5862e-11, atest_vbe=0.55039, vbe_node=0.55041, atest_ptat=0.29165, core_top=0.55042, core_bottom=0.4776, atest_bias=6.4428e-06, bias_out=6.443e-06, vref_cycle_clamped=2.1331e-07, vref_vddl_cycle=1.1938, vref_word=1.2468, unit_low_word=1.1737, unit_high_word=1.1804, vref_in_dropout=0.013582, vref_dropout=1.2468, trim_span_codes=7.9997, vref_clamped_mv=0.00031154, atest_clamped_na=0.065862, atest_vbe_err_mv=0.0202, atest_ptat_err_pct=0.12551, atest_bias_err_pct=-0.0024057, cycle_clamped_mv=0.00021331, vddl_cycle_err_pct=0, reset_span_codes=7.9997, dropout_vref_mv=13.582 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at fs_hot row dnw_above_pwell_release, met on the schematic: 3048.844 mV (at least 0) at fs_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/fs_hot/spec).
-- testmode at sf_cold: the run failed (vref_pins=1.2021, vref_override=1.2327, unit_low=1.1907, unit_high=1.1945, vref_clamped=-1.6901e-07, atest_clamped=2.7024e-11, atest_vbe=0.83016, vbe_node=0.83019, atest_ptat=0.16867, core_top=0.83026, core_bottom=0.788, atest_bias=4.0311e-06, bias_out=4.0311e-06, vref_cycle_clamped=-1.9836e-07, vref_vddl_cycle=1.2021, vref_word=1.2327, unit_low_word=1.1907, unit_high_word=1.1945, vref_in_dropout=0.025439, vref_dropout=1.2327, trim_span_codes=7.9997, vref_clamped_mv=0.00016901, atest_clamped_na=0.027024, atest_vbe_err_mv=0.0299, atest_ptat_err_pct=-0.23145, atest_bias_err_pct=-0.0011411, cycle_clamped_mv=0.00019836, vddl_cycle_err_pct=8.3191e-05, reset_span_codes=7.9995, dropout_vref_mv=25.439 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at sf_cold row dnw_above_pwell_release, met on the schematic: 1869.265 mV (at least 0) at sf_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/sf_cold/spec).
-- testmode at sf_hot: the run failed (vref_pins=1.1882, vref_override=1.2411, unit_low=1.1686, unit_high=1.1752, vref_clamped=-4.6882e-07, atest_clamped=-1.2226e-09, atest_vbe=0.54797, vbe_node=0.548, atest_ptat=0.29042, core_top=0.54809, core_bottom=0.47538, atest_bias=6.4146e-06, bias_out=6.4159e-06, vref_cycle_clamped=-7.5559e-07, vref_vddl_cycle=1.1882, vref_word=1.2411, unit_low_word=1.1686, unit_high_word=1.1752, vref_in_dropout=0.028249, vref_dropout=1.2411, trim_span_codes=8.002, vref_clamped_mv=0.00046882, atest_clamped_na=1.2226, atest_vbe_err_mv=0.0281, atest_ptat_err_pct=-0.13644, atest_bias_err_pct=-0.019187, cycle_clamped_mv=0.00075559, vddl_cycle_err_pct=0.00058911, reset_span_codes=8.0009, dropout_vref_mv=28.249 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at sf_hot row dnw_above_pwell_release, met on the schematic: 2151.171 mV (at least 0) at sf_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/sf_hot/spec).
+None.
 
 ## startup
 
@@ -239,18 +232,18 @@ Each case: `signoff sim benches/crossings.toml testmode --corner CROSSING -j 1 -
 
 | Crossing | testport_after_vddl_first (codes) | vref_clamped (mV) | bias_channel_clamped (nA) | release_settle (us) | atest_vbe (mV) | atest_ptat (%) | atest_bias (%) | vref_clamped_before_cycle (mV) | vddl_cycle_keeps_reset_state (%) | testport_after_reset (codes) | vdd_dropout (%) | release_overshoot (%) | dnw_above_pwell_release (mV) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v6 | run failed: vref_pins=1.2062, vref_override=1.237, unit_low=1.1947, unit_high=1.1985, vref_clamped=-1.4684e-07, atest_clamped=3.0106e-11, atest_vbe=0.83331, vbe_node=0.83332, atest_ptat=0.16907, core_top=0.8334, core_bottom=0.79108, atest_bias=3.5668e-06, bias_out=3.5668e-06, vref_cycle_clamped=3.3727e-07, vref_vddl_cycle=1.2062, vref_word=1.237, unit_low_word=1.1947, unit_high_word=1.1985, vref_in_dropout=0.013682, vref_dropout=1.237, trim_span_codes=7.999, vref_clamped_mv=0.00014684, atest_clamped_na=0.030106, atest_vbe_err_mv=0.0178, atest_ptat_err_pct=-0.12246, atest_bias_err_pct=-0.00011215, cycle_clamped_mv=0.00033727, vddl_cycle_err_pct=0, reset_span_codes=7.999, dropout_vref_mv=13.682 and 5 more; signoff printed: missed on the schematic: 9.617 % (at most 5) at ss_cold_3v6 row dnw_above_pwell_release, met on the schematic: 2764.222 mV (at least 0) at ss_cold_3v6 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_cold_3v6/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
-| ss_hot_2v7 | run failed: vref_pins=1.1919, vref_override=1.2448, unit_low=1.172, unit_high=1.1786, vref_clamped=-4.4727e-07, atest_clamped=-1.377e-10, atest_vbe=0.5506, vbe_node=0.55063, atest_ptat=0.29071, core_top=0.5507, core_bottom=0.47797, atest_bias=5.6691e-06, bias_out=5.6693e-06, vref_cycle_clamped=2.1275e-06, vref_vddl_cycle=1.1919, vref_word=1.2448, unit_low_word=1.172, unit_high_word=1.1786, vref_in_dropout=0.025162, vref_dropout=1.2448, trim_span_codes=8.0029, vref_clamped_mv=0.00044727, atest_clamped_na=0.1377, atest_vbe_err_mv=0.0323, atest_ptat_err_pct=-0.078504, atest_bias_err_pct=-0.0042333, cycle_clamped_mv=0.0021275, vddl_cycle_err_pct=0.001678, reset_span_codes=7.9998, dropout_vref_mv=25.162 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ss_hot_2v7 row dnw_above_pwell_release, met on the schematic: 2148.646 mV (at least 0) at ss_hot_2v7 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_hot_2v7/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
-| ff_hot_2v7 | run failed: vref_pins=1.1919, vref_override=1.2449, unit_low=1.1721, unit_high=1.1787, vref_clamped=-5.2145e-07, atest_clamped=-5.8479e-10, atest_vbe=0.54896, vbe_node=0.54899, atest_ptat=0.29157, core_top=0.54901, core_bottom=0.47615, atest_bias=7.5075e-06, bias_out=7.5082e-06, vref_cycle_clamped=-2.0389e-06, vref_vddl_cycle=1.1919, vref_word=1.2449, unit_low_word=1.1721, unit_high_word=1.1787, vref_in_dropout=0.018935, vref_dropout=1.2449, trim_span_codes=8.0003, vref_clamped_mv=0.00052145, atest_clamped_na=0.58479, atest_vbe_err_mv=0.0283, atest_ptat_err_pct=0.050991, atest_bias_err_pct=-0.0086573, cycle_clamped_mv=0.0020389, vddl_cycle_err_pct=0, reset_span_codes=8.0003, dropout_vref_mv=18.935 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ff_hot_2v7 row dnw_above_pwell_release, met on the schematic: 2150.132 mV (at least 0) at ff_hot_2v7 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_hot_2v7/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
-| ff_cold_3v6 | run failed: vref_pins=1.2053, vref_override=1.2361, unit_low=1.1939, unit_high=1.1977, vref_clamped=-1.691e-07, atest_clamped=3.0802e-11, atest_vbe=0.83179, vbe_node=0.8318, atest_ptat=0.16942, core_top=0.83182, core_bottom=0.7895, atest_bias=4.7182e-06, bias_out=4.7182e-06, vref_cycle_clamped=-6.2242e-07, vref_vddl_cycle=1.2053, vref_word=1.2361, unit_low_word=1.1939, unit_high_word=1.1977, vref_in_dropout=0.013456, vref_dropout=1.2361, trim_span_codes=7.9984, vref_clamped_mv=0.0001691, atest_clamped_na=0.030802, atest_vbe_err_mv=0.016, atest_ptat_err_pct=0.081698, atest_bias_err_pct=-0.00044508, cycle_clamped_mv=0.00062242, vddl_cycle_err_pct=0, reset_span_codes=7.9984, dropout_vref_mv=13.456 and 5 more; signoff printed: missed on the schematic: 9.494 % (at most 5) at ff_cold_3v6 row dnw_above_pwell_release, met on the schematic: 2767.629 mV (at least 0) at ff_cold_3v6 Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_cold_3v6/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
-| ss_rlow_cold | run failed: vref_pins=1.2057, vref_override=1.2364, unit_low=1.1941, unit_high=1.1979, vref_clamped=-2.1629e-07, atest_clamped=2.5381e-11, atest_vbe=0.83274, vbe_node=0.83277, atest_ptat=0.16907, core_top=0.83282, core_bottom=0.7905, atest_bias=4.7433e-06, bias_out=4.7433e-06, vref_cycle_clamped=-7.9044e-07, vref_vddl_cycle=1.2057, vref_word=1.2364, unit_low_word=1.1941, unit_high_word=1.1979, vref_in_dropout=0.01387, vref_dropout=1.2364, trim_span_codes=7.9992, vref_clamped_mv=0.00021629, atest_clamped_na=0.025381, atest_vbe_err_mv=0.0364, atest_ptat_err_pct=-0.12158, atest_bias_err_pct=-0.00010541, cycle_clamped_mv=0.00079044, vddl_cycle_err_pct=0, reset_span_codes=7.9992, dropout_vref_mv=13.87 and 5 more; signoff printed: met on the schematic: 4.78 % (at most 5) at ss_rlow_cold row dnw_above_pwell_release, met on the schematic: 1866.627 mV (at least 0) at ss_rlow_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_rlow_cold/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
-| ss_rlow_hot | run failed: vref_pins=1.1925, vref_override=1.2455, unit_low=1.1725, unit_high=1.1791, vref_clamped=-5.8623e-07, atest_clamped=-1.426e-10, atest_vbe=0.5498, vbe_node=0.54983, atest_ptat=0.29137, core_top=0.54989, core_bottom=0.477, atest_bias=7.5576e-06, bias_out=7.5579e-06, vref_cycle_clamped=-2.2917e-06, vref_vddl_cycle=1.1925, vref_word=1.2455, unit_low_word=1.1725, unit_high_word=1.1791, vref_in_dropout=0.018609, vref_dropout=1.2455, trim_span_codes=8.0006, vref_clamped_mv=0.00058623, atest_clamped_na=0.1426, atest_vbe_err_mv=0.0322, atest_ptat_err_pct=-0.068355, atest_bias_err_pct=-0.0031358, cycle_clamped_mv=0.0022917, vddl_cycle_err_pct=0.00033544, reset_span_codes=8, dropout_vref_mv=18.609 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ss_rlow_hot row dnw_above_pwell_release, met on the schematic: 2149.244 mV (at least 0) at ss_rlow_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ss_rlow_hot/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
-| ff_rhigh_cold | run failed: vref_pins=1.2058, vref_override=1.2366, unit_low=1.1943, unit_high=1.1982, vref_clamped=-1.3827e-07, atest_clamped=3.2602e-11, atest_vbe=0.83233, vbe_node=0.83235, atest_ptat=0.16937, core_top=0.83238, core_bottom=0.79008, atest_bias=3.5472e-06, bias_out=3.5472e-06, vref_cycle_clamped=5.5297e-07, vref_vddl_cycle=1.2058, vref_word=1.2366, unit_low_word=1.1943, unit_high_word=1.1982, vref_in_dropout=0.018167, vref_dropout=1.2366, trim_span_codes=7.9987, vref_clamped_mv=0.00013827, atest_clamped_na=0.032602, atest_vbe_err_mv=0.016, atest_ptat_err_pct=0.088761, atest_bias_err_pct=-0.00076117, cycle_clamped_mv=0.00055297, vddl_cycle_err_pct=0, reset_span_codes=7.9987, dropout_vref_mv=18.167 and 5 more; signoff printed: missed on the schematic: 8.419 % (at most 5) at ff_rhigh_cold row dnw_above_pwell_release, met on the schematic: 2762.55 mV (at least 0) at ff_rhigh_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_rhigh_cold/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
-| ff_rhigh_hot | run failed: vref_pins=1.1916, vref_override=1.2445, unit_low=1.1718, unit_high=1.1784, vref_clamped=-3.34e-07, atest_clamped=-5.799e-10, atest_vbe=0.54979, vbe_node=0.5498, atest_ptat=0.29104, core_top=0.54984, core_bottom=0.47713, atest_bias=5.6336e-06, bias_out=5.6343e-06, vref_cycle_clamped=1.4304e-06, vref_vddl_cycle=1.1916, vref_word=1.2445, unit_low_word=1.1718, unit_high_word=1.1784, vref_in_dropout=0.021034, vref_dropout=1.2445, trim_span_codes=8.0008, vref_clamped_mv=0.000334, atest_clamped_na=0.5799, atest_vbe_err_mv=0.0184, atest_ptat_err_pct=0.064673, atest_bias_err_pct=-0.01127, cycle_clamped_mv=0.0014304, vddl_cycle_err_pct=0, reset_span_codes=8.0008, dropout_vref_mv=21.034 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at ff_rhigh_hot row dnw_above_pwell_release, met on the schematic: 3049.515 mV (at least 0) at ff_rhigh_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/ff_rhigh_hot/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
-| fs_cold | run failed: vref_pins=1.2077, vref_override=1.2385, unit_low=1.196, unit_high=1.1999, vref_clamped=-1.7335e-07, atest_clamped=3.1003e-11, atest_vbe=0.83345, vbe_node=0.83346, atest_ptat=0.16964, core_top=0.83347, core_bottom=0.79114, atest_bias=4.054e-06, bias_out=4.054e-06, vref_cycle_clamped=-6.0902e-07, vref_vddl_cycle=1.2077, vref_word=1.2385, unit_low_word=1.196, unit_high_word=1.1999, vref_in_dropout=0.0061323, vref_dropout=1.2385, trim_span_codes=8.001, vref_clamped_mv=0.00017335, atest_clamped_na=0.031003, atest_vbe_err_mv=0.0177, atest_ptat_err_pct=0.18763, atest_bias_err_pct=0.00029601, cycle_clamped_mv=0.00060902, vddl_cycle_err_pct=0, reset_span_codes=8.001, dropout_vref_mv=6.1323 and 5 more; signoff printed: missed on the schematic: 13.932 % (at most 5) at fs_cold row dnw_above_pwell_release, met on the schematic: 2764.181 mV (at least 0) at fs_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/fs_cold/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
-| fs_hot | run failed: vref_pins=1.1938, vref_override=1.2468, unit_low=1.1737, unit_high=1.1804, vref_clamped=-3.1154e-07, atest_clamped=-6.5862e-11, atest_vbe=0.55039, vbe_node=0.55041, atest_ptat=0.29165, core_top=0.55042, core_bottom=0.4776, atest_bias=6.4428e-06, bias_out=6.443e-06, vref_cycle_clamped=2.1331e-07, vref_vddl_cycle=1.1938, vref_word=1.2468, unit_low_word=1.1737, unit_high_word=1.1804, vref_in_dropout=0.013582, vref_dropout=1.2468, trim_span_codes=7.9997, vref_clamped_mv=0.00031154, atest_clamped_na=0.065862, atest_vbe_err_mv=0.0202, atest_ptat_err_pct=0.12551, atest_bias_err_pct=-0.0024057, cycle_clamped_mv=0.00021331, vddl_cycle_err_pct=0, reset_span_codes=7.9997, dropout_vref_mv=13.582 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at fs_hot row dnw_above_pwell_release, met on the schematic: 3048.844 mV (at least 0) at fs_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/fs_hot/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
-| sf_cold | run failed: vref_pins=1.2021, vref_override=1.2327, unit_low=1.1907, unit_high=1.1945, vref_clamped=-1.6901e-07, atest_clamped=2.7024e-11, atest_vbe=0.83016, vbe_node=0.83019, atest_ptat=0.16867, core_top=0.83026, core_bottom=0.788, atest_bias=4.0311e-06, bias_out=4.0311e-06, vref_cycle_clamped=-1.9836e-07, vref_vddl_cycle=1.2021, vref_word=1.2327, unit_low_word=1.1907, unit_high_word=1.1945, vref_in_dropout=0.025439, vref_dropout=1.2327, trim_span_codes=7.9997, vref_clamped_mv=0.00016901, atest_clamped_na=0.027024, atest_vbe_err_mv=0.0299, atest_ptat_err_pct=-0.23145, atest_bias_err_pct=-0.0011411, cycle_clamped_mv=0.00019836, vddl_cycle_err_pct=8.3191e-05, reset_span_codes=7.9995, dropout_vref_mv=25.439 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at sf_cold row dnw_above_pwell_release, met on the schematic: 1869.265 mV (at least 0) at sf_cold Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/sf_cold/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
-| sf_hot | run failed: vref_pins=1.1882, vref_override=1.2411, unit_low=1.1686, unit_high=1.1752, vref_clamped=-4.6882e-07, atest_clamped=-1.2226e-09, atest_vbe=0.54797, vbe_node=0.548, atest_ptat=0.29042, core_top=0.54809, core_bottom=0.47538, atest_bias=6.4146e-06, bias_out=6.4159e-06, vref_cycle_clamped=-7.5559e-07, vref_vddl_cycle=1.1882, vref_word=1.2411, unit_low_word=1.1686, unit_high_word=1.1752, vref_in_dropout=0.028249, vref_dropout=1.2411, trim_span_codes=8.002, vref_clamped_mv=0.00046882, atest_clamped_na=1.2226, atest_vbe_err_mv=0.0281, atest_ptat_err_pct=-0.13644, atest_bias_err_pct=-0.019187, cycle_clamped_mv=0.00075559, vddl_cycle_err_pct=0.00058911, reset_span_codes=8.0009, dropout_vref_mv=28.249 and 5 more; signoff printed: met on the schematic: 0 % (at most 5) at sf_hot row dnw_above_pwell_release, met on the schematic: 2151.171 mV (at least 0) at sf_hot Not a sign-off. Schematic of out_branch, vref_buffer, bias_out, test_mux, vddl_detect and 2 more; runs in build/crossings/testmode/sf_hot/spec |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| ss_cold_3v6 | 7.999 | 0.00014684 | 0.030106 | 14.532 | 0.0178 | -0.12246 | -0.00011215 | 0.00033727 | 0 | 7.999 | 0 | 9.617 | 2764.2 | vref_pins = 1.2062, vref_override = 1.237, unit_low = 1.1947, unit_high = 1.1985, vref_clamped = -1.4684e-07, atest_clamped = 3.0106e-11, atest_vbe = 0.83331, vbe_node = 0.83332, atest_ptat = 0.16907, core_top = 0.8334, core_bottom = 0.79108, atest_bias = 3.5668e-06, bias_out = 3.5668e-06, vref_cycle_clamped = 3.3727e-07, vref_vddl_cycle = 1.2062, vref_word = 1.237, unit_low_word = 1.1947, unit_high_word = 1.1985, vref_in_dropout = 0.013682, vref_dropout = 1.237, dropout_vref_mv = 13.682 | 12 of 13 | release_overshoot 9.617 |
+| ss_hot_2v7 | 8.0029 | 0.00044727 | 0.1377 | 30.689 | 0.0323 | -0.078504 | -0.0042333 | 0.0021275 | 0.001678 | 7.9998 | 0 | 0 | 2148.6 | vref_pins = 1.1919, vref_override = 1.2448, unit_low = 1.172, unit_high = 1.1786, vref_clamped = -4.4727e-07, atest_clamped = -1.377e-10, atest_vbe = 0.5506, vbe_node = 0.55063, atest_ptat = 0.29071, core_top = 0.5507, core_bottom = 0.47797, atest_bias = 5.6691e-06, bias_out = 5.6693e-06, vref_cycle_clamped = 2.1275e-06, vref_vddl_cycle = 1.1919, vref_word = 1.2448, unit_low_word = 1.172, unit_high_word = 1.1786, vref_in_dropout = 0.025162, vref_dropout = 1.2448, dropout_vref_mv = 25.162 | 13 of 13 | none |
+| ff_hot_2v7 | 8.0003 | 0.00052145 | 0.58479 | 24.224 | 0.0283 | 0.050991 | -0.0086573 | 0.0020389 | 0 | 8.0003 | 0 | 0 | 2150.1 | vref_pins = 1.1919, vref_override = 1.2449, unit_low = 1.1721, unit_high = 1.1787, vref_clamped = -5.2145e-07, atest_clamped = -5.8479e-10, atest_vbe = 0.54896, vbe_node = 0.54899, atest_ptat = 0.29157, core_top = 0.54901, core_bottom = 0.47615, atest_bias = 7.5075e-06, bias_out = 7.5082e-06, vref_cycle_clamped = -2.0389e-06, vref_vddl_cycle = 1.1919, vref_word = 1.2449, unit_low_word = 1.1721, unit_high_word = 1.1787, vref_in_dropout = 0.018935, vref_dropout = 1.2449, dropout_vref_mv = 18.935 | 13 of 13 | none |
+| ff_cold_3v6 | 7.9984 | 0.0001691 | 0.030802 | 12.674 | 0.016 | 0.081698 | -0.00044508 | 0.00062242 | 0 | 7.9984 | 0 | 9.494 | 2767.6 | vref_pins = 1.2053, vref_override = 1.2361, unit_low = 1.1939, unit_high = 1.1977, vref_clamped = -1.691e-07, atest_clamped = 3.0802e-11, atest_vbe = 0.83179, vbe_node = 0.8318, atest_ptat = 0.16942, core_top = 0.83182, core_bottom = 0.7895, atest_bias = 4.7182e-06, bias_out = 4.7182e-06, vref_cycle_clamped = -6.2242e-07, vref_vddl_cycle = 1.2053, vref_word = 1.2361, unit_low_word = 1.1939, unit_high_word = 1.1977, vref_in_dropout = 0.013456, vref_dropout = 1.2361, dropout_vref_mv = 13.456 | 12 of 13 | release_overshoot 9.494 |
+| ss_rlow_cold | 7.9992 | 0.00021629 | 0.025381 | 26.706 | 0.0364 | -0.12158 | -0.00010541 | 0.00079044 | 0 | 7.9992 | 0 | 4.78 | 1866.6 | vref_pins = 1.2057, vref_override = 1.2364, unit_low = 1.1941, unit_high = 1.1979, vref_clamped = -2.1629e-07, atest_clamped = 2.5381e-11, atest_vbe = 0.83274, vbe_node = 0.83277, atest_ptat = 0.16907, core_top = 0.83282, core_bottom = 0.7905, atest_bias = 4.7433e-06, bias_out = 4.7433e-06, vref_cycle_clamped = -7.9044e-07, vref_vddl_cycle = 1.2057, vref_word = 1.2364, unit_low_word = 1.1941, unit_high_word = 1.1979, vref_in_dropout = 0.01387, vref_dropout = 1.2364, dropout_vref_mv = 13.87 | 13 of 13 | none |
+| ss_rlow_hot | 8.0006 | 0.00058623 | 0.1426 | 29.585 | 0.0322 | -0.068355 | -0.0031358 | 0.0022917 | 0.00033544 | 8 | 0 | 0 | 2149.2 | vref_pins = 1.1925, vref_override = 1.2455, unit_low = 1.1725, unit_high = 1.1791, vref_clamped = -5.8623e-07, atest_clamped = -1.426e-10, atest_vbe = 0.5498, vbe_node = 0.54983, atest_ptat = 0.29137, core_top = 0.54989, core_bottom = 0.477, atest_bias = 7.5576e-06, bias_out = 7.5579e-06, vref_cycle_clamped = -2.2917e-06, vref_vddl_cycle = 1.1925, vref_word = 1.2455, unit_low_word = 1.1725, unit_high_word = 1.1791, vref_in_dropout = 0.018609, vref_dropout = 1.2455, dropout_vref_mv = 18.609 | 13 of 13 | none |
+| ff_rhigh_cold | 7.9987 | 0.00013827 | 0.032602 | 12.516 | 0.016 | 0.088761 | -0.00076117 | 0.00055297 | 0 | 7.9987 | 0 | 8.419 | 2762.6 | vref_pins = 1.2058, vref_override = 1.2366, unit_low = 1.1943, unit_high = 1.1982, vref_clamped = -1.3827e-07, atest_clamped = 3.2602e-11, atest_vbe = 0.83233, vbe_node = 0.83235, atest_ptat = 0.16937, core_top = 0.83238, core_bottom = 0.79008, atest_bias = 3.5472e-06, bias_out = 3.5472e-06, vref_cycle_clamped = 5.5297e-07, vref_vddl_cycle = 1.2058, vref_word = 1.2366, unit_low_word = 1.1943, unit_high_word = 1.1982, vref_in_dropout = 0.018167, vref_dropout = 1.2366, dropout_vref_mv = 18.167 | 12 of 13 | release_overshoot 8.419 |
+| ff_rhigh_hot | 8.0008 | 0.000334 | 0.5799 | 17.175 | 0.0184 | 0.064673 | -0.01127 | 0.0014304 | 0 | 8.0008 | 0 | 0 | 3049.5 | vref_pins = 1.1916, vref_override = 1.2445, unit_low = 1.1718, unit_high = 1.1784, vref_clamped = -3.34e-07, atest_clamped = -5.799e-10, atest_vbe = 0.54979, vbe_node = 0.5498, atest_ptat = 0.29104, core_top = 0.54984, core_bottom = 0.47713, atest_bias = 5.6336e-06, bias_out = 5.6343e-06, vref_cycle_clamped = 1.4304e-06, vref_vddl_cycle = 1.1916, vref_word = 1.2445, unit_low_word = 1.1718, unit_high_word = 1.1784, vref_in_dropout = 0.021034, vref_dropout = 1.2445, dropout_vref_mv = 21.034 | 13 of 13 | none |
+| fs_cold | 8.001 | 0.00017335 | 0.031003 | 12.826 | 0.0177 | 0.18763 | 0.00029601 | 0.00060902 | 0 | 8.001 | 0 | 13.932 | 2764.2 | vref_pins = 1.2077, vref_override = 1.2385, unit_low = 1.196, unit_high = 1.1999, vref_clamped = -1.7335e-07, atest_clamped = 3.1003e-11, atest_vbe = 0.83345, vbe_node = 0.83346, atest_ptat = 0.16964, core_top = 0.83347, core_bottom = 0.79114, atest_bias = 4.054e-06, bias_out = 4.054e-06, vref_cycle_clamped = -6.0902e-07, vref_vddl_cycle = 1.2077, vref_word = 1.2385, unit_low_word = 1.196, unit_high_word = 1.1999, vref_in_dropout = 0.0061323, vref_dropout = 1.2385, dropout_vref_mv = 6.1323 | 12 of 13 | release_overshoot 13.932 |
+| fs_hot | 7.9997 | 0.00031154 | 0.065862 | 16.928 | 0.0202 | 0.12551 | -0.0024057 | 0.00021331 | 0 | 7.9997 | 0 | 0 | 3048.8 | vref_pins = 1.1938, vref_override = 1.2468, unit_low = 1.1737, unit_high = 1.1804, vref_clamped = -3.1154e-07, atest_clamped = -6.5862e-11, atest_vbe = 0.55039, vbe_node = 0.55041, atest_ptat = 0.29165, core_top = 0.55042, core_bottom = 0.4776, atest_bias = 6.4428e-06, bias_out = 6.443e-06, vref_cycle_clamped = 2.1331e-07, vref_vddl_cycle = 1.1938, vref_word = 1.2468, unit_low_word = 1.1737, unit_high_word = 1.1804, vref_in_dropout = 0.013582, vref_dropout = 1.2468, dropout_vref_mv = 13.582 | 13 of 13 | none |
+| sf_cold | 7.9997 | 0.00016901 | 0.027024 | 27.071 | 0.0299 | -0.23145 | -0.0011411 | 0.00019836 | 8.3191e-05 | 7.9995 | 0 | 0 | 1869.3 | vref_pins = 1.2021, vref_override = 1.2327, unit_low = 1.1907, unit_high = 1.1945, vref_clamped = -1.6901e-07, atest_clamped = 2.7024e-11, atest_vbe = 0.83016, vbe_node = 0.83019, atest_ptat = 0.16867, core_top = 0.83026, core_bottom = 0.788, atest_bias = 4.0311e-06, bias_out = 4.0311e-06, vref_cycle_clamped = -1.9836e-07, vref_vddl_cycle = 1.2021, vref_word = 1.2327, unit_low_word = 1.1907, unit_high_word = 1.1945, vref_in_dropout = 0.025439, vref_dropout = 1.2327, dropout_vref_mv = 25.439 | 13 of 13 | none |
+| sf_hot | 8.002 | 0.00046882 | 1.2226 | 29.755 | 0.0281 | -0.13644 | -0.019187 | 0.00075559 | 0.00058911 | 8.0009 | 0 | 0 | 2151.2 | vref_pins = 1.1882, vref_override = 1.2411, unit_low = 1.1686, unit_high = 1.1752, vref_clamped = -4.6882e-07, atest_clamped = -1.2226e-09, atest_vbe = 0.54797, vbe_node = 0.548, atest_ptat = 0.29042, core_top = 0.54809, core_bottom = 0.47538, atest_bias = 6.4146e-06, bias_out = 6.4159e-06, vref_cycle_clamped = -7.5559e-07, vref_vddl_cycle = 1.1882, vref_word = 1.2411, unit_low_word = 1.1686, unit_high_word = 1.1752, vref_in_dropout = 0.028249, vref_dropout = 1.2411, dropout_vref_mv = 28.249 | 13 of 13 | none |
 
 ## psrr
 

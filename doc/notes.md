@@ -114,8 +114,12 @@ The first ptat_core layout had one tap ring around each device group. Magic's fu
 
 ## MIM bottom plate contact too close to the cap
 
-A via2 on the bottom plate of the 50 x 50 um MIM sat inside the cap's own area and broke capm.8. The via is now on the plate's rim beyond the cap layer, on the side where the generator leaves 1.7 um of metal3.
+A via2 on the bottom plate of the 50 x 50 um MIM sat inside the cap's own area and broke capm.8. The via was moved to the plate's rim beyond the cap layer, on the side where the generator leaves 1.7 um of metal3. That MIM later went with the deep n-well filter (see the supply rejection attempts).
 
 ## Folded Rb extracted short
 
 Rb (w = 1 um, l = 156 um) is drawn as one res_high_po body folded in five legs. Magic measures a folded body a little short at each bend, and the result moves with the grid: legs of 31.2, 31.22, 31.225 and 31.25 um extracted as 155.12, 155.22, 156.02 and 155.37 um. The legs are 31.225 um, which extracts within 0.02% of the schematic.
+
+## Core mirror fingers unlike its copies
+
+The drawn mirror has four 25 um fingers a device, since five cannot share a centroid, while the schematic and every copy of I0 had five of 20 um. With the extracted core, VREF at code 0 and 27 C read 1.2296 V at every corner against 1.2281 to 1.2293 V on the schematic. The copies' VSG no longer matched the core's, which moved the out_branch copy by up to 0.3 % and the PTAT part of VREF by up to 1.5 mV. The core mirror, the out_branch copy and the five bias_out copies are now all four 25 um fingers, and the extracted core gives the schematic's VREF to 0.4 mV at every corner (1.2287 V at tt).
