@@ -84,7 +84,7 @@ The line bench read VDSAT from the core's devices, which are renumbered once the
 
 ## Start-up and release overshoot
 
-The injector (W/L = 1) drove the NMOS gate line to 1.73 V against 1.53 V final while VDD was still too low for the PMOS side to conduct, so the core then came on with too much current. VREF overshot by 6.9 % on a 10 us ramp at tt and by 19 to 23 % on every su_off release. The injector is now W/L = 1/48, which holds it to 1 to 3 uA, below I0 at every corner, so the gate line comes up from below. Overshoot is now at most 0.11 % on the ramps and 0.8 % on the release, and settling on a 10 us ramp went from 5.5 to 29 us at ss_cold (limit 50 us). At ss, 3.6 V and -40 C the release still overshoots by about 5 %, from the buffer slewing after the tap rises in about 1.5 us.
+The injector (W/L = 1) drove the NMOS gate line to 1.73 V against 1.53 V final while VDD was still too low for the PMOS side to conduct, so the core then came on with too much current. VREF overshot by 6.9 % on a 10 us ramp at tt and by 19 to 23 % on every su_off release. The injector is now W/L = 1/48, which holds it to 1 to 3 uA, below I0 at every corner, so the gate line comes up from below. With the extracted core, overshoot is now at most 0.13 % on the ramps and 3.3 % on the release (ss_cold, 0.8 % on the schematic), and settling on a 10 us ramp went from 5.5 to 31 us at ss_cold (limit 50 us). At the cold crossings of doc/crossings.md the release still overshoots, by 8.4 to 9.6 % at 3.6 V and by 13.9 % at fs_cold (extracted core). There the core comes on within about 1.5 us, the buffer's output rises from 0 V at about 0.8 V/us with its second stage off, and its first stage brings the output device back too late. Three changes made it worse: a first stage at I0 instead of 0.6 I0, or an output source of 1.6 I0 instead of 2.4 I0 (about 30 % at ss and ff, 3.6 V, -40 C, on a deck of the core, string and buffer alone), and the output source's gate slowed through a long PMOS (39 % at fs_cold in the testmode bench). The case is listed in signoff/pending.
 
 ## Test copy switching
 
