@@ -192,8 +192,9 @@ CI runs every bench at tt, ss_cold and ff_hot, which move process, supply, tempe
 The crossings below pull them apart to the other ends of the specification's ranges (VDD 2.7 to 3.6 V, VDDL 1.62
 to 1.98 V, -40 to 125 C, resistors and capacitors low or high against the transistors). `make crossings` runs each
 block's shortest bench once at each of them, outside CI, through `signoff sim` on {config}, which includes
-signoff/scabgr.toml and adds the crossings as corners. Every figure is from the schematic, from one nominal run
-without mismatch, and signoff judges each row at the crossing as it would at a corner.
+signoff/scabgr.toml and adds the crossings as corners. Every figure is from one nominal run without mismatch, with
+the drawn core (ptat_core, startup) extracted from its layout and the rest of the macro as schematic, and signoff
+judges each row at the crossing as it would at a corner.
 
 The kit's pnp has no process corner. Its parameters sit in the device's own subcircuit and no corner section moves
 them, so the spread of VBE comes only from temperature and mismatch. These runs have no mismatch, so VBE moves here

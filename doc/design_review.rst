@@ -167,6 +167,8 @@ could not see and what would break once the core is drawn.
      - medium
      - Injector at W/L = 1/48 (1 to 3 uA, below I0), so the core comes up from below.
      - Rows ``startup_overshoot`` and ``release_overshoot`` (*project*), at most 5 %, both ramps.
+       The release misses it at four cold crossings (``doc/crossings.md``), listed in
+       ``signoff/pending``.
    * - 13
      - ``ctrl_path`` built its own copy of the shifters and hold logic, so a slip in the macro's
        wiring did not reach it.
