@@ -106,7 +106,7 @@ No attempt comes within 8 dB of the row, and each cost more than it gave, so the
 
 ## Bias outputs at low resistors and -40 C
 
-At the crossings of doc/crossings.md the bias outputs sit 22.2 % above 5 uA scaled by absolute temperature at ss, 2.7 V, -40 C with low resistors, and 21.4 % above at ff, 3.6 V, -40 C, against the -20 to 20 % of ibias_ptat. I0 is VT ln(8)/R, so it follows the spread of the res_high_po unit, and the low and high sections move it by a factor of 1.33 between them. The unit's +514 ppm/K then tilts I0 6 to 7 % below a true PTAT current from -40 to 125 C. The CI corners pair low resistors with 125 C and high resistors with -40 C, where the two partly cancel (13.1 % at ff_hot, -8.1 % at ss_cold), and the crossings add them. No fix has gone in. Holding the row there would need a resistor with less spread or a trim of I0, so the case is listed in signoff/pending.
+At the crossings of doc/crossings.md the bias outputs sit 22.1 % above 5 uA scaled by absolute temperature at ss, 2.7 V, -40 C with low resistors, and 21.5 % above at ff, 3.6 V, -40 C (extracted core; 22.2 and 21.4 % on the schematic), against the -20 to 20 % of ibias_ptat. I0 is VT ln(8)/R, so it follows the spread of the res_high_po unit, and the low and high sections move it by a factor of 1.33 between them. The unit's +514 ppm/K then tilts I0 6 to 7 % below a true PTAT current from -40 to 125 C. The CI corners pair low resistors with 125 C and high resistors with -40 C, where the two partly cancel (13.2 % at ff_hot, -8.2 % at ss_cold), and the crossings add them. No fix has gone in. Holding the row there would need a resistor with less spread or a trim of I0, so the case is listed in signoff/pending.
 
 ## Diffusion too far from a tap in the drawn core
 
