@@ -32,7 +32,7 @@ A self-biased delta-VBE cell makes I0 = VT ln(8)/R with no op-amp. A copy of I0 
 
 ## Results
 
-The figures below come from the benches of `signoff/scabgr.toml` run at its three corners on 2026-12-25 (`signoff sim signoff/scabgr.toml BENCH --corner tt,ss_cold,ff_hot` over every bench). The sign-off run that `make test` starts runs the same benches with the same seeds and writes them to build/signoff/scabgr/spec/values.csv. The PTAT cell and its start-up are the drawn core, simulated as extracted from their layouts (capacitance only), and the rest of the macro is schematic. Note that signoff labels every row of this configuration "on the schematic", although its netlists folder shows ptat_core and startup as extracted by Magic. Rows with samples come from 30 fixed-seed mismatch samples a corner, and the worst end of the 3 sigma range is given. The other rows are nominal.
+The figures below come from the sign-off run that `make test` starts (`signoff run signoff/scabgr.toml` in .ci/run on a clean clone, 2026-12-25, 9 minutes on 8 cores), which writes them to build/signoff/scabgr/spec/values.csv. The PTAT cell and its start-up are the drawn core, simulated as extracted from their layouts (capacitance only), and the rest of the macro is schematic. Note that signoff labels every row of this configuration "on the schematic", although its netlists folder shows ptat_core and startup as extracted by Magic. Rows with samples come from 30 fixed-seed mismatch samples a corner, and the worst end of the 3 sigma range is given. The other rows are nominal.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
