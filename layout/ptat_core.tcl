@@ -43,6 +43,15 @@ proc pad {net x y} {
     lappend pads($net,$y) $x
 }
 
+# Gate pad of a finger run, on its last finger's gate strip.
+proc gatepad {net name} {
+    global dev pads
+    set x [lindex $dev($name) 3]
+    set y [expr {[gatey $name] + 0.14}]
+    via1 $x $y
+    lappend pads($net,$y) $x
+}
+
 # Channel trunks and taps on them
 array set trunk {e1 112 s2 113.8 d1 115.6 d2 117.4 ng 119.2 ncas 121 eb 122.8
     pg 124.6 pcas 126.4 y1 128.2 y2 130 dnw 131.8}
@@ -70,7 +79,6 @@ proc buses {} {
 # A row of fingers: order lists finger kinds, role maps a kind to its
 # source, drain and gate nets, or to a rail for a dummy.
 proc fingers {prefix kind w l x0 pitch yc order role slot} {
-    set names {}
     set i 0
     foreach k $order {
         set name ${prefix}_$i
@@ -84,10 +92,8 @@ proc fingers {prefix kind w l x0 pitch yc order role slot} {
             pad $source [left $name] [dict get $slot $source]
             pad $drain [right $name] [dict get $slot $drain]
         }
-        lappend names $name
         incr i
     }
-    return $names
 }
 proc slots {yc step args} {
     set d {}
@@ -99,15 +105,12 @@ proc slots {yc step args} {
 # M1 (a) and M2 (b) in two rows of ABBA order, so both share one centroid in x
 # and y; a dummy at each row end.
 set pair {a {e1 d1} b {s2 d2} x e1}
-set n1 [fingers n1 nfet 25 8 8 9.6 20 {x a b b a a b b a x} $pair [slots 20 2.4 d1 3 d2 1 s2 -1 e1 -3]]
-set n2 [fingers n2 nfet 25 8 8 9.6 53 {x b a a b b a a b x} $pair [slots 53 2.4 d1 3 d2 1 s2 -1 e1 -3]]
+fingers n1 nfet 25 8 8 9.6 20 {x a b b a a b b a x} $pair [slots 20 2.4 d1 3 d2 1 s2 -1 e1 -3]
+fingers n2 nfet 25 8 8 9.6 53 {x b a a b b a a b x} $pair [slots 53 2.4 d1 3 d2 1 s2 -1 e1 -3]
 gatebus n1_1 n1_8
 gatebus n2_1 n2_8
-foreach row {n1 n2} {
-    set y [expr {[gatey ${row}_8] + 0.14}]
-    via1 [lindex $dev(${row}_8) 3] $y
-    lappend pads(ng,$y) [lindex $dev(${row}_8) 3]
-}
+gatepad ng n1_8
+gatepad ng n2_8
 
 # cascodes (c: xmc1, d: xmc2) in ABBA order, then xmnb between its own dummies
 set n3slot [slots 86 2.4 ng 4 pg 3 d1 1 d2 0 pcas -1 eb -2 e1 -4]
@@ -115,9 +118,7 @@ fingers n3 nfet 25 2 8 3.6 86 {x c d d c c d d c x} {c {d1 ng} d {d2 pg} x e1} $
 fingers nb nfet 25 8 47 9.6 86 {x n n x} {n {eb pcas} x e1} $n3slot
 gatebus n3_1 n3_8
 gatebus nb_1 nb_2
-set y [expr {[gatey nb_1] + 0.14}]
-via1 [lindex $dev(nb_2) 3] $y
-lappend pads(ng,$y) [lindex $dev(nb_2) 3]
+gatepad ng nb_2
 
 # The cascode gate line rises above the nb gate wire before it turns right.
 set x [lindex $dev(n3_8) 3]
@@ -156,20 +157,15 @@ fingers p1 pfet 25 16 10 17.6 130 {x a b b a x} $mirror [slots 130 2.4 y1 3 y2 1
 fingers p2 pfet 25 16 10 17.6 163 {x b a a b x} $mirror [slots 163 2.4 y1 3 y2 1 vdd -2]
 gatebus p1_1 p1_4
 gatebus p2_1 p2_4
-foreach row {p1 p2} {
-    set y [expr {[gatey ${row}_4] + 0.14}]
-    via1 [lindex $dev(${row}_4) 3] $y
-    lappend pads(pg,$y) [lindex $dev(${row}_4) 3]
-}
+gatepad pg p1_4
+gatepad pg p2_4
 
 # cascodes xmpc1 (c) and xmpc2 (d) as four 20 um fingers each, so that no
 # diffusion is farther than 15 um from a tap; xmpc1 drains into pl, which stays local
 set p3slot [slots 207 2.4 y1 3 y2 2 pl 0 pg -2 vdd -3]
 fingers p3 pfet 20 4 4 5.6 207 {x c d d c c d d c x} {c {y1 pl} d {y2 pg} x vdd} $p3slot
 gatebus p3_1 p3_8
-set y [expr {[gatey p3_8] + 0.14}]
-via1 [lindex $dev(p3_8) 3] $y
-lappend pads(pcas,$y) [lindex $dev(p3_8) 3]
+gatepad pcas p3_8
 
 # xmpb, the pcas diode
 finger mpb pfet 8 20 68 207
