@@ -1,4 +1,4 @@
-* bias_out: four 5 uA PTAT outputs and the switched test copy
+* bias_out: four 5 uA PTAT outputs and the test copy
 
 .subckt bias_out vdd vss pg pcas ibias0 ibias1 ibias2 ibias3 tcopy
 

@@ -20,7 +20,9 @@ xmp2 x xb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 * the supply on every falling input.
 xcxb xb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* force0 gate, y = x and not force0; minimum size, gate loads only
+* force0 gate, y = x and not force0
+* Every gate on vdd below is L = 2, so that its edges draw no sharp pulse from the
+* supply. Behind 10 ohm such pulses reached the bias outputs as kicks of up to 15 %.
 xmya y xb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmyb y force0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmyc ya xb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,7 +34,7 @@ xmzb z force1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.
 xmzc za y vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmzd z force1 za vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output drivers, 200 fF of gates and wire in about 5 ns
+* output drivers, weak for the same reason; the lines are static in use
 xmon out z vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xmop out z vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmobn outb out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6

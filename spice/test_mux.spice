@@ -2,7 +2,7 @@
 
 .subckt test_mux vdd vss vbe tcopy atest sel0 sel0b sel1 sel1b
 
-* channel decode
+* channel decode, L = 2 so that a change of sel draws no sharp supply pulse
 xmd1a en_vbe sel0b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd1b en_vbe sel1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd1c d1 sel0b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
