@@ -1,0 +1,90 @@
+"""Fits of the Verilog-A model's parameters to block runs over temperature, and its comparison with the transistors."""
+
+import numpy as np
+
+from scabgr.measure import _same_length, _vector
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+TNOM = 300.15
+
+
+def kelvin(temps_c):
+    return _vector("temps_c", temps_c, min_length=4) + 273.15
+
+
+def fit_vbe(temps_c, vbe):
+    """vg0, vbe0 and eta of VBE = vg0 - (vg0 - vbe0) T/T0 - (eta - 1) VT ln(T/T0), by least squares."""
+    temps = kelvin(temps_c)
+    vbe = _vector("vbe", vbe, min_length=4)
+    _same_length("temps_c", temps, "vbe", vbe)
+    if len(np.unique(temps)) < 4:
+        raise ValueError("fit_vbe needs four distinct temperatures")
+
+    # linear in vg0, vbe0 and eta - 1
+    ratio = temps / TNOM
+    vt = BOLTZMANN * temps / CHARGE
+    basis = np.column_stack([1 - ratio, ratio, -vt * np.log(ratio)])
+    (vg0, vbe0, eta_less_one), *_ = np.linalg.lstsq(basis, vbe, rcond=None)
+    return {"vg0": float(vg0), "vbe0": float(vbe0), "eta": float(eta_less_one + 1)}
+
+
+def vbe_curve(temps_c, vg0, vbe0, eta):
+    temps = kelvin(temps_c)
+    ratio = temps / TNOM
+    return vg0 - (vg0 - vbe0) * ratio - (eta - 1) * BOLTZMANN * temps / CHARGE * np.log(ratio)
+
+
+def fit_polynomial(temps_c, values, degree, name):
+    """Coefficients {name0: c0, name1: c1, ...} of values as a polynomial in T - T0, in kelvin."""
+    temps = kelvin(temps_c)
+    values = _vector(name, values, min_length=4)
+    _same_length("temps_c", temps, name, values)
+    if not 0 <= degree < len(np.unique(temps)):
+        raise ValueError(f"degree {degree} needs more than {degree} distinct temperatures")
+    coefficients = np.polynomial.polynomial.polyfit(temps - TNOM, values, degree)
+    return {f"{name}{power}": float(value) for power, value in enumerate(coefficients)}
+
+
+def polynomial_curve(temps_c, coefficients, name):
+    powers = sorted(int(key[len(name):]) for key in coefficients if key.startswith(name) and key[len(name):].isdigit())
+    if powers != list(range(len(powers))) or not powers:
+        raise ValueError(f"coefficients of {name} are not {name}0, {name}1, ...")
+    return np.polynomial.polynomial.polyval(kelvin(temps_c) - TNOM, [coefficients[f"{name}{power}"] for power in powers])
+
+
+def line_slope(vdd, values, name):
+    """Slope of values against the supply, V/V, by a straight-line fit."""
+    vdd = _vector("vdd", vdd, min_length=2)
+    values = _vector(name, values, min_length=2)
+    _same_length("vdd", vdd, name, values)
+    if np.ptp(vdd) <= 0:
+        raise ValueError("the supply sweep has no span")
+    return float(np.polyfit(vdd, values, 1)[0])
+
+
+def largest_difference(temps_model, volts_model, temps_circuit, volts_circuit):
+    """Largest |model - circuit| over the circuit's temperatures, which the model's sweep must contain exactly."""
+    temps_model = _vector("temps_model", temps_model)
+    temps_circuit = _vector("temps_circuit", temps_circuit)
+    volts_model = _vector("volts_model", volts_model)
+    volts_circuit = _vector("volts_circuit", volts_circuit)
+    _same_length("temps_model", temps_model, "volts_model", volts_model)
+    _same_length("temps_circuit", temps_circuit, "volts_circuit", volts_circuit)
+
+    worst = 0.0
+    for temp, volt in zip(temps_circuit, volts_circuit):
+        match = np.flatnonzero(np.abs(temps_model - temp) < 1e-6)
+        if len(match) != 1:
+            raise ValueError(f"the model's sweep has no single point at {temp} C")
+        worst = max(worst, abs(float(volts_model[match[0]]) - float(volt)))
+    return worst
+
+
+def model_card(name, module, parameters):
+    """A .model line for the compiled module, one parameter a continuation line."""
+    if not parameters:
+        raise ValueError("no parameters for the model card")
+    lines = [f".model {name} {module}"]
+    lines += [f"+ {key}={value:.10g}" for key, value in sorted(parameters.items())]
+    return "\n".join(lines)
