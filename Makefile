@@ -66,3 +66,9 @@ build/ctrl/scabgr_ctrl.vvp: rtl/scabgr_ctrl.sv
 
 benches/%_stim.inc: benches/%_stim.py scabgr/stimulus.py
 	$(PYTHON) $<
+
+# the controller against its reference model in Icarus, without signoff
+.PHONY: ctrl-sim
+ctrl-sim:
+	mkdir -p build/ctrl_sim
+	SIGNOFF_DIR=build/ctrl_sim bash benches/ctrl_sim.sh
