@@ -1,6 +1,7 @@
 """Piecewise-linear tester waveforms for the benches: supply ramps, pins and serial words."""
 
-EDGE = 2e-9
+# the pins are driven by the die's own logic, no slower than the cell library's 1.5 ns
+EDGE = 1.5e-9
 SCK_PERIOD = 400e-9
 HIGH = "{vddl}"
 
@@ -25,18 +26,21 @@ class Wave:
 
 
 def shift_word(sck, sdi, slatch, time, word):
-    """Shifts a word in MSB first, then latches it with a ninth clock; returns the time after."""
+    """Shifts a word in MSB first, then latches it with a ninth clock; returns the time after.
+
+    SDI and SLATCH change together with SCK's falling edge, as the die's logic drives them.
+    """
     for index in range(8):
         bit = (word >> (7 - index)) & 1
         start = time + index * SCK_PERIOD
         sdi.set(start, HIGH if bit else 0)
-        sck.set(start + SCK_PERIOD / 4, HIGH)
-        sck.set(start + 3 * SCK_PERIOD / 4, 0)
+        sck.set(start + SCK_PERIOD / 2, HIGH)
+        sck.set(start + SCK_PERIOD, 0)
     start = time + 8 * SCK_PERIOD
     sdi.set(start, 0)
     slatch.set(start, HIGH)
-    sck.set(start + SCK_PERIOD / 4, HIGH)
-    sck.set(start + 3 * SCK_PERIOD / 4, 0)
+    sck.set(start + SCK_PERIOD / 2, HIGH)
+    sck.set(start + SCK_PERIOD, 0)
     slatch.set(start + SCK_PERIOD, 0)
     return start + SCK_PERIOD
 

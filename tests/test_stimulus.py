@@ -1,6 +1,6 @@
 import pytest
 
-from scabgr.stimulus import HIGH, SCK_PERIOD, Wave, shift_word, word
+from scabgr.stimulus import EDGE, HIGH, SCK_PERIOD, Wave, shift_word, word
 
 
 def rising_edges(wave):
@@ -39,6 +39,19 @@ def test_shift_word_msb_first_then_latch():
     assert bits == [HIGH, 0, 0, 0, 0, 0, 0, HIGH]
     assert level_at(slatch, edges[8] + 1e-9) == HIGH
     assert all(level_at(slatch, edge + 1e-9) == 0 for edge in edges[:8])
+
+
+def changes(wave):
+    return [time for (time, level), (_, before) in zip(wave.points[1:], wave.points) if level != before]
+
+
+def test_data_moves_with_the_falling_clock():
+    sck, sdi, slatch = Wave(0), Wave(0), Wave(0)
+    shift_word(sck, sdi, slatch, 10e-6, 0b1010_0110)
+    falling = [time for (time, level), (_, before) in zip(sck.points[1:], sck.points) if level == 0 and before == HIGH]
+    for time in changes(sdi)[1:] + changes(slatch):
+        assert any(abs(time - edge) < 1e-12 for edge in falling), time
+    assert EDGE <= 1.5e-9
 
 
 def test_wave_refuses_going_back():
