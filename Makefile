@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup top test pytest signoff netlists layout pictures sim crossings clean
+.PHONY: setup top test pytest signoff netlists layout pictures sim crossings trim-record clean
 
 # tools that the benches call
 setup:
@@ -45,6 +45,10 @@ sim: netlists
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: netlists
 	$(PYTHON) benches/crossings.py
+
+# trim search on the model over 1000 virtual parts a corner, outside CI; writes doc/trim_record.md
+trim-record: netlists layout
+	$(PYTHON) benches/trim_record.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -130,7 +130,8 @@ def main():
               + modelfit.polynomial_curve(temps, parameters, "drop"))
     print(f"fit_residual_mv = {1000 * np.max(np.abs(fitted - vbe - drop)):.4f}")
 
-    # model against the macro
+    # model against the macro; the card stays in the run folder for records on the model
+    (folder / "scabgr_fit.spice").write_text(modelfit.model_card("scabgr_fit", "scabgr_model", parameters) + "\n")
     compile_model(folder)
     vref_code0, code, model_curves = model_run(parameters, vdd, folder)
     macro_curves = macro_run(sorted(model_curves), vdd, folder)

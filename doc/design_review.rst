@@ -62,7 +62,8 @@ First review
      - The TRIM pins are VDD-domain pins that reach the tree through ``trim_select`` with no
        register; the word's trim_val acts only while trim_ovr is set.
      - ``top`` bench with the pins at -5, rows ``vref_typical`` and ``trim_pins_span``
-       (*project*). The controller's own case lives in ctrl_sim, which is not built yet.
+       (*project*). The controller's own reset and override cases are in ``ctrl_sim`` (rows
+       ``ctrl_bench`` and ``ctrl_reset``).
    * - 7
      - With VDD up and RST_N already high, VDDL rising handed random flip-flop states to the
        analog side.
@@ -212,13 +213,18 @@ could not see and what would break once the core is drawn.
    * - 19
      - The model's PTAT term cannot reach 2 mV.
      - high
-     - Not built yet: the model is still to come.
-     - Row ``model_agreement``, pending.
+     - The model takes VBE of Q3 in its usual form and the string's code-0 drop as a cubic in
+       temperature, both fitted from the output branch on the core, and I0 from a bench copy of
+       the mirror. The buffer's offset is fitted alone. The largest difference from the macro's
+       transistors is 0.08 to 0.10 mV.
+     - ``model`` bench, row ``model_agreement`` at every corner (at most 2 mV).
    * - 20
      - No figure of the model can move.
      - medium
-     - Not built yet: the model is still to come.
-     - The planted fault in a circuit that moves a model figure, pending.
+     - The model bench also prints the model's own VREF at 27 C and code 0 against the nominal,
+       and its box TC at the code it trims to. Code 0 one unit high moves the first by 4.95 mV.
+     - Rows ``model_vref_code0`` (within 2 mV) and ``model_tc`` (*project*), and the planted
+       fault ``code0_tap_one_high``.
    * - 21
      - SCK edges slower than the cell library allows.
      - low

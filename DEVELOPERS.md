@@ -27,6 +27,16 @@ Figures that need the waveforms (settling, overshoot, phase margin) come from sc
 
 The nominal VREF in benches/nominal.spice is the tc bench's vref_code0_v at tt. It changes only when the circuit moves the zero-TC point, and then every error figure moves with it.
 
+## Model
+
+model/scabgr_model.va is the macro's Verilog-A model, compiled by OpenVAF into each run folder. The model bench (benches/model.py) runs the core with the output branch at code 0 and a copy of the mirror, then the core with the buffer on a fixed input, over -40 to 125 C at the corner. It fits VBE, the string's drop, I0 and the buffer's offset, compiles the model, and sweeps the model and the whole macro at code 0 and at the model's own trim code. The fitted card is left in the run folder as scabgr_fit.spice. OpenVAF has no discrete events, so the trim pins are read through tanh steps and the model has no state.
+
+`make trim-record` runs the model and untrimmed benches at the three corners, draws 1000 parts a corner from the untrimmed spread, trims each on the model and writes doc/trim_record.md. It is too long for CI.
+
+## Controller
+
+rtl/scabgr_ctrl.sv is simulated three ways: in Icarus alone by benches/ctrl_sim.sh (a self-checking testbench with its own model of the register map, `make ctrl-sim`), inside the macro through d_cosim in top, testmode and ctrl_path, and through the stock OpenROAD flow by ctrl_flow. The benches' serial pins change with SCK's falling edge and have 1.5 ns edges, as the die's own logic drives them.
+
 ## Measurements and their tests
 
 A measurement in scabgr/ is product code. Its tests in tests/ use small inputs that we write into tests/cases/, and each measurement has:
