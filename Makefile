@@ -66,3 +66,9 @@ build/ctrl/scabgr_ctrl.vvp: rtl/scabgr_ctrl.sv
 
 benches/%_stim.inc: benches/%_stim.py scabgr/stimulus.py
 	$(PYTHON) $<
+
+# the controller through the stock flow on sky130hd, kept in build/ctrl_flow
+.PHONY: ctrl-flow
+ctrl-flow:
+	mkdir -p build/ctrl_flow
+	SIGNOFF_DIR=build/ctrl_flow bash benches/ctrl_flow.sh
