@@ -76,3 +76,9 @@ benches/%_stim.inc: benches/%_stim.py scabgr/stimulus.py
 ctrl-sim:
 	mkdir -p build/ctrl_sim
 	SIGNOFF_DIR=build/ctrl_sim bash benches/ctrl_sim.sh
+
+# the controller through the stock flow on sky130hd, kept in build/ctrl_flow
+.PHONY: ctrl-flow
+ctrl-flow:
+	mkdir -p build/ctrl_flow
+	SIGNOFF_DIR=build/ctrl_flow bash benches/ctrl_flow.sh
