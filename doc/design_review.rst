@@ -228,8 +228,11 @@ could not see and what would break once the core is drawn.
    * - 21
      - SCK edges slower than the cell library allows.
      - low
-     - Not built yet: the controller's flow is still to come.
-     - ``ctrl_flow`` and its SDC, pending.
+     - The SDC gives SCK at 10 MHz, SDI, SLATCH and RST_N launched off SCK's falling edge and a
+       1.4 ns input transition, inside the library's 1.5 ns. The benches' serial pins change with
+       SCK's falling edge and have 1.5 ns edges.
+     - ``ctrl_flow`` bench, rows ``ctrl_setup_slack``, ``ctrl_hold_slack`` and ``ctrl_route``;
+       ``tests/test_stimulus.py`` for the benches' edges.
    * - 22
      - ``vref_buffer``'s xm8 in the 2 to 4 um PMOS bin, three false comments, and a phase margin
        that was not wrapped.

@@ -42,8 +42,10 @@ module scabgr_model(VDD, VSS, VREF, IBIAS0, IBIAS1, IBIAS2, IBIAS3, TRIM0, TRIM1
     // output branch 1, buffer 3 and test copy 1, with the bias outputs apart
     parameter real copies = 7.85;
 
-    // A part's own error at VREF, for trim records over many virtual parts
+    // a part's own error, for trim records over many virtual parts: a constant
+    // offset at VREF, or a relative error of the PTAT drop
     (*type="instance"*) parameter real part_offset = 0.0;
+    (*type="instance"*) parameter real part_scale = 0.0;
 
     // pin behaviour
     parameter real vswitch = 0.05;
@@ -60,7 +62,7 @@ module scabgr_model(VDD, VSS, VREF, IBIAS0, IBIAS1, IBIAS2, IBIAS3, TRIM0, TRIM1
         vdd = V(VDD, VSS);
 
         vbe = vg0 - (vg0 - vbe0) * temp / tnom - (eta - 1) * vt * ln(temp / tnom);
-        drop = drop0 + dt * (drop1 + dt * (drop2 + dt * drop3));
+        drop = (drop0 + dt * (drop1 + dt * (drop2 + dt * drop3))) * (1 + part_scale);
         offset = offset0 + dt * (offset1 + dt * offset2);
         i0 = ibias0 + dt * (ibias1 + dt * (ibias2 + dt * ibias3));
 

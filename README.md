@@ -60,10 +60,18 @@ The figures below come from the sign-off run that `make test` starts (`signoff r
 | trim_pins_span (codes) | 7.8 to 8.2 | 7.999 | 8.001 | 7.999 | top |
 | control_lines (wrong levels) | 0 | 0 | 0 | 0 | ctrl_path |
 | vddl_threshold (V) | 0.5 to 1.2 | 0.91 | 0.96 | 0.80 | ctrl_path |
+| model_agreement (mV, -40 to 125 C) | at most 2 | 0.084 | 0.099 | 0.068 | model |
+| model_vref_code0 (mV, model at 27 C against 1.2287 V) | -2 to 2 | -0.01 | 0.21 | -0.14 | model |
+| model_tc (ppm/C, model at its trim code) | at most 60 | 19.1 | 20.1 | 20.1 | model |
+| ctrl_bench, ctrl_reset (failures, unknown outputs) | 0 | 0, 0 | | | ctrl_sim |
+| ctrl_setup_slack, ctrl_hold_slack (ns, slow and fast) | at least 0 | 38.3, 0.31 | | | ctrl_flow |
+| ctrl_route (violations) | 0 | 0 | | | ctrl_flow |
 
 The other test-port rows of `signoff/scabgr.toml` (clamps, channels, the VDDL cycle, the dropout and the reset) are met at every corner with wide margins. The drawn core alone, in `signoff/scabgr_core.toml`, gives a core current of +1.9 %, -8.0 % and +13.4 % against 5 uA scaled by absolute temperature (row core_current, -20 to 20 %), with zero DRC errors and an LVS match.
 
-The PSRR stretch row is missed. Its loss is the core's gate line pg, whose impedance of about 49 kohm meets the capacitance of the lines and junctions on it, and three recorded attempts in doc/notes.md did not come within 8 dB of it. `make crossings` runs each block's shortest bench at twelve crossings of the ranges outside CI (doc/crossings.md). The model, the controller's own benches and their faults are not built yet. They, every unmet row and the listed misses of the crossings stand in `signoff/pending`, which CI prints.
+The PSRR stretch row is missed. Its loss is the core's gate line pg, whose impedance of about 49 kohm meets the capacitance of the lines and junctions on it, and three recorded attempts in doc/notes.md did not come within 8 dB of it. `make crossings` runs each block's shortest bench at twelve crossings of the ranges outside CI (doc/crossings.md). Two rows miss there (ibias_ptat and release_overshoot at cold crossings), and both stand listed in `signoff/pending`, which CI prints.
+
+The Verilog-A model (model/scabgr_model.va) is fitted to the blocks at each corner by the model bench and agrees with the macro's transistors within 0.1 mV from -40 to 125 C. `make trim-record` runs the trim search on it over 1000 virtual parts a corner (doc/trim_record.md). The controller passes its own self-checking bench in Icarus (ctrl_sim) and goes through the stock OpenROAD flow on sky130hd (ctrl_flow, flow/ctrl/). The sign-off run plants four faults, which it must catch: a slip in the control wiring, one in the layout, one in the output branch that moves a figure of the model, and one in the logic. doc/datasheet.md describes the macro for an integrator, with its area and production test.
 
 ## Drawn core
 
@@ -75,7 +83,7 @@ The PTAT cell and its start-up are drawn by the Magic scripts in layout/ (`make 
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Icarus Verilog and Python 3 with numpy and pytest. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine, besides ngspice, Icarus Verilog, OpenVAF, Magic, KLayout, the OpenROAD flow scripts in $FLOW_HOME and Python 3 with numpy and pytest (matplotlib for the plots). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -84,7 +92,7 @@ make top     # the whole macro at typical, with its controller in d_cosim
 make test    # installs the Python packages, runs pytest, then signoff run on every configuration in signoff/
 ```
 
-While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`.
+While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`. Longer records stay outside CI: `make crossings`, `make trim-record` and `make plots`. `make ctrl-sim` and `make ctrl-flow` run the controller's bench and flow without signoff.
 
 ## Layout of the repository
 
@@ -92,12 +100,14 @@ While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`
 |---|---|
 | spice/ | one subcircuit a block, and the analog top scabgr.spice; out_branch.spice is typed out by gen_out_branch.py |
 | rtl/ | scabgr_ctrl.sv, the serial test controller |
+| model/ | scabgr_model.va, the Verilog-A model |
+| flow/ | flow/ctrl: config.mk, SDC and timing script of the controller in the stock OpenROAD flow |
 | layout/ | Magic scripts of the drawn core (ptat_core.tcl, startup.tcl), their shared drawing helpers (draw.tcl), and png.py, which draws their pictures |
-| benches/ | ngspice decks, the command benches (trim.py, tc.py), the stimulus generators with their generated .inc files, and the crossings (crossings.toml, crossings.py) |
-| scabgr/ | measurements (box TC, settling, overshoot, phase margin, trim search), the figures of the benches' waveforms (post.py), the wrdata reader and the deck builder of the command benches |
+| benches/ | ngspice decks, the command benches (trim.py, tc.py, model.py with its block decks in benches/model), the trim record, the controller's bench (ctrl_sim) and flow runner (ctrl_flow.sh), the stimulus generators with their generated .inc files, and the crossings (crossings.toml, crossings.py) |
+| scabgr/ | measurements (box TC, settling, overshoot, phase margin, trim search), the figures of the benches' waveforms (post.py), the model's fits (modelfit.py), the flow's figures (ctrl_flow.py), the area estimate (area.py), the wrdata reader and the deck builder of the command benches |
 | tests/ | pytest tests of the measurements and of the crossings script; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff/ | scabgr.toml and scabgr_core.toml (the drawn core), the locked limits they include, and the pending list |
-| doc/ | design_review.rst, notes.md, crossings.md and the pictures of the drawn cells |
+| doc/ | datasheet.md with its plots, design_review.rst, notes.md, crossings.md, trim_record.md and the pictures of the drawn cells |
 
 ## Pins
 

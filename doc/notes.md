@@ -123,3 +123,7 @@ Rb (w = 1 um, l = 156 um) is drawn as one res_high_po body folded in five legs. 
 ## Core mirror fingers unlike its copies
 
 The drawn mirror has four 25 um fingers a device, since five cannot share a centroid, while the schematic and every copy of I0 had five of 20 um. With the extracted core, VREF at code 0 and 27 C read 1.2296 V at every corner against 1.2281 to 1.2293 V on the schematic. The copies' VSG no longer matched the core's, which moved the out_branch copy by up to 0.3 % and the PTAT part of VREF by up to 1.5 mV. The core mirror, the out_branch copy and the five bias_out copies are now all four 25 um fingers, and the extracted core gives the schematic's VREF to 0.4 mV at every corner (1.2287 V at tt).
+
+## Trim of a constant offset leaves a slope
+
+Each trim code moves the tap by one unit of the string, which carries a PTAT drop. An error that scales with that drop (mirror, resistor or pnp ratios) is removed at every temperature by the code that removes it at 27 C. A constant error, such as the NMOS pair's threshold offset seen at VREF, is not: the code that cancels it at 27 C adds a PTAT slope of its own. In the trim record on the model (doc/trim_record.md), parts drawn from the untrimmed bench's spread as constant offsets reach 69.5 and 71.2 ppm/C at codes -5 and +5, two parts in 3000, while the same draws as relative errors of the drop stay below 25 ppm/C. The real split between the two has not been measured. A mismatch run of the tc bench would give it, and a pair with less offset (larger W·L) would shrink the codes that such parts need.

@@ -1,0 +1,184 @@
+# scabgr datasheet
+
+scabgr is a trimmed bandgap bias macro for SKY130. From a 2.7 to 3.6 V rail it gives a buffered reference of 1.2287 V at code 0 into 10 pF, four sourced 5 uA PTAT bias currents for constant-gm stages, and a 4-bit trim in 0.40 % steps. A serial test port on the 1.8 V logic rail selects a test channel onto ATEST, overrides the trim and can hold the core at zero current. It works from -40 to 125 C.
+
+A self-biased delta-VBE cell with a 1:8 pnp array makes I0 = VT ln(8)/R, 5 uA at 27 C. A copy of I0 runs through a string of res_high_po units over a diode-connected pnp (Q3). At the tap 102 units up, the falling VBE and the rising drop across the string cancel, and a 16:1 tree of transmission gates picks one of sixteen taps around it. A two-stage Miller buffer drives the tap onto VREF. Four more copies of I0 leave the macro on IBIAS[3:0], and a fifth, the test copy, flows into an on-chip 4R or onto ATEST. A state-sensing start-up lifts the core out of its zero-current state and then turns itself off.
+
+```
+ VDDL  SCK SDI SLATCH RST_N                      TRIM[3:0] (VDD domain)        VDD
+   |     |                                             |                        |
+ +-------------------------------+  sel, trim_ovr,  +----------------+   +-------------+
+ | scabgr_ctrl (sky130_fd_sc_hd) |  trim_val, su_off| level_shift x9 |-->| trim_select |--> t[3:0]
+ +-------------------------------+----------------->| (RST_N too)    |   +-------------+
+                                                    +----------------+
+                                          vddl_detect: hold of every line until a reset with VDDL up
+    +-----------+  gate lines +--------------------------+
+    | startup   |------------>| ptat_core: 1:8 pnp, R,   |<---- su_off (clamps, discharges)
+    | injector, |<-- sense ---| cascoded NMOS pair in an |
+    | MIM       |             | isolated p-well, PMOS    |
+    +-----------+             | cascoded mirrors         |
+                              +--------------------------+
+          +-----------------------+---------------------------+
+          v                       v                           v
+   +---------------+      +---------------+           +---------------+
+   | out_branch    |--tap-| vref_buffer   |--> VREF   | bias_out x4   |--> IBIAS[3:0]
+   | Rcor string,  |      | PMOS pair,    |   10 pF   | test copy leg |--+
+   | Q3, 16:1 tree |      | Miller        |           +---------------+  |
+   +---------------+      +---------------+                              v
+          | VBE                                            +--------------------+
+          +----------------------------------------------->| test_mux (TGs, 4R) |--> ATEST
+                                                           +--------------------+
+```
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 2.7 to 3.6 V | Analog rail |
+| VDDL | supply | 1.62 to 1.98 V, may be 0 | Logic rail of the controller and the level shifter inputs |
+| VREF | output | VDD | Buffered reference, 1.2287 V at code 0 and 27 C, for 10 pF |
+| IBIAS[3:0] | output | VDD | 5 uA at 27 C, PTAT, sourced into the load; compliance 0.3 V to VDD - 0.7 V |
+| ATEST | analog | VDD | Test channel, released while sel = 00 |
+| TRIM[3:0] | input | VDD | Trim code, two's complement, 0000 is the untrimmed centre; static |
+| SCK, SDI, SLATCH | input | VDDL | Serial port |
+| RST_N | input | VDDL | Asynchronous reset, low while VDDL rises and for at least 1 us after |
+| SDO | output | VDDL | MSB of the shift register, for a chain check |
+
+The TRIM pins are in the VDD domain, so the trim holds while VDDL is down. They are meant to be strapped or fused on the die once the production trim has found the code.
+
+## Serial port and register map
+
+SDI is shifted into an 8-bit register, MSB first, on each rising edge of SCK. A rising edge with SLATCH high copies the shift register into the test register instead of shifting, so a word takes nine clocks. RST_N clears both registers at once, without a clock, and the test register's reset value of 00h is normal mode. Until VDDL is up and RST_N has been low, vddl_detect holds all eight control lines at 0 on the VDD side, whatever the controller's flip-flops hold.
+
+| Bits | Field | Reset | Meaning |
+|---|---|---|---|
+| 1:0 | sel | 00 | 00 normal, ATEST released; 01 VBE of Q3; 10 PTAT, the test copy across 4R; 11 bias copy, the test copy straight to ATEST |
+| 2 | trim_ovr | 0 | 1 takes the trim from trim_val, 0 from TRIM[3:0] |
+| 6:3 | trim_val | 0000 | Override code, two's complement |
+| 7 | su_off | 0 | Both start-up paths off, the core clamped to zero current, the string top and VREF discharged |
+
+For example, 1Ch sets trim_ovr with trim_val = +3, 83h selects the bias copy with su_off set, and 00h returns to normal mode.
+
+The pins are meant to be driven by the die's own logic. SCK runs at up to 10 MHz. SDI, SLATCH and RST_N change on the falling edge of SCK, valid from 1 ns to 10 ns after it, with input transitions of at most 1.4 ns. SDO is valid 10 ns before the next rising edge of SCK into 20 fF. These are the constraints of flow/ctrl/constraint.sdc, which the controller meets at the slow and fast corners (table below).
+
+## Operating conditions
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| VDD | 2.7 | 3.6 | V |
+| VDDL, when up | 1.62 | 1.98 | V |
+| Junction temperature | -40 | 125 | C |
+| VREF load | | 10 | pF |
+| IBIAS pin voltage | 0.3 | VDD - 0.7 | V |
+| SCK frequency | | 10 | MHz |
+| Source impedance of the supply in the benches | | 10 | ohm |
+
+## Characteristics
+
+The three corners are tt (typical, 3.3 V, 27 C), ss_cold (slow, 2.7 V, -40 C, high resistors and capacitors) and ff_hot (fast, 3.6 V, 125 C, low resistors and capacitors). Rows marked with mismatch take the worst end of the 3 sigma range of 30 fixed-seed samples a corner. All circuit figures come from ngspice with the drawn core (ptat_core and startup) extracted from its layout, capacitance only, and the rest of the macro as schematic with estimated wire loads. The runs are named in the last column:
+
+- A: the sign-off run `signoff run signoff/scabgr.toml` in .ci/run, as quoted in the README;
+- B: `signoff sim signoff/scabgr.toml testmode --corner tt,ss_cold,ff_hot` with the serial pins of this release;
+- C: `signoff sim signoff/scabgr.toml model --corner tt,ss_cold,ff_hot`, the model bench;
+- D: `signoff sim signoff/scabgr.toml ctrl_flow`, the controller's flow.
+
+Note that the kit's pnp has no process corner. Its parameters sit in the device's own subcircuit and no corner moves them, so VBE moves here only with temperature, with I0 and with mismatch. Untrimmed figures therefore leave out the spread of the pnp's saturation current from wafer to wafer, which only silicon can give.
+
+### Reference
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| VREF | code 0, 27 C | 1.2285 | 1.2287 | 1.2289 | V | model | C |
+| VREF error before trim | code 0, corners and mismatch | -1.87 | | 1.56 | % | extracted core | A |
+| VREF error after trim | best code at 27 C, corners and mismatch | -0.40 | | 0.40 | % | extracted core | A |
+| Trim step | one code | | 0.40 | | % | model | C |
+| Box TC after trim | -40 to 125 C | 18.7 | 18.7 | 20.0 | ppm/C | extracted core | A |
+| Line regulation | 2.7 to 3.6 V | 0.13 | 0.15 | 0.20 | mV | extracted core | A |
+| PSRR | 10 kHz | 37.2 | 39.1 | 40.1 | dB | extracted core | A |
+| Buffer phase margin | 10 pF | 69.4 | 74.5 | 78.3 | deg | extracted core | A |
+| Settling after VDD reaches 2.7 V | 10 us ramp, within 1 % | 18.2 | 20.6 | 30.7 | us | extracted core | A |
+| Settling after VDD reaches 2.7 V | 1 ms ramp, within 1 % | 0 | 0 | 0 | us | extracted core | A |
+| Overshoot on a supply ramp | 10 us and 1 ms | 0.06 | 0.12 | 0.13 | % | extracted core | A |
+| Supply current | without IBIAS, 3.3 V, 27 C | | 38.5 | | uA | extracted core | A |
+
+A settling time of 0 means that VREF was within 1 % of its final value before the supply reached 2.7 V.
+
+### Bias outputs
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| IBIAS | tt, 27 C | | 5.09 | | uA | extracted core | A |
+| IBIAS against 5 uA x T / 300.15 K | corners | -8.2 | 1.7 | 13.2 | % | extracted core | A |
+| I0 of a mirror copy at 27 C | corners | 4.48 | 5.09 | 5.94 | uA | model | C |
+
+I0 follows VT ln(8)/R, so it carries the res_high_po spread and its temperature coefficient of about +514 ppm/K on top of the PTAT law. Where low resistors meet -40 C the error reaches 22 % (doc/crossings.md), outside the ±20 % of the specification. Those crossings are listed as misses in signoff/pending.
+
+### Test channels and test modes
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| ATEST on VBE against the emitter of Q3 | sel = 01 | 0.019 | 0.022 | 0.037 | mV | extracted core | B |
+| VBE on ATEST | sel = 01, at the corner's temperature | 549.0 | 722.3 | 833.3 | mV | extracted core | B |
+| ATEST on PTAT against 4 I0 R | sel = 10 | -0.14 | -0.03 | 0.06 | % | extracted core | B |
+| ATEST on the bias copy against IBIAS | sel = 11, ATEST at 1 V | -0.008 | -0.001 | 0 | % | extracted core | B |
+| VREF with su_off set | | | 0.0003 | 0.0004 | mV | extracted core | B |
+| ATEST current with su_off set | sel = 11, ATEST at 1 V | 0.03 | 0.04 | 0.59 | nA | extracted core | B |
+| Settling after su_off is released | within 1 % | 16.5 | 18.6 | 28.1 | us | extracted core | B |
+| Overshoot after su_off is released | | 0 | 0 | 3.33 | % | extracted core | B |
+| VDDL level that releases the control lines | rising | 0.80 | 0.91 | 0.96 | V | extracted core | A |
+
+The release overshoot exceeds 5 % at four cold crossings of the ranges (8.4 to 13.9 %, doc/crossings.md). It is listed in signoff/pending, and its cause is not found yet.
+
+### Model and controller
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Model VREF against the transistors | -40 to 125 C, code 0 and the trimmed code | 0.068 | 0.084 | 0.099 | mV | model and extracted core | C |
+| Model VREF at code 0 and 27 C against 1.2287 V | corners | -0.14 | -0.01 | 0.21 | mV | model | C |
+| Model box TC at its own trim code | corners | 19.1 | 19.1 | 20.1 | ppm/C | model | C |
+| Controller setup slack | SCK at 10 MHz, slow and fast, 5 % derate | 38.3 | | | ns | routed controller | D |
+| Controller hold slack | slow and fast, 5 % derate | 0.31 | | | ns | routed controller | D |
+| Routing and KLayout DRC violations | | | 0 | | | routed controller | D |
+
+## Area
+
+| Part | Area (um2) | How it was found |
+|---|---|---|
+| ptat_core | 46,273 | drawn, 201.8 x 229.3 um (`make layout`) |
+| startup | 9,898 | drawn, 168.9 x 58.6 um |
+| vref_buffer | 55,919 | estimate |
+| bias_out | 47,904 | estimate |
+| out_branch | 28,127 | estimate |
+| test_mux | 9,573 | estimate |
+| level_shift, nine | 7,423 | estimate |
+| vddl_detect | 1,623 | estimate |
+| trim_select | 1,226 | estimate |
+| scabgr_ctrl | 2,753 | routed die of 50.6 x 54.4 um, 812 um2 of cells (run D) |
+| Total | 210,718 | about 0.21 mm2, before the top-level wiring |
+
+The schematic blocks are not drawn yet. Their areas are estimates from `python3 -m scabgr.area`, which adds up each device's footprint (the gate with a 0.6 um contacted strip on each side of every finger, each resistor with its heads, each MIM with its margin and the kit's 6.7 um pnp cell) and scales the sum by 4.29. That factor is the drawn core's own ratio of cell area to device footprint, so the estimate assumes that the other blocks are drawn as loosely as the core. The buffer's 5 pF Miller capacitor and its wide input pair make it the largest block.
+
+## Production test
+
+The procedure runs at 27 C with VDD at 3.3 V and VDDL at 1.8 V, VREF loaded by the tester's 10 pF, ATEST on a tester channel that can read a voltage at high impedance or force 1 V and read the current, and the TRIM pins at 0000. Every serial word below is shifted MSB first and latched with the ninth clock, and every reading is taken at least 100 us after the latch.
+
+1. Power up. Bring up VDD, then VDDL, with RST_N low, and release RST_N at least 1 us after VDDL is up. The controller is in normal mode (test register 00h).
+2. Untrimmed reference. Read VREF. It must lie within ±2.5 % of 1.2287 V (1.198 to 1.259 V). A part outside is rejected, since the trim cannot reach it.
+3. VBE. Shift 01h and read ATEST, which carries the emitter of Q3 within 2 mV. The model bench's fits give 721.6 to 723.2 mV at 27 C over the process corners. Since the pnp has no process corner in the kit, the window for production has to come from silicon. Until then a window of 722 ± 10 mV screens gross faults.
+4. PTAT node. Shift 02h and read ATEST, which is the test copy across 4R, four times the core's I0 R. It is 218.4 mV at 27 C (tt), that is, 4 VT ln(8) and the 1.5 % that the kit's pnp adds to the ideal delta-VBE. The untrimmed spread (sigma 0.51 % of VREF, or 1.24 % of the PTAT drop if it all lies there) sets a window of 218.4 mV ± 4 % (209.7 to 227.1 mV).
+5. Bias copy. Shift 03h, force ATEST to 1 V and read its current, which equals an IBIAS output within 0.01 %. It must lie within ±20 % of 5 uA at 27 C (4.0 to 6.0 uA). The model bench's fits give 4.48 to 5.94 uA over the process corners.
+6. Trim search. For each code c from -8 to +7, shift the word with trim_ovr = 1 and trim_val = c, which is 04h + 8 (c mod 16), and read VREF. Take the code whose VREF is nearest 1.2287 V. Each code moves VREF by 0.40 %, so the best code leaves at most ±0.20 % plus the noise of the reading. Shift 00h to return the trim to the pins.
+7. Program the trim. Set TRIM[3:0] to the code found (for example, -2 is 1110), read VREF again with the test register at 00h, and check that it lies within ±0.6 % of 1.2287 V (1.2213 to 1.2361 V).
+8. Zero-current state. Shift 83h (su_off with the bias channel), force ATEST to 1 V and read VREF and the ATEST current. VREF must be below 10 mV and the current below 10 nA. This is the state that the start-up must leave on every power-up.
+9. Release. Shift 00h and time VREF from the latching edge. It must be within 1 % of its final value after at most 50 us and must not overshoot its final value by more than 5 %.
+10. Reset. Shift 1Ch (an override of +3), then pull RST_N low for 1 us and release it. VREF must return to the value of step 7 within 0.2 %, since the reset clears the override.
+
+In step 6, code -8 is 44h, -1 is 7Ch, 0 is 04h and +7 is 3Ch. The model's trim record (doc/trim_record.md, `make trim-record`) runs this search on 1000 virtual parts a corner. It gives codes from -5 to +5 and at most 0.21 % of error after trim. Two of its 3000 parts, drawn as constant offsets that need codes of -5 and +5, end at 70 and 71 ppm/C, because a code adds a PTAT slope along with its step.
+
+## Curves
+
+The plots below are made by doc/plots.py (`make plots`), which runs the benches through `signoff sim` with the drawn core extracted. doc/plots.md names the run behind each.
+
+## Model
+
+model/scabgr_model.va is a Verilog-A model of the macro at its pins (VDD, VSS, VREF, IBIAS[3:0] and TRIM[3:0]), compiled with OpenVAF. Its VREF is VBE of Q3 in the usual form, VG0 - (VG0 - VBE0) T/T0 - (eta - 1) VT ln(T/T0), plus the string's drop at code 0 as a cubic in temperature, scaled by (102 + code)/102, plus the buffer's offset as a quadratic in temperature and a line term. Each IBIAS is I0(T), a cubic fitted to a bench copy of the mirror, times its ratio of 1. The model bench fits these terms from the blocks at each corner, so the model is only valid at the corner it was fitted to. It has no start-up, no test port, no noise and no mismatch, and its trim pins read against half the supply through smooth steps.
