@@ -1,7 +1,7 @@
 * core_loop: gain of the core's positive-feedback loop at its working point
 
 .include core_loads.spice
-xbuf vdd 0 pg pcas tap vref vref vref_buffer
+xbuf vdd 0 pg pcas tap vref vref 0 vdd vref_buffer
 
 * The loop is opened where the left leg's PMOS cascode (pl) feeds Rb and the
 * cascode gates (ncas). That drain is a current source into about 90 kohm, so a

@@ -1,14 +1,16 @@
 * scabgr_ctrl in Icarus, driven from the tester pins and driving the shifter inputs
 
-* tester pins at the VDDL level, 2 kohm and 1 pF a pin
-rsck sck_src sck 2k
-rsdi sdi_src sdi 2k
-rslatch slatch_src slatch 2k
-rrst_n rst_n_src rstn_l 2k
-csck sck 0 1p
-csdi sdi 0 1p
-cslatch slatch 0 1p
-crst_n rstn_l 0 1p
+* serial pins driven by the die's logic at the VDDL level, 500 ohm and 0.4 pF a pin
+* With the 1.5 ns source edges this gives about 1.3 ns from 10 to 90 %, inside the
+* cell library's 1.5 ns; 2 kohm and 1 pF gave 4.4 ns, which the controller's flow can't meet.
+rsck sck_src sck 500
+rsdi sdi_src sdi 500
+rslatch slatch_src slatch 500
+rrst_n rst_n_src rstn_l 500
+csck sck 0 0.4p
+csdi sdi 0 0.4p
+cslatch slatch 0 0.4p
+crst_n rstn_l 0 0.4p
 
 * controller in Icarus
 * One threshold, because adc_bridge gives X between in_low and in_high, and

@@ -4,7 +4,7 @@
 xcore vdd 0 pg pcas ng ncas ncas ptat_core
 
 * buffer into 10 pF
-xbuf vdd 0 pg pcas tap fb vref vref_buffer
+xbuf vdd 0 pg pcas tap fb vref 0 vdd vref_buffer
 
 * loop break on the feedback line: the inductor closes the loop at DC only,
 * and the capacitor carries the injected signal onto fb

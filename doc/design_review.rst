@@ -168,8 +168,8 @@ could not see and what would break once the core is drawn.
      - medium
      - Injector at W/L = 1/48 (1 to 3 uA, below I0), so the core comes up from below.
      - Rows ``startup_overshoot`` and ``release_overshoot`` (*project*), at most 5 %, both ramps.
-       The release misses it at four cold crossings (``doc/crossings.md``), listed in
-       ``signoff/pending``.
+       The release still missed it at four cold crossings until the buffer's second-stage gate
+       was preset during su_off (``doc/notes.md``); ``doc/crossings.md`` has the crossings.
    * - 13
      - ``ctrl_path`` built its own copy of the shifters and hold logic, so a slip in the macro's
        wiring did not reach it.
@@ -229,8 +229,9 @@ could not see and what would break once the core is drawn.
      - SCK edges slower than the cell library allows.
      - low
      - The SDC gives SCK at 10 MHz, SDI, SLATCH and RST_N launched off SCK's falling edge and a
-       1.4 ns input transition, inside the library's 1.5 ns. The benches' serial pins change with
-       SCK's falling edge and have 1.5 ns edges.
+       1.4 ns input transition, inside the library's 1.5 ns. In the benches the serial pins change
+       with SCK's falling edge, through 500 ohm and 0.4 pF from 1.5 ns source edges (about 1.3 ns
+       from 10 to 90 %) in place of 2 kohm and 1 pF.
      - ``ctrl_flow`` bench, rows ``ctrl_setup_slack``, ``ctrl_hold_slack`` and ``ctrl_route``;
        ``tests/test_stimulus.py`` for the benches' edges.
    * - 22

@@ -17,7 +17,7 @@
 xcore vdd vss pg pcas ng ncas ncas ptat_core
 xstartup vdd vss pg ng stop vref su_off su_offb startup
 xbranch vdd vss pg pcas t0 t1 t2 t3 t0b t1b t2b t3b stop tap vbe out_branch
-xbuffer vdd vss pg pcas tap vref vref vref_buffer
+xbuffer vdd vss pg pcas tap vref vref su_off su_offb vref_buffer
 
 * bias outputs and test port
 xbias vdd vss pg pcas ibias0 ibias1 ibias2 ibias3 tcopy bias_out

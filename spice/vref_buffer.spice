@@ -1,6 +1,6 @@
 * vref_buffer: unity-gain two-stage Miller buffer for VREF, 10 pF load
 
-.subckt vref_buffer vdd vss pg pcas inp fb vref
+.subckt vref_buffer vdd vss pg pcas inp fb vref su_off su_offb
 
 * tail, 0.6 I0 (3 uA at tt)
 * No cascode here: the tail keeps only about 0.36 V of VSD at ss_cold.
@@ -27,6 +27,17 @@ xm6 vref d2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=2 ad=29 as=29 pd=1
 * substrate current at a volt or more of VSD.
 xm7 y7 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=16 nf=12 ad=69.6 as=69.6 pd=264 ps=264
 xm8 vref pcas y7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 nf=5 ad=58 as=58 pd=220 ps=220
+
+* second-stage gate preset while su_off is set
+* Left at 0 V, as the discharge of VREF through Cc leaves it, d2 had to climb to VGS
+* of xm6 on the first stage's 0.6 I0 after the release, while xm7 slewed VREF past its
+* final value (up to 17 % at -40 C). A long PMOS feeds about 1 uA into an NMOS diode of
+* xm6's length at 1/8 of its width, so d2 waits near xm6's working VGS at every corner.
+* The diode's source switch keeps it off d2 in normal mode. Pulled to VDD instead, d2
+* dragged the tail and, through the pair's gates, the tap 0.4 V below ground.
+xmpd d2 su_offb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdd d2 d2 dds vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmds dds su_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * Miller compensation
 * Cc = 5 pF for a GBW near 0.9 MHz. Rz of about 25 kohm puts the zero in the

@@ -6,7 +6,7 @@ rsrc src vdd 10
 xcore vdd 0 pg pcas ng ncas ncas ptat_core
 xstartup vdd 0 pg ng stop vref 0 vdd startup
 vstop stop 0 1.2
-xbuffer vdd 0 pg pcas inp vref vref vref_buffer
+xbuffer vdd 0 pg pcas inp vref vref 0 vdd vref_buffer
 vinp inp 0 {vinp}
 cload vref 0 10p
 

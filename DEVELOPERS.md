@@ -35,7 +35,7 @@ model/scabgr_model.va is the macro's Verilog-A model, compiled by OpenVAF into e
 
 ## Controller
 
-rtl/scabgr_ctrl.sv is simulated three ways: in Icarus alone by benches/ctrl_sim.sh (a self-checking testbench with its own model of the register map, `make ctrl-sim`), inside the macro through d_cosim in top, testmode and ctrl_path, and through the stock OpenROAD flow by ctrl_flow. The benches' serial pins change with SCK's falling edge and have 1.5 ns edges, as the die's own logic drives them.
+rtl/scabgr_ctrl.sv is simulated three ways: in Icarus alone by benches/ctrl_sim.sh (a self-checking testbench with its own model of the register map, `make ctrl-sim`), inside the macro through d_cosim in top, testmode and ctrl_path, and through the stock OpenROAD flow by ctrl_flow. The benches' serial pins change with SCK's falling edge, with 1.5 ns source edges through 500 ohm and 0.4 pF, as the die's own logic drives them.
 
 ## Measurements and their tests
 

@@ -69,7 +69,7 @@ The figures below come from the sign-off run that `make test` starts (`signoff r
 
 The other test-port rows of `signoff/scabgr.toml` (clamps, channels, the VDDL cycle, the dropout and the reset) are met at every corner with wide margins. The drawn core alone, in `signoff/scabgr_core.toml`, gives a core current of +1.9 %, -8.0 % and +13.4 % against 5 uA scaled by absolute temperature (row core_current, -20 to 20 %), with zero DRC errors and an LVS match.
 
-The PSRR stretch row is missed. Its loss is the core's gate line pg, whose impedance of about 49 kohm meets the capacitance of the lines and junctions on it, and three recorded attempts in doc/notes.md did not come within 8 dB of it. `make crossings` runs each block's shortest bench at twelve crossings of the ranges outside CI (doc/crossings.md). Two rows miss there (ibias_ptat and release_overshoot at cold crossings), and both stand listed in `signoff/pending`, which CI prints.
+The PSRR stretch row is missed. Its loss is the core's gate line pg, whose impedance of about 49 kohm meets the capacitance of the lines and junctions on it, and three recorded attempts in doc/notes.md did not come within 8 dB of it. `make crossings` runs each block's shortest bench at twelve crossings of the ranges outside CI (doc/crossings.md). One row misses there, ibias_ptat where low resistors meet -40 C, and it stands listed in `signoff/pending`, which CI prints.
 
 The Verilog-A model (model/scabgr_model.va) is fitted to the blocks at each corner by the model bench and agrees with the macro's transistors within 0.1 mV from -40 to 125 C. `make trim-record` runs the trim search on it over 1000 virtual parts a corner (doc/trim_record.md). The controller passes its own self-checking bench in Icarus (ctrl_sim) and goes through the stock OpenROAD flow on sky130hd (ctrl_flow, flow/ctrl/). The sign-off run plants four faults, which it must catch: a slip in the control wiring, one in the layout, one in the output branch that moves a figure of the model, and one in the logic. doc/datasheet.md describes the macro for an integrator, with its area and production test.
 

@@ -14,7 +14,7 @@ The kit's pnp has no process corner. Its parameters sit in the device's own subc
 them, so the spread of VBE comes only from temperature and mismatch. These runs have no mismatch, so VBE moves here
 only with temperature and with the current that the core gives it.
 
-This run was made on 2026-12-25 with `make crossings` (98 runs, two at a time, 18.4 min).
+This run was made on 2026-12-25 with `make crossings` (98 runs, two at a time, 17.2 min).
 
 ## Crossings run
 
@@ -64,25 +64,21 @@ Binding rows missed at a crossing:
 
 - ibias_ptat (top) at ff_cold_3v6: 21.482 %, against at least -20, at most 20.
 - ibias_ptat (top) at ss_rlow_cold: 22.127 %, against at least -20, at most 20.
-- release_overshoot (testmode) at ss_cold_3v6: 9.617 %, against at most 5.
-- release_overshoot (testmode) at ff_cold_3v6: 9.494 %, against at most 5.
-- release_overshoot (testmode) at ff_rhigh_cold: 8.419 %, against at most 5.
-- release_overshoot (testmode) at fs_cold: 13.932 %, against at most 5.
 
 Stretch rows missed:
 
 - psrr_10k (psrr) at ss_cold_3v6: 38.222 dB, against at least 60.
 - psrr_10k (psrr) at ss_hot_2v7: 37.381 dB, against at least 60.
-- psrr_10k (psrr) at ff_hot_2v7: 39.809 dB, against at least 60.
+- psrr_10k (psrr) at ff_hot_2v7: 39.81 dB, against at least 60.
 - psrr_10k (psrr) at ff_cold_3v6: 40.684 dB, against at least 60.
-- psrr_10k (psrr) at ss_rlow_cold: 38.678 dB, against at least 60.
+- psrr_10k (psrr) at ss_rlow_cold: 38.679 dB, against at least 60.
 - psrr_10k (psrr) at ss_rlow_hot: 39.606 dB, against at least 60.
 - psrr_10k (psrr) at ff_rhigh_cold: 38.223 dB, against at least 60.
 - psrr_10k (psrr) at ff_rhigh_hot: 37.714 dB, against at least 60.
 - psrr_10k (psrr) at fs_cold: 39.311 dB, against at least 60.
-- psrr_10k (psrr) at fs_hot: 38.74 dB, against at least 60.
+- psrr_10k (psrr) at fs_hot: 38.741 dB, against at least 60.
 - psrr_10k (psrr) at sf_cold: 37.336 dB, against at least 60.
-- psrr_10k (psrr) at sf_hot: 38.445 dB, against at least 60.
+- psrr_10k (psrr) at sf_hot: 38.446 dB, against at least 60.
 
 Runs that failed:
 
@@ -96,18 +92,18 @@ Each case: `signoff sim benches/crossings.toml startup --corner CROSSING --at ra
 
 | Crossing | startup (us) | startup_overshoot (%) | dnw_above_pwell_startup (mV) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|---|---|
-| ss_cold_3v6 | 16.977 | 0.328 | 13.816 | supply_live = 2.7778e-07, dnw_gap_least = 0.013816, supply_start_us = 7.5, vref_final_v = 1.2062 | 3 of 3 | none |
-| ss_hot_2v7 | 32.659 | 0 | 15.066 | supply_live = 3.7037e-07, dnw_gap_least = 0.015066, supply_start_us = 10, vref_final_v = 1.1919 | 3 of 3 | none |
-| ff_hot_2v7 | 25.181 | 0 | 13.369 | supply_live = 3.7037e-07, dnw_gap_least = 0.013369, supply_start_us = 10, vref_final_v = 1.1919 | 3 of 3 | none |
-| ff_cold_3v6 | 14.584 | 0 | 14.4 | supply_live = 2.7778e-07, dnw_gap_least = 0.0144, supply_start_us = 7.5, vref_final_v = 1.2053 | 3 of 3 | none |
-| ss_rlow_cold | 29.381 | 0 | 11.115 | supply_live = 3.7037e-07, dnw_gap_least = 0.011115, supply_start_us = 10, vref_final_v = 1.2057 | 3 of 3 | none |
-| ss_rlow_hot | 31.657 | 0 | 15.203 | supply_live = 3.7037e-07, dnw_gap_least = 0.015203, supply_start_us = 10, vref_final_v = 1.1925 | 3 of 3 | none |
-| ff_rhigh_cold | 14.482 | 1.703 | 13.358 | supply_live = 2.7778e-07, dnw_gap_least = 0.013358, supply_start_us = 7.5, vref_final_v = 1.2058 | 3 of 3 | none |
-| ff_rhigh_hot | 18.924 | 0 | 13.388 | supply_live = 2.7778e-07, dnw_gap_least = 0.013388, supply_start_us = 7.5, vref_final_v = 1.1916 | 3 of 3 | none |
-| fs_cold | 14.975 | 0.332 | 14.036 | supply_live = 2.7778e-07, dnw_gap_least = 0.014036, supply_start_us = 7.5, vref_final_v = 1.2077 | 3 of 3 | none |
-| fs_hot | 19.116 | 0 | 13.461 | supply_live = 2.7778e-07, dnw_gap_least = 0.013461, supply_start_us = 7.5, vref_final_v = 1.1938 | 3 of 3 | none |
-| sf_cold | 29.052 | 0 | 10.684 | supply_live = 3.7037e-07, dnw_gap_least = 0.010684, supply_start_us = 10, vref_final_v = 1.2021 | 3 of 3 | none |
-| sf_hot | 30.138 | 0 | 15.127 | supply_live = 3.7037e-07, dnw_gap_least = 0.015127, supply_start_us = 10, vref_final_v = 1.1882 | 3 of 3 | none |
+| ss_cold_3v6 | 16.968 | 0.343 | 13.802 | supply_live = 2.7778e-07, dnw_gap_least = 0.013802, supply_start_us = 7.5, vref_final_v = 1.2062 | 3 of 3 | none |
+| ss_hot_2v7 | 32.645 | 0 | 15.058 | supply_live = 3.7037e-07, dnw_gap_least = 0.015058, supply_start_us = 10, vref_final_v = 1.1919 | 3 of 3 | none |
+| ff_hot_2v7 | 25.178 | 0 | 10.286 | supply_live = 3.7037e-07, dnw_gap_least = 0.010286, supply_start_us = 10, vref_final_v = 1.1919 | 3 of 3 | none |
+| ff_cold_3v6 | 14.585 | 0 | 14.385 | supply_live = 2.7778e-07, dnw_gap_least = 0.014385, supply_start_us = 7.5, vref_final_v = 1.2053 | 3 of 3 | none |
+| ss_rlow_cold | 29.363 | 0 | 11.103 | supply_live = 3.7037e-07, dnw_gap_least = 0.011103, supply_start_us = 10, vref_final_v = 1.2057 | 3 of 3 | none |
+| ss_rlow_hot | 31.643 | 0 | 15.195 | supply_live = 3.7037e-07, dnw_gap_least = 0.015195, supply_start_us = 10, vref_final_v = 1.1925 | 3 of 3 | none |
+| ff_rhigh_cold | 14.479 | 1.744 | 13.345 | supply_live = 2.7778e-07, dnw_gap_least = 0.013345, supply_start_us = 7.5, vref_final_v = 1.2058 | 3 of 3 | none |
+| ff_rhigh_hot | 18.887 | 0 | 13.363 | supply_live = 2.7778e-07, dnw_gap_least = 0.013363, supply_start_us = 7.5, vref_final_v = 1.1916 | 3 of 3 | none |
+| fs_cold | 14.976 | 0.372 | 14.023 | supply_live = 2.7778e-07, dnw_gap_least = 0.014023, supply_start_us = 7.5, vref_final_v = 1.2077 | 3 of 3 | none |
+| fs_hot | 19.112 | 0 | 13.238 | supply_live = 2.7778e-07, dnw_gap_least = 0.013238, supply_start_us = 7.5, vref_final_v = 1.1938 | 3 of 3 | none |
+| sf_cold | 28.205 | 0 | 10.673 | supply_live = 3.7037e-07, dnw_gap_least = 0.010673, supply_start_us = 10, vref_final_v = 1.2021 | 3 of 3 | none |
+| sf_hot | 30.13 | 0 | 15.116 | supply_live = 3.7037e-07, dnw_gap_least = 0.015116, supply_start_us = 10, vref_final_v = 1.1883 | 3 of 3 | none |
 
 ## line
 
@@ -117,16 +113,16 @@ Each case: `signoff sim benches/crossings.toml line --corner CROSSING -j 1 --out
 
 | Crossing | line (mV) | core_saturation (mV) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|---|
-| ss_hot_2v7 | 0.14285 | 174.25 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 2 of 2 | none |
-| ff_cold_3v6 | 0.16332 | 116.41 | vref_low_v = 1.2244, vref_high_v = 1.2246 | 2 of 2 | none |
-| ss_rlow_cold | 0.19145 | 105.16 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 2 of 2 | none |
-| ss_rlow_hot | 0.13654 | 166.35 | vref_low_v = 1.2256, vref_high_v = 1.2257 | 2 of 2 | none |
-| ff_rhigh_cold | 0.17783 | 120.83 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 2 of 2 | none |
-| ff_rhigh_hot | 0.13527 | 187.12 | vref_low_v = 1.2245, vref_high_v = 1.2247 | 2 of 2 | none |
-| fs_cold | 0.18401 | 104.01 | vref_low_v = 1.2268, vref_high_v = 1.227 | 2 of 2 | none |
-| fs_hot | 0.13782 | 167.72 | vref_low_v = 1.2268, vref_high_v = 1.2269 | 2 of 2 | none |
-| sf_cold | 0.18275 | 122.64 | vref_low_v = 1.2212, vref_high_v = 1.2214 | 2 of 2 | none |
-| sf_hot | 0.13063 | 186.88 | vref_low_v = 1.2213, vref_high_v = 1.2214 | 2 of 2 | none |
+| ss_hot_2v7 | 0.14268 | 174.25 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 2 of 2 | none |
+| ff_cold_3v6 | 0.16329 | 116.41 | vref_low_v = 1.2244, vref_high_v = 1.2246 | 2 of 2 | none |
+| ss_rlow_cold | 0.19143 | 105.16 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 2 of 2 | none |
+| ss_rlow_hot | 0.13642 | 166.35 | vref_low_v = 1.2256, vref_high_v = 1.2257 | 2 of 2 | none |
+| ff_rhigh_cold | 0.1778 | 120.83 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 2 of 2 | none |
+| ff_rhigh_hot | 0.13494 | 187.12 | vref_low_v = 1.2245, vref_high_v = 1.2247 | 2 of 2 | none |
+| fs_cold | 0.18398 | 104.01 | vref_low_v = 1.2268, vref_high_v = 1.227 | 2 of 2 | none |
+| fs_hot | 0.1377 | 167.72 | vref_low_v = 1.2268, vref_high_v = 1.2269 | 2 of 2 | none |
+| sf_cold | 0.18272 | 122.64 | vref_low_v = 1.2212, vref_high_v = 1.2214 | 2 of 2 | none |
+| sf_hot | 0.13015 | 186.88 | vref_low_v = 1.2213, vref_high_v = 1.2214 | 2 of 2 | none |
 
 ## untrimmed
 
@@ -137,17 +133,17 @@ Each case: `signoff sim benches/crossings.toml untrimmed --corner CROSSING --sam
 | Crossing | Figures | Rows met | Rows missed |
 |---|---|---|---|
 | ss_cold_3v6 | vref_err_pct = -0.26232, vref_v = 1.2255 | left out (nominal) | none |
-| ss_hot_2v7 | vref_err_pct = -0.30427, vref_v = 1.2249 | left out (nominal) | none |
-| ff_hot_2v7 | vref_err_pct = -0.29636, vref_v = 1.225 | left out (nominal) | none |
+| ss_hot_2v7 | vref_err_pct = -0.30359, vref_v = 1.2249 | left out (nominal) | none |
+| ff_hot_2v7 | vref_err_pct = -0.29523, vref_v = 1.225 | left out (nominal) | none |
 | ff_cold_3v6 | vref_err_pct = -0.33279, vref_v = 1.2246 | left out (nominal) | none |
 | ss_rlow_cold | vref_err_pct = -0.30837, vref_v = 1.2249 | left out (nominal) | none |
-| ss_rlow_hot | vref_err_pct = -0.25147, vref_v = 1.2256 | left out (nominal) | none |
-| ff_rhigh_cold | vref_err_pct = -0.29437, vref_v = 1.2251 | left out (nominal) | none |
-| ff_rhigh_hot | vref_err_pct = -0.32718, vref_v = 1.2247 | left out (nominal) | none |
+| ss_rlow_hot | vref_err_pct = -0.25096, vref_v = 1.2256 | left out (nominal) | none |
+| ff_rhigh_cold | vref_err_pct = -0.29438, vref_v = 1.2251 | left out (nominal) | none |
+| ff_rhigh_hot | vref_err_pct = -0.32573, vref_v = 1.2247 | left out (nominal) | none |
 | fs_cold | vref_err_pct = -0.13856, vref_v = 1.227 | left out (nominal) | none |
-| fs_hot | vref_err_pct = -0.14119, vref_v = 1.2269 | left out (nominal) | none |
+| fs_hot | vref_err_pct = -0.1407, vref_v = 1.2269 | left out (nominal) | none |
 | sf_cold | vref_err_pct = -0.60622, vref_v = 1.2212 | left out (nominal) | none |
-| sf_hot | vref_err_pct = -0.6039, vref_v = 1.2213 | left out (nominal) | none |
+| sf_hot | vref_err_pct = -0.6016, vref_v = 1.2213 | left out (nominal) | none |
 
 ## trim
 
@@ -158,9 +154,9 @@ Each case: `signoff sim benches/crossings.toml trim --corner CROSSING --samples 
 | Crossing | Figures | Rows met | Rows missed |
 |---|---|---|---|
 | ss_rlow_cold | vref_err_pct = 0.01256, trim_code = 0, vref_trimmed_v = 1.2288 | left out (nominal) | none |
-| ff_rhigh_cold | vref_err_pct = 0.00424, trim_code = 0, vref_trimmed_v = 1.2287 | left out (nominal) | none |
+| ff_rhigh_cold | vref_err_pct = 0.00425, trim_code = 0, vref_trimmed_v = 1.2287 | left out (nominal) | none |
 | fs_cold | vref_err_pct = 0.16081, trim_code = 0, vref_trimmed_v = 1.2307 | left out (nominal) | none |
-| sf_cold | vref_err_pct = 0.11498, trim_code = 1, vref_trimmed_v = 1.2301 | left out (nominal) | none |
+| sf_cold | vref_err_pct = 0.115, trim_code = 1, vref_trimmed_v = 1.2301 | left out (nominal) | none |
 
 ## loop
 
@@ -170,18 +166,18 @@ Each case: `signoff sim benches/crossings.toml loop --corner CROSSING -j 1 --out
 
 | Crossing | buffer_pm (deg) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|
-| ss_cold_3v6 | 79.43 | gbw_hz = 7.201e+05 | 1 of 1 | none |
-| ss_hot_2v7 | 77.26 | gbw_hz = 6.749e+05 | 1 of 1 | none |
-| ff_hot_2v7 | 68.9 | gbw_hz = 1.035e+06 | 1 of 1 | none |
-| ff_cold_3v6 | 70.98 | gbw_hz = 1.1e+06 | 1 of 1 | none |
-| ss_rlow_cold | 69.13 | gbw_hz = 1.05e+06 | 1 of 1 | none |
-| ss_rlow_hot | 67.66 | gbw_hz = 1.023e+06 | 1 of 1 | none |
-| ff_rhigh_cold | 79.84 | gbw_hz = 7.236e+05 | 1 of 1 | none |
-| ff_rhigh_hot | 78.77 | gbw_hz = 6.978e+05 | 1 of 1 | none |
-| fs_cold | 75.52 | gbw_hz = 8.837e+05 | 1 of 1 | none |
-| fs_hot | 74.2 | gbw_hz = 8.502e+05 | 1 of 1 | none |
-| sf_cold | 74.93 | gbw_hz = 8.434e+05 | 1 of 1 | none |
-| sf_hot | 73.49 | gbw_hz = 8.221e+05 | 1 of 1 | none |
+| ss_cold_3v6 | 79.37 | gbw_hz = 7.202e+05 | 1 of 1 | none |
+| ss_hot_2v7 | 77.2 | gbw_hz = 6.75e+05 | 1 of 1 | none |
+| ff_hot_2v7 | 68.83 | gbw_hz = 1.035e+06 | 1 of 1 | none |
+| ff_cold_3v6 | 70.9 | gbw_hz = 1.101e+06 | 1 of 1 | none |
+| ss_rlow_cold | 69.05 | gbw_hz = 1.051e+06 | 1 of 1 | none |
+| ss_rlow_hot | 67.58 | gbw_hz = 1.023e+06 | 1 of 1 | none |
+| ff_rhigh_cold | 79.78 | gbw_hz = 7.237e+05 | 1 of 1 | none |
+| ff_rhigh_hot | 78.71 | gbw_hz = 6.98e+05 | 1 of 1 | none |
+| fs_cold | 75.45 | gbw_hz = 8.838e+05 | 1 of 1 | none |
+| fs_hot | 74.12 | gbw_hz = 8.503e+05 | 1 of 1 | none |
+| sf_cold | 74.87 | gbw_hz = 8.435e+05 | 1 of 1 | none |
+| sf_hot | 73.42 | gbw_hz = 8.222e+05 | 1 of 1 | none |
 
 ## top
 
@@ -191,18 +187,18 @@ Each case: `signoff sim benches/crossings.toml top --corner CROSSING -j 1 --out 
 
 | Crossing | vref_corners (V) | ibias_ptat (%) | trim_pins_span (codes) | supply_current, tt only (uA) | ibias_typical, tt only (uA) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_3v6 | 1.2062 | -8.1642 | 7.999 | 27.724 | 3.5668 | vref_pins = 1.2062, ib0 = 3.5668e-06, ib1 = 3.5668e-06, ib2 = 3.5668e-06, ib3 = 3.5668e-06, idd = -4.1992e-05, iddl = -1.4608e-11, temp_run = -40, vref_override = 1.237, unit_low = 1.1947, unit_high = 1.1985 | 3 of 3 | none |
-| ss_hot_2v7 | 1.1919 | -14.522 | 7.9998 | 42.4 | 5.6693 | vref_pins = 1.1919, ib0 = 5.6693e-06, ib1 = 5.6693e-06, ib2 = 5.6693e-06, ib3 = 5.6693e-06, idd = -6.5077e-05, iddl = -1.0515e-09, temp_run = 125, vref_override = 1.2448, unit_low = 1.172, unit_high = 1.1786 | 3 of 3 | none |
+| ss_cold_3v6 | 1.2062 | -8.1642 | 7.999 | 27.724 | 3.5668 | vref_pins = 1.2062, ib0 = 3.5668e-06, ib1 = 3.5668e-06, ib2 = 3.5668e-06, ib3 = 3.5668e-06, idd = -4.1992e-05, iddl = -1.4588e-11, temp_run = -40, vref_override = 1.237, unit_low = 1.1947, unit_high = 1.1985 | 3 of 3 | none |
+| ss_hot_2v7 | 1.1919 | -14.522 | 7.9997 | 42.4 | 5.6693 | vref_pins = 1.1919, ib0 = 5.6693e-06, ib1 = 5.6693e-06, ib2 = 5.6693e-06, ib3 = 5.6693e-06, idd = -6.5077e-05, iddl = -1.0515e-09, temp_run = 125, vref_override = 1.2448, unit_low = 1.172, unit_high = 1.1786 | 3 of 3 | none |
 | ff_hot_2v7 | 1.1919 | 13.202 | 8.0003 | 56.084 | 7.5082 | vref_pins = 1.1919, ib0 = 7.5082e-06, ib1 = 7.5082e-06, ib2 = 7.5082e-06, ib3 = 7.5082e-06, idd = -8.6112e-05, iddl = -5.5076e-09, temp_run = 125, vref_override = 1.2449, unit_low = 1.1721, unit_high = 1.1787 | 3 of 3 | none |
-| ff_cold_3v6 | 1.2053 | 21.482 | 7.9984 | 36.49 | 4.7182 | vref_pins = 1.2053, ib0 = 4.7182e-06, ib1 = 4.7182e-06, ib2 = 4.7182e-06, ib3 = 4.7182e-06, idd = -5.5362e-05, iddl = -1.4919e-11, temp_run = -40, vref_override = 1.2361, unit_low = 1.1939, unit_high = 1.1977 | 2 of 3 | ibias_ptat 21.482 |
-| ss_rlow_cold | 1.2057 | 22.127 | 7.9992 | 35.689 | 4.7433 | vref_pins = 1.2057, ib0 = 4.7433e-06, ib1 = 4.7433e-06, ib2 = 4.7433e-06, ib3 = 4.7433e-06, idd = -5.4662e-05, iddl = -1.459e-11, temp_run = -40, vref_override = 1.2364, unit_low = 1.1941, unit_high = 1.1979 | 2 of 3 | ibias_ptat 22.127 |
+| ff_cold_3v6 | 1.2053 | 21.482 | 7.9984 | 36.49 | 4.7182 | vref_pins = 1.2053, ib0 = 4.7182e-06, ib1 = 4.7182e-06, ib2 = 4.7182e-06, ib3 = 4.7182e-06, idd = -5.5362e-05, iddl = -1.4916e-11, temp_run = -40, vref_override = 1.2361, unit_low = 1.1939, unit_high = 1.1977 | 2 of 3 | ibias_ptat 21.482 |
+| ss_rlow_cold | 1.2057 | 22.127 | 7.999 | 35.689 | 4.7433 | vref_pins = 1.2057, ib0 = 4.7433e-06, ib1 = 4.7433e-06, ib2 = 4.7433e-06, ib3 = 4.7433e-06, idd = -5.4662e-05, iddl = -1.4619e-11, temp_run = -40, vref_override = 1.2364, unit_low = 1.1941, unit_high = 1.1979 | 2 of 3 | ibias_ptat 22.127 |
 | ss_rlow_hot | 1.1925 | 13.952 | 8 | 56.386 | 7.5579 | vref_pins = 1.1925, ib0 = 7.5579e-06, ib1 = 7.5579e-06, ib2 = 7.5579e-06, ib3 = 7.5579e-06, idd = -8.6616e-05, iddl = -9.157e-10, temp_run = 125, vref_override = 1.2455, unit_low = 1.1725, unit_high = 1.1791 | 3 of 3 | none |
-| ff_rhigh_cold | 1.2058 | -8.6692 | 7.9987 | 27.653 | 3.5472 | vref_pins = 1.2058, ib0 = 3.5472e-06, ib1 = 3.5472e-06, ib2 = 3.5472e-06, ib3 = 3.5472e-06, idd = -4.1842e-05, iddl = -1.821e-11, temp_run = -40, vref_override = 1.2366, unit_low = 1.1943, unit_high = 1.1982 | 3 of 3 | none |
+| ff_rhigh_cold | 1.2058 | -8.6692 | 7.9987 | 27.653 | 3.5472 | vref_pins = 1.2058, ib0 = 3.5472e-06, ib1 = 3.5472e-06, ib2 = 3.5472e-06, ib3 = 3.5472e-06, idd = -4.1842e-05, iddl = -1.8218e-11, temp_run = -40, vref_override = 1.2366, unit_low = 1.1943, unit_high = 1.1982 | 3 of 3 | none |
 | ff_rhigh_hot | 1.1916 | -15.051 | 8.0008 | 42.644 | 5.6343 | vref_pins = 1.1916, ib0 = 5.6343e-06, ib1 = 5.6343e-06, ib2 = 5.6343e-06, ib3 = 5.6343e-06, idd = -6.5176e-05, iddl = -5.5076e-09, temp_run = 125, vref_override = 1.2445, unit_low = 1.1718, unit_high = 1.1784 | 3 of 3 | none |
-| fs_cold | 1.2077 | 4.3793 | 8.001 | 31.42 | 4.054 | vref_pins = 1.2077, ib0 = 4.054e-06, ib1 = 4.054e-06, ib2 = 4.054e-06, ib3 = 4.054e-06, idd = -4.7636e-05, iddl = -1.4581e-11, temp_run = -40, vref_override = 1.2385, unit_low = 1.196, unit_high = 1.1999 | 3 of 3 | none |
-| fs_hot | 1.1938 | -2.8576 | 7.9997 | 48.622 | 6.443 | vref_pins = 1.1938, ib0 = 6.443e-06, ib1 = 6.443e-06, ib2 = 6.443e-06, ib3 = 6.443e-06, idd = -7.4393e-05, iddl = -4.8484e-10, temp_run = 125, vref_override = 1.2468, unit_low = 1.1737, unit_high = 1.1804 | 3 of 3 | none |
-| sf_cold | 1.2021 | 3.7913 | 7.9995 | 30.483 | 4.0311 | vref_pins = 1.2021, ib0 = 4.0311e-06, ib1 = 4.0311e-06, ib2 = 4.0311e-06, ib3 = 4.0311e-06, idd = -4.6607e-05, iddl = -2.0657e-11, temp_run = -40, vref_override = 1.2327, unit_low = 1.1907, unit_high = 1.1945 | 3 of 3 | none |
-| sf_hot | 1.1882 | -3.2666 | 8.0009 | 48.025 | 6.4159 | vref_pins = 1.1882, ib0 = 6.4159e-06, ib1 = 6.4159e-06, ib2 = 6.4159e-06, ib3 = 6.4159e-06, idd = -7.3677e-05, iddl = -1.1841e-08, temp_run = 125, vref_override = 1.2411, unit_low = 1.1686, unit_high = 1.1752 | 3 of 3 | none |
+| fs_cold | 1.2077 | 4.3793 | 8.001 | 31.42 | 4.054 | vref_pins = 1.2077, ib0 = 4.054e-06, ib1 = 4.054e-06, ib2 = 4.054e-06, ib3 = 4.054e-06, idd = -4.7636e-05, iddl = -1.4593e-11, temp_run = -40, vref_override = 1.2385, unit_low = 1.196, unit_high = 1.1999 | 3 of 3 | none |
+| fs_hot | 1.1938 | -2.8576 | 7.9997 | 48.622 | 6.443 | vref_pins = 1.1938, ib0 = 6.443e-06, ib1 = 6.443e-06, ib2 = 6.443e-06, ib3 = 6.443e-06, idd = -7.4393e-05, iddl = -4.8485e-10, temp_run = 125, vref_override = 1.2468, unit_low = 1.1737, unit_high = 1.1804 | 3 of 3 | none |
+| sf_cold | 1.2021 | 3.7913 | 7.9995 | 30.483 | 4.0311 | vref_pins = 1.2021, ib0 = 4.0311e-06, ib1 = 4.0311e-06, ib2 = 4.0311e-06, ib3 = 4.0311e-06, idd = -4.6607e-05, iddl = -2.0646e-11, temp_run = -40, vref_override = 1.2327, unit_low = 1.1907, unit_high = 1.1945 | 3 of 3 | none |
+| sf_hot | 1.1883 | -3.2666 | 8.0009 | 48.025 | 6.4159 | vref_pins = 1.1883, ib0 = 6.4159e-06, ib1 = 6.4159e-06, ib2 = 6.4159e-06, ib3 = 6.4159e-06, idd = -7.3677e-05, iddl = -1.1841e-08, temp_run = 125, vref_override = 1.2411, unit_low = 1.1686, unit_high = 1.1752 | 3 of 3 | none |
 
 ## ctrl_path
 
@@ -212,18 +208,18 @@ Each case: `signoff sim benches/crossings.toml ctrl_path --corner CROSSING -j 1 
 
 | Crossing | control_lines | vddl_threshold (V) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|---|
-| ss_cold_3v6 | 0 | 1.0294 | check_points = 18, line_low_worst_mv = 0.0052823, line_high_worst_mv = 0.006, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.463e-05, vddl_fall_threshold_v = 0.9913, atest_vbe_mv = 833.31, atest_vbe_err_mv = 0.0177 | 2 of 2 | none |
-| ss_hot_2v7 | 0 | 0.78017 | check_points = 18, line_low_worst_mv = 0.098339, line_high_worst_mv = 0.044, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.0010631, vddl_fall_threshold_v = 0.70131, atest_vbe_mv = 550.51, atest_vbe_err_mv = 0.0323 | 2 of 2 | none |
-| ff_hot_2v7 | 0 | 0.72912 | check_points = 18, line_low_worst_mv = 0.014606, line_high_worst_mv = 0.017, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.005508, vddl_fall_threshold_v = 0.66392, atest_vbe_mv = 548.96, atest_vbe_err_mv = 0.0283 | 2 of 2 | none |
-| ff_cold_3v6 | 0 | 0.97593 | check_points = 18, line_low_worst_mv = 0.025196, line_high_worst_mv = 0.011, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.4906e-05, vddl_fall_threshold_v = 0.94339, atest_vbe_mv = 831.79, atest_vbe_err_mv = 0.016 | 2 of 2 | none |
-| ss_rlow_cold | 0 | 0.96132 | check_points = 18, line_low_worst_mv = 0.047315, line_high_worst_mv = 0.06, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.5067e-05, vddl_fall_threshold_v = 0.8975, atest_vbe_mv = 832.73, atest_vbe_err_mv = 0.0365 | 2 of 2 | none |
-| ss_rlow_hot | 0 | 0.77568 | check_points = 18, line_low_worst_mv = 0.036692, line_high_worst_mv = 0.017, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.00091757, vddl_fall_threshold_v = 0.70639, atest_vbe_mv = 549.77, atest_vbe_err_mv = 0.0321 | 2 of 2 | none |
-| ff_rhigh_cold | 0 | 0.97816 | check_points = 18, line_low_worst_mv = 0.040286, line_high_worst_mv = 0.039, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.8193e-05, vddl_fall_threshold_v = 0.9412, atest_vbe_mv = 832.33, atest_vbe_err_mv = 0.016 | 2 of 2 | none |
-| ff_rhigh_hot | 0 | 0.80454 | check_points = 18, line_low_worst_mv = 0.06161, line_high_worst_mv = 0.044, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.0055076, vddl_fall_threshold_v = 0.75638, atest_vbe_mv = 549.78, atest_vbe_err_mv = 0.0185 | 2 of 2 | none |
-| fs_cold | 0 | 1.0755 | check_points = 18, line_low_worst_mv = 0.045515, line_high_worst_mv = 0.04, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.4572e-05, vddl_fall_threshold_v = 1.0402, atest_vbe_mv = 833.45, atest_vbe_err_mv = 0.0177 | 2 of 2 | none |
-| fs_hot | 0 | 0.9004 | check_points = 18, line_low_worst_mv = 0.060198, line_high_worst_mv = 0.012, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.00048485, vddl_fall_threshold_v = 0.85477, atest_vbe_mv = 550.39, atest_vbe_err_mv = 0.0203 | 2 of 2 | none |
-| sf_cold | 0 | 0.8659 | check_points = 18, line_low_worst_mv = 0.050562, line_high_worst_mv = 0.009, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 4.6685e-05, vddl_fall_threshold_v = 0.8028, atest_vbe_mv = 830.15, atest_vbe_err_mv = 0.0299 | 2 of 2 | none |
-| sf_hot | 0 | 0.68201 | check_points = 18, line_low_worst_mv = 0.020159, line_high_worst_mv = 0.042, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.011863, vddl_fall_threshold_v = 0.61117, atest_vbe_mv = 547.96, atest_vbe_err_mv = 0.0281 | 2 of 2 | none |
+| ss_cold_3v6 | 0 | 1.0293 | check_points = 18, line_low_worst_mv = 0.01268, line_high_worst_mv = 0.008, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.454e-05, vddl_fall_threshold_v = 0.99195, atest_vbe_mv = 833.3, atest_vbe_err_mv = 0.0178 | 2 of 2 | none |
+| ss_hot_2v7 | 0 | 0.7803 | check_points = 18, line_low_worst_mv = 0.099139, line_high_worst_mv = 0.01, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.0010632, vddl_fall_threshold_v = 0.70135, atest_vbe_mv = 550.51, atest_vbe_err_mv = 0.0324 | 2 of 2 | none |
+| ff_hot_2v7 | 0 | 0.72922 | check_points = 18, line_low_worst_mv = 0.017529, line_high_worst_mv = 0.017, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.0055079, vddl_fall_threshold_v = 0.66463, atest_vbe_mv = 548.96, atest_vbe_err_mv = 0.0283 | 2 of 2 | none |
+| ff_cold_3v6 | 0 | 0.97595 | check_points = 18, line_low_worst_mv = 0.025305, line_high_worst_mv = 0.011, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.4882e-05, vddl_fall_threshold_v = 0.94334, atest_vbe_mv = 831.79, atest_vbe_err_mv = 0.016 | 2 of 2 | none |
+| ss_rlow_cold | 0 | 0.96132 | check_points = 18, line_low_worst_mv = 0.047602, line_high_worst_mv = 0.063, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.5073e-05, vddl_fall_threshold_v = 0.89776, atest_vbe_mv = 832.73, atest_vbe_err_mv = 0.0364 | 2 of 2 | none |
+| ss_rlow_hot | 0 | 0.77568 | check_points = 18, line_low_worst_mv = 0.048206, line_high_worst_mv = 0.006, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.00091748, vddl_fall_threshold_v = 0.7062, atest_vbe_mv = 549.77, atest_vbe_err_mv = 0.0322 | 2 of 2 | none |
+| ff_rhigh_cold | 0 | 0.97809 | check_points = 18, line_low_worst_mv = 0.041556, line_high_worst_mv = 0.007, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.8209e-05, vddl_fall_threshold_v = 0.9412, atest_vbe_mv = 832.33, atest_vbe_err_mv = 0.016 | 2 of 2 | none |
+| ff_rhigh_hot | 0 | 0.80451 | check_points = 18, line_low_worst_mv = 0.064789, line_high_worst_mv = 0.038, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.0055076, vddl_fall_threshold_v = 0.75639, atest_vbe_mv = 549.78, atest_vbe_err_mv = 0.0185 | 2 of 2 | none |
+| fs_cold | 0 | 1.0755 | check_points = 18, line_low_worst_mv = 0.047016, line_high_worst_mv = 0.026, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.4619e-05, vddl_fall_threshold_v = 1.0409, atest_vbe_mv = 833.45, atest_vbe_err_mv = 0.0177 | 2 of 2 | none |
+| fs_hot | 0 | 0.90028 | check_points = 18, line_low_worst_mv = 0.062593, line_high_worst_mv = 0.017, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.00048481, vddl_fall_threshold_v = 0.8548, atest_vbe_mv = 550.39, atest_vbe_err_mv = 0.0203 | 2 of 2 | none |
+| sf_cold | 0 | 0.8659 | check_points = 18, line_low_worst_mv = 0.050366, line_high_worst_mv = 0.004, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 4.6028e-05, vddl_fall_threshold_v = 0.80279, atest_vbe_mv = 830.15, atest_vbe_err_mv = 0.0299 | 2 of 2 | none |
+| sf_hot | 0 | 0.68199 | check_points = 18, line_low_worst_mv = 0.025177, line_high_worst_mv = 0.043, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.011867, vddl_fall_threshold_v = 0.61116, atest_vbe_mv = 547.96, atest_vbe_err_mv = 0.0281 | 2 of 2 | none |
 
 ## testmode
 
@@ -233,18 +229,18 @@ Each case: `signoff sim benches/crossings.toml testmode --corner CROSSING -j 1 -
 
 | Crossing | testport_after_vddl_first (codes) | vref_clamped (mV) | bias_channel_clamped (nA) | release_settle (us) | atest_vbe (mV) | atest_ptat (%) | atest_bias (%) | vref_clamped_before_cycle (mV) | vddl_cycle_keeps_reset_state (%) | testport_after_reset (codes) | vdd_dropout (%) | release_overshoot (%) | dnw_above_pwell_release (mV) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v6 | 7.999 | 0.00014684 | 0.030106 | 14.532 | 0.0178 | -0.12246 | -0.00011215 | 0.00033727 | 0 | 7.999 | 0 | 9.617 | 2764.2 | vref_pins = 1.2062, vref_override = 1.237, unit_low = 1.1947, unit_high = 1.1985, vref_clamped = -1.4684e-07, atest_clamped = 3.0106e-11, atest_vbe = 0.83331, vbe_node = 0.83332, atest_ptat = 0.16907, core_top = 0.8334, core_bottom = 0.79108, atest_bias = 3.5668e-06, bias_out = 3.5668e-06, vref_cycle_clamped = 3.3727e-07, vref_vddl_cycle = 1.2062, vref_word = 1.237, unit_low_word = 1.1947, unit_high_word = 1.1985, vref_in_dropout = 0.013682, vref_dropout = 1.237, dropout_vref_mv = 13.682 | 12 of 13 | release_overshoot 9.617 |
-| ss_hot_2v7 | 8.0029 | 0.00044727 | 0.1377 | 30.689 | 0.0323 | -0.078504 | -0.0042333 | 0.0021275 | 0.001678 | 7.9998 | 0 | 0 | 2148.6 | vref_pins = 1.1919, vref_override = 1.2448, unit_low = 1.172, unit_high = 1.1786, vref_clamped = -4.4727e-07, atest_clamped = -1.377e-10, atest_vbe = 0.5506, vbe_node = 0.55063, atest_ptat = 0.29071, core_top = 0.5507, core_bottom = 0.47797, atest_bias = 5.6691e-06, bias_out = 5.6693e-06, vref_cycle_clamped = 2.1275e-06, vref_vddl_cycle = 1.1919, vref_word = 1.2448, unit_low_word = 1.172, unit_high_word = 1.1786, vref_in_dropout = 0.025162, vref_dropout = 1.2448, dropout_vref_mv = 25.162 | 13 of 13 | none |
-| ff_hot_2v7 | 8.0003 | 0.00052145 | 0.58479 | 24.224 | 0.0283 | 0.050991 | -0.0086573 | 0.0020389 | 0 | 8.0003 | 0 | 0 | 2150.1 | vref_pins = 1.1919, vref_override = 1.2449, unit_low = 1.1721, unit_high = 1.1787, vref_clamped = -5.2145e-07, atest_clamped = -5.8479e-10, atest_vbe = 0.54896, vbe_node = 0.54899, atest_ptat = 0.29157, core_top = 0.54901, core_bottom = 0.47615, atest_bias = 7.5075e-06, bias_out = 7.5082e-06, vref_cycle_clamped = -2.0389e-06, vref_vddl_cycle = 1.1919, vref_word = 1.2449, unit_low_word = 1.1721, unit_high_word = 1.1787, vref_in_dropout = 0.018935, vref_dropout = 1.2449, dropout_vref_mv = 18.935 | 13 of 13 | none |
-| ff_cold_3v6 | 7.9984 | 0.0001691 | 0.030802 | 12.674 | 0.016 | 0.081698 | -0.00044508 | 0.00062242 | 0 | 7.9984 | 0 | 9.494 | 2767.6 | vref_pins = 1.2053, vref_override = 1.2361, unit_low = 1.1939, unit_high = 1.1977, vref_clamped = -1.691e-07, atest_clamped = 3.0802e-11, atest_vbe = 0.83179, vbe_node = 0.8318, atest_ptat = 0.16942, core_top = 0.83182, core_bottom = 0.7895, atest_bias = 4.7182e-06, bias_out = 4.7182e-06, vref_cycle_clamped = -6.2242e-07, vref_vddl_cycle = 1.2053, vref_word = 1.2361, unit_low_word = 1.1939, unit_high_word = 1.1977, vref_in_dropout = 0.013456, vref_dropout = 1.2361, dropout_vref_mv = 13.456 | 12 of 13 | release_overshoot 9.494 |
-| ss_rlow_cold | 7.9992 | 0.00021629 | 0.025381 | 26.706 | 0.0364 | -0.12158 | -0.00010541 | 0.00079044 | 0 | 7.9992 | 0 | 4.78 | 1866.6 | vref_pins = 1.2057, vref_override = 1.2364, unit_low = 1.1941, unit_high = 1.1979, vref_clamped = -2.1629e-07, atest_clamped = 2.5381e-11, atest_vbe = 0.83274, vbe_node = 0.83277, atest_ptat = 0.16907, core_top = 0.83282, core_bottom = 0.7905, atest_bias = 4.7433e-06, bias_out = 4.7433e-06, vref_cycle_clamped = -7.9044e-07, vref_vddl_cycle = 1.2057, vref_word = 1.2364, unit_low_word = 1.1941, unit_high_word = 1.1979, vref_in_dropout = 0.01387, vref_dropout = 1.2364, dropout_vref_mv = 13.87 | 13 of 13 | none |
-| ss_rlow_hot | 8.0006 | 0.00058623 | 0.1426 | 29.585 | 0.0322 | -0.068355 | -0.0031358 | 0.0022917 | 0.00033544 | 8 | 0 | 0 | 2149.2 | vref_pins = 1.1925, vref_override = 1.2455, unit_low = 1.1725, unit_high = 1.1791, vref_clamped = -5.8623e-07, atest_clamped = -1.426e-10, atest_vbe = 0.5498, vbe_node = 0.54983, atest_ptat = 0.29137, core_top = 0.54989, core_bottom = 0.477, atest_bias = 7.5576e-06, bias_out = 7.5579e-06, vref_cycle_clamped = -2.2917e-06, vref_vddl_cycle = 1.1925, vref_word = 1.2455, unit_low_word = 1.1725, unit_high_word = 1.1791, vref_in_dropout = 0.018609, vref_dropout = 1.2455, dropout_vref_mv = 18.609 | 13 of 13 | none |
-| ff_rhigh_cold | 7.9987 | 0.00013827 | 0.032602 | 12.516 | 0.016 | 0.088761 | -0.00076117 | 0.00055297 | 0 | 7.9987 | 0 | 8.419 | 2762.6 | vref_pins = 1.2058, vref_override = 1.2366, unit_low = 1.1943, unit_high = 1.1982, vref_clamped = -1.3827e-07, atest_clamped = 3.2602e-11, atest_vbe = 0.83233, vbe_node = 0.83235, atest_ptat = 0.16937, core_top = 0.83238, core_bottom = 0.79008, atest_bias = 3.5472e-06, bias_out = 3.5472e-06, vref_cycle_clamped = 5.5297e-07, vref_vddl_cycle = 1.2058, vref_word = 1.2366, unit_low_word = 1.1943, unit_high_word = 1.1982, vref_in_dropout = 0.018167, vref_dropout = 1.2366, dropout_vref_mv = 18.167 | 12 of 13 | release_overshoot 8.419 |
-| ff_rhigh_hot | 8.0008 | 0.000334 | 0.5799 | 17.175 | 0.0184 | 0.064673 | -0.01127 | 0.0014304 | 0 | 8.0008 | 0 | 0 | 3049.5 | vref_pins = 1.1916, vref_override = 1.2445, unit_low = 1.1718, unit_high = 1.1784, vref_clamped = -3.34e-07, atest_clamped = -5.799e-10, atest_vbe = 0.54979, vbe_node = 0.5498, atest_ptat = 0.29104, core_top = 0.54984, core_bottom = 0.47713, atest_bias = 5.6336e-06, bias_out = 5.6343e-06, vref_cycle_clamped = 1.4304e-06, vref_vddl_cycle = 1.1916, vref_word = 1.2445, unit_low_word = 1.1718, unit_high_word = 1.1784, vref_in_dropout = 0.021034, vref_dropout = 1.2445, dropout_vref_mv = 21.034 | 13 of 13 | none |
-| fs_cold | 8.001 | 0.00017335 | 0.031003 | 12.826 | 0.0177 | 0.18763 | 0.00029601 | 0.00060902 | 0 | 8.001 | 0 | 13.932 | 2764.2 | vref_pins = 1.2077, vref_override = 1.2385, unit_low = 1.196, unit_high = 1.1999, vref_clamped = -1.7335e-07, atest_clamped = 3.1003e-11, atest_vbe = 0.83345, vbe_node = 0.83346, atest_ptat = 0.16964, core_top = 0.83347, core_bottom = 0.79114, atest_bias = 4.054e-06, bias_out = 4.054e-06, vref_cycle_clamped = -6.0902e-07, vref_vddl_cycle = 1.2077, vref_word = 1.2385, unit_low_word = 1.196, unit_high_word = 1.1999, vref_in_dropout = 0.0061323, vref_dropout = 1.2385, dropout_vref_mv = 6.1323 | 12 of 13 | release_overshoot 13.932 |
-| fs_hot | 7.9997 | 0.00031154 | 0.065862 | 16.928 | 0.0202 | 0.12551 | -0.0024057 | 0.00021331 | 0 | 7.9997 | 0 | 0 | 3048.8 | vref_pins = 1.1938, vref_override = 1.2468, unit_low = 1.1737, unit_high = 1.1804, vref_clamped = -3.1154e-07, atest_clamped = -6.5862e-11, atest_vbe = 0.55039, vbe_node = 0.55041, atest_ptat = 0.29165, core_top = 0.55042, core_bottom = 0.4776, atest_bias = 6.4428e-06, bias_out = 6.443e-06, vref_cycle_clamped = 2.1331e-07, vref_vddl_cycle = 1.1938, vref_word = 1.2468, unit_low_word = 1.1737, unit_high_word = 1.1804, vref_in_dropout = 0.013582, vref_dropout = 1.2468, dropout_vref_mv = 13.582 | 13 of 13 | none |
-| sf_cold | 7.9997 | 0.00016901 | 0.027024 | 27.071 | 0.0299 | -0.23145 | -0.0011411 | 0.00019836 | 8.3191e-05 | 7.9995 | 0 | 0 | 1869.3 | vref_pins = 1.2021, vref_override = 1.2327, unit_low = 1.1907, unit_high = 1.1945, vref_clamped = -1.6901e-07, atest_clamped = 2.7024e-11, atest_vbe = 0.83016, vbe_node = 0.83019, atest_ptat = 0.16867, core_top = 0.83026, core_bottom = 0.788, atest_bias = 4.0311e-06, bias_out = 4.0311e-06, vref_cycle_clamped = -1.9836e-07, vref_vddl_cycle = 1.2021, vref_word = 1.2327, unit_low_word = 1.1907, unit_high_word = 1.1945, vref_in_dropout = 0.025439, vref_dropout = 1.2327, dropout_vref_mv = 25.439 | 13 of 13 | none |
-| sf_hot | 8.002 | 0.00046882 | 1.2226 | 29.755 | 0.0281 | -0.13644 | -0.019187 | 0.00075559 | 0.00058911 | 8.0009 | 0 | 0 | 2151.2 | vref_pins = 1.1882, vref_override = 1.2411, unit_low = 1.1686, unit_high = 1.1752, vref_clamped = -4.6882e-07, atest_clamped = -1.2226e-09, atest_vbe = 0.54797, vbe_node = 0.548, atest_ptat = 0.29042, core_top = 0.54809, core_bottom = 0.47538, atest_bias = 6.4146e-06, bias_out = 6.4159e-06, vref_cycle_clamped = -7.5559e-07, vref_vddl_cycle = 1.1882, vref_word = 1.2411, unit_low_word = 1.1686, unit_high_word = 1.1752, vref_in_dropout = 0.028249, vref_dropout = 1.2411, dropout_vref_mv = 28.249 | 13 of 13 | none |
+| ss_cold_3v6 | 7.9992 | 2.2698e-05 | 0.030162 | 15.992 | 0.0178 | -0.12246 | -0.00011215 | 9.3534e-05 | 0 | 7.999 | 0 | 0 | 2764.2 | vref_pins = 1.2062, vref_override = 1.237, unit_low = 1.1947, unit_high = 1.1985, vref_clamped = 2.2698e-08, atest_clamped = 3.0162e-11, atest_vbe = 0.83331, vbe_node = 0.83332, atest_ptat = 0.16907, core_top = 0.8334, core_bottom = 0.79108, atest_bias = 3.5668e-06, bias_out = 3.5668e-06, vref_cycle_clamped = -9.3534e-08, vref_vddl_cycle = 1.2062, vref_word = 1.237, unit_low_word = 1.1947, unit_high_word = 1.1985, vref_in_dropout = 0.013576, vref_dropout = 1.237, dropout_vref_mv = 13.576 | 13 of 13 | none |
+| ss_hot_2v7 | 8.0026 | 0.00016439 | 0.13743 | 30.793 | 0.0323 | -0.078504 | -0.0042333 | 0.52241 | 0.0015941 | 7.9997 | 0 | 0 | 2148.6 | vref_pins = 1.1919, vref_override = 1.2448, unit_low = 1.172, unit_high = 1.1786, vref_clamped = 1.6439e-07, atest_clamped = -1.3743e-10, atest_vbe = 0.5506, vbe_node = 0.55063, atest_ptat = 0.29071, core_top = 0.5507, core_bottom = 0.47797, atest_bias = 5.6691e-06, bias_out = 5.6693e-06, vref_cycle_clamped = 0.00052241, vref_vddl_cycle = 1.1919, vref_word = 1.2448, unit_low_word = 1.172, unit_high_word = 1.1786, vref_in_dropout = 0.025025, vref_dropout = 1.2448, dropout_vref_mv = 25.025 | 13 of 13 | none |
+| ff_hot_2v7 | 8.0003 | 0.00014523 | 0.5846 | 24.329 | 0.0283 | 0.050991 | -0.0086573 | 0.16332 | 0 | 8.0003 | 0 | 0 | 2150.1 | vref_pins = 1.1919, vref_override = 1.2449, unit_low = 1.1721, unit_high = 1.1787, vref_clamped = 1.4523e-07, atest_clamped = -5.846e-10, atest_vbe = 0.54896, vbe_node = 0.54899, atest_ptat = 0.29157, core_top = 0.54901, core_bottom = 0.47615, atest_bias = 7.5075e-06, bias_out = 7.5082e-06, vref_cycle_clamped = 0.00016332, vref_vddl_cycle = 1.1919, vref_word = 1.2449, unit_low_word = 1.1721, unit_high_word = 1.1787, vref_in_dropout = 0.018805, vref_dropout = 1.2449, dropout_vref_mv = 18.805 | 13 of 13 | none |
+| ff_cold_3v6 | 7.9984 | 2.2226e-05 | 0.030655 | 12.791 | 0.016 | 0.081698 | -0.00044508 | 6.0913e-05 | 0 | 7.9984 | 0 | 0 | 2767.6 | vref_pins = 1.2053, vref_override = 1.2361, unit_low = 1.1939, unit_high = 1.1977, vref_clamped = 2.2226e-08, atest_clamped = 3.0655e-11, atest_vbe = 0.83179, vbe_node = 0.8318, atest_ptat = 0.16942, core_top = 0.83182, core_bottom = 0.7895, atest_bias = 4.7182e-06, bias_out = 4.7182e-06, vref_cycle_clamped = 6.0913e-08, vref_vddl_cycle = 1.2053, vref_word = 1.2361, unit_low_word = 1.1939, unit_high_word = 1.1977, vref_in_dropout = 0.013286, vref_dropout = 1.2361, dropout_vref_mv = 13.286 | 13 of 13 | none |
+| ss_rlow_cold | 7.9992 | 3.7448e-06 | 0.02542 | 26.811 | 0.0364 | -0.12158 | -0.00010541 | 0.39194 | 8.2941e-05 | 7.999 | 0 | 0 | 1866.6 | vref_pins = 1.2057, vref_override = 1.2364, unit_low = 1.1941, unit_high = 1.1979, vref_clamped = 3.7448e-09, atest_clamped = 2.542e-11, atest_vbe = 0.83274, vbe_node = 0.83277, atest_ptat = 0.16907, core_top = 0.83282, core_bottom = 0.7905, atest_bias = 4.7433e-06, bias_out = 4.7433e-06, vref_cycle_clamped = 0.00039194, vref_vddl_cycle = 1.2057, vref_word = 1.2364, unit_low_word = 1.1941, unit_high_word = 1.1979, vref_in_dropout = 0.013802, vref_dropout = 1.2364, dropout_vref_mv = 13.802 | 13 of 13 | none |
+| ss_rlow_hot | 8.0006 | 0.00015366 | 0.14242 | 29.678 | 0.0322 | -0.068355 | -0.0031358 | 0.42656 | 0.00033544 | 8 | 0 | 0 | 2149.2 | vref_pins = 1.1925, vref_override = 1.2455, unit_low = 1.1725, unit_high = 1.1791, vref_clamped = 1.5366e-07, atest_clamped = -1.4242e-10, atest_vbe = 0.5498, vbe_node = 0.54983, atest_ptat = 0.29137, core_top = 0.54989, core_bottom = 0.477, atest_bias = 7.5576e-06, bias_out = 7.5579e-06, vref_cycle_clamped = 0.00042656, vref_vddl_cycle = 1.1925, vref_word = 1.2455, unit_low_word = 1.1725, unit_high_word = 1.1791, vref_in_dropout = 0.018812, vref_dropout = 1.2455, dropout_vref_mv = 18.812 | 13 of 13 | none |
+| ff_rhigh_cold | 7.9987 | 2.4242e-05 | 0.0327 | 13.276 | 0.016 | 0.088761 | -0.00076117 | 7.1306e-05 | 0 | 7.9987 | 0 | 0.359 | 2762.5 | vref_pins = 1.2058, vref_override = 1.2366, unit_low = 1.1943, unit_high = 1.1982, vref_clamped = 2.4242e-08, atest_clamped = 3.27e-11, atest_vbe = 0.83233, vbe_node = 0.83235, atest_ptat = 0.16937, core_top = 0.83238, core_bottom = 0.79008, atest_bias = 3.5472e-06, bias_out = 3.5472e-06, vref_cycle_clamped = 7.1306e-08, vref_vddl_cycle = 1.2058, vref_word = 1.2366, unit_low_word = 1.1943, unit_high_word = 1.1982, vref_in_dropout = 0.017589, vref_dropout = 1.2366, dropout_vref_mv = 17.589 | 13 of 13 | none |
+| ff_rhigh_hot | 8.0008 | 0.00011476 | 0.57972 | 17.29 | 0.0184 | 0.064673 | -0.01127 | 0.025458 | 0 | 8.0008 | 0 | 0 | 3049.5 | vref_pins = 1.1916, vref_override = 1.2445, unit_low = 1.1718, unit_high = 1.1784, vref_clamped = 1.1476e-07, atest_clamped = -5.7972e-10, atest_vbe = 0.54979, vbe_node = 0.5498, atest_ptat = 0.29104, core_top = 0.54984, core_bottom = 0.47713, atest_bias = 5.6336e-06, bias_out = 5.6343e-06, vref_cycle_clamped = 2.5458e-05, vref_vddl_cycle = 1.1916, vref_word = 1.2445, unit_low_word = 1.1718, unit_high_word = 1.1784, vref_in_dropout = 0.02105, vref_dropout = 1.2445, dropout_vref_mv = 21.05 | 13 of 13 | none |
+| fs_cold | 8.001 | 2.5225e-05 | 0.031073 | 12.963 | 0.0177 | 0.18763 | 0.00029601 | 0.00052746 | 0 | 8.001 | 0 | 0.108 | 2764.2 | vref_pins = 1.2077, vref_override = 1.2385, unit_low = 1.196, unit_high = 1.1999, vref_clamped = 2.5225e-08, atest_clamped = 3.1073e-11, atest_vbe = 0.83345, vbe_node = 0.83346, atest_ptat = 0.16964, core_top = 0.83347, core_bottom = 0.79114, atest_bias = 4.054e-06, bias_out = 4.054e-06, vref_cycle_clamped = 5.2746e-07, vref_vddl_cycle = 1.2077, vref_word = 1.2385, unit_low_word = 1.196, unit_high_word = 1.1999, vref_in_dropout = 0.0060561, vref_dropout = 1.2385, dropout_vref_mv = 6.0561 | 13 of 13 | none |
+| fs_hot | 7.9997 | 0.0001281 | 0.065701 | 17.029 | 0.0202 | 0.12551 | -0.0024057 | 0.0070572 | 0 | 7.9997 | 0 | 0 | 3048.8 | vref_pins = 1.1938, vref_override = 1.2468, unit_low = 1.1737, unit_high = 1.1804, vref_clamped = 1.281e-07, atest_clamped = -6.5701e-11, atest_vbe = 0.55039, vbe_node = 0.55041, atest_ptat = 0.29165, core_top = 0.55042, core_bottom = 0.4776, atest_bias = 6.4428e-06, bias_out = 6.443e-06, vref_cycle_clamped = 7.0572e-06, vref_vddl_cycle = 1.1938, vref_word = 1.2468, unit_low_word = 1.1737, unit_high_word = 1.1804, vref_in_dropout = 0.013524, vref_dropout = 1.2468, dropout_vref_mv = 13.524 | 13 of 13 | none |
+| sf_cold | 7.9997 | 0.00022073 | 0.027068 | 27.175 | 0.0299 | -0.23145 | -0.0011411 | 0.36813 | 8.3191e-05 | 7.9995 | 0 | 0 | 1869.3 | vref_pins = 1.2021, vref_override = 1.2327, unit_low = 1.1907, unit_high = 1.1945, vref_clamped = -2.2073e-07, atest_clamped = 2.7068e-11, atest_vbe = 0.83016, vbe_node = 0.83019, atest_ptat = 0.16867, core_top = 0.83026, core_bottom = 0.788, atest_bias = 4.0311e-06, bias_out = 4.0311e-06, vref_cycle_clamped = 0.00036813, vref_vddl_cycle = 1.2021, vref_word = 1.2327, unit_low_word = 1.1907, unit_high_word = 1.1945, vref_in_dropout = 0.025018, vref_dropout = 1.2327, dropout_vref_mv = 25.018 | 13 of 13 | none |
+| sf_hot | 8.0018 | 0.00013503 | 1.2224 | 29.864 | 0.0281 | -0.13644 | -0.019187 | 0.36473 | 0.00050494 | 8.0009 | 0 | 0 | 2151.2 | vref_pins = 1.1883, vref_override = 1.2411, unit_low = 1.1686, unit_high = 1.1752, vref_clamped = 1.3503e-07, atest_clamped = -1.2224e-09, atest_vbe = 0.54797, vbe_node = 0.548, atest_ptat = 0.29042, core_top = 0.54809, core_bottom = 0.47538, atest_bias = 6.4146e-06, bias_out = 6.4159e-06, vref_cycle_clamped = 0.00036473, vref_vddl_cycle = 1.1883, vref_word = 1.2411, unit_low_word = 1.1686, unit_high_word = 1.1752, vref_in_dropout = 0.02892, vref_dropout = 1.2411, dropout_vref_mv = 28.92 | 13 of 13 | none |
 
 ## psrr
 
@@ -256,13 +252,13 @@ Each case: `signoff sim benches/crossings.toml psrr --corner CROSSING -j 1 --out
 |---|---|---|---|---|
 | ss_cold_3v6 | 38.222 | tap_psrr_db = 38.216 | stretch only | psrr_10k 38.222 (stretch) |
 | ss_hot_2v7 | 37.381 | tap_psrr_db = 37.374 | stretch only | psrr_10k 37.381 (stretch) |
-| ff_hot_2v7 | 39.809 | tap_psrr_db = 39.804 | stretch only | psrr_10k 39.809 (stretch) |
+| ff_hot_2v7 | 39.81 | tap_psrr_db = 39.804 | stretch only | psrr_10k 39.81 (stretch) |
 | ff_cold_3v6 | 40.684 | tap_psrr_db = 40.679 | stretch only | psrr_10k 40.684 (stretch) |
-| ss_rlow_cold | 38.678 | tap_psrr_db = 38.671 | stretch only | psrr_10k 38.678 (stretch) |
+| ss_rlow_cold | 38.679 | tap_psrr_db = 38.671 | stretch only | psrr_10k 38.679 (stretch) |
 | ss_rlow_hot | 39.606 | tap_psrr_db = 39.6 | stretch only | psrr_10k 39.606 (stretch) |
 | ff_rhigh_cold | 38.223 | tap_psrr_db = 38.217 | stretch only | psrr_10k 38.223 (stretch) |
 | ff_rhigh_hot | 37.714 | tap_psrr_db = 37.708 | stretch only | psrr_10k 37.714 (stretch) |
 | fs_cold | 39.311 | tap_psrr_db = 39.305 | stretch only | psrr_10k 39.311 (stretch) |
-| fs_hot | 38.74 | tap_psrr_db = 38.735 | stretch only | psrr_10k 38.74 (stretch) |
+| fs_hot | 38.741 | tap_psrr_db = 38.735 | stretch only | psrr_10k 38.741 (stretch) |
 | sf_cold | 37.336 | tap_psrr_db = 37.328 | stretch only | psrr_10k 37.336 (stretch) |
-| sf_hot | 38.445 | tap_psrr_db = 38.439 | stretch only | psrr_10k 38.445 (stretch) |
+| sf_hot | 38.446 | tap_psrr_db = 38.439 | stretch only | psrr_10k 38.446 (stretch) |
