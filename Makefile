@@ -46,6 +46,11 @@ sim: netlists
 crossings: netlists
 	$(PYTHON) benches/crossings.py
 
+# the datasheet's plots from signoff sim runs, outside CI; writes doc/plot_*.png and doc/plots.md
+.PHONY: plots
+plots: netlists layout
+	$(PYTHON) -m scabgr.plots
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
