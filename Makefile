@@ -50,6 +50,11 @@ crossings: netlists
 trim-record: netlists layout
 	$(PYTHON) benches/trim_record.py
 
+# the datasheet's plots from signoff sim runs, outside CI; writes doc/plot_*.png and doc/plots.md
+.PHONY: plots
+plots: netlists layout
+	$(PYTHON) -m scabgr.plots
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
