@@ -32,7 +32,7 @@ A self-biased delta-VBE cell makes I0 = VT ln(8)/R with no op-amp. A copy of I0 
 
 ## Results
 
-The figures below come from the sign-off run that `make test` starts (`signoff run signoff/scabgr.toml` in .ci/run on a clean clone, 2026-12-25, 9 minutes on 8 cores), which writes them to build/signoff/scabgr/spec/values.csv. The PTAT cell and its start-up are the drawn core, simulated as extracted from their layouts (capacitance only), and the rest of the macro is schematic. Note that signoff labels every row of this configuration "on the schematic", although its netlists folder shows ptat_core and startup as extracted by Magic. Rows with samples come from 30 fixed-seed mismatch samples a corner, and the worst end of the 3 sigma range is given. The other rows are nominal.
+The figures below come from `signoff sim signoff/scabgr.toml` of every bench at its rows' own corners (`-j 5 --out build/sim/datasheet`, 2026-12-25), which runs the same decks, corners and fixed seeds as the sign-off run that `make test` starts. The PTAT cell and its start-up are the drawn core, simulated as extracted from their layouts (capacitance only), and the rest of the macro is schematic. Note that signoff labels every row of this configuration "on the schematic", although its netlists folder shows ptat_core and startup as extracted by Magic. Rows with samples come from 30 fixed-seed mismatch samples a corner, and the worst end of the 3 sigma range is given. The other rows are nominal.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -42,25 +42,25 @@ The figures below come from the sign-off run that `make test` starts (`signoff r
 | supply_current (uA) | at most 60, tt | 38.5 | | | top |
 | vref_untrimmed, 3 sigma (%) | -2.5 to 2.5 | 1.56 | -1.79 | -1.87 | untrimmed |
 | vref_trimmed at 27 C, 3 sigma (%) | -0.6 to 0.6 | -0.40 | -0.40 | -0.40 | trim |
-| tc_box (ppm/C) | at most 60 | 18.7 | 19.7 | 20.0 | tc |
+| tc_box (ppm/C) | at most 60 | 18.7 | 19.6 | 20.0 | tc |
 | tc_box_typical, stretch (ppm/C) | at most 25 | 18.7 | | | tc |
 | line (mV, 2.7 to 3.6 V) | at most 3 | 0.15 | 0.20 | 0.13 | line |
 | startup, 10 us ramp (us) | at most 50 | 20.6 | 30.7 | 18.2 | startup |
 | startup, 1 ms ramp (us) | at most 50 | 0 | 0 | 0 | startup |
-| buffer_pm (deg) | at least 55 | 74.5 | 78.3 | 69.4 | loop |
+| buffer_pm (deg) | at least 55 | 74.4 | 78.2 | 69.4 | loop |
 | psrr_10k, stretch (dB) | at least 60 | 39.1 | 37.2 | 40.1 | psrr |
 | core_loop_gain, margin below 0 dB (dB) | at least 3 | 5.15 | 5.20 | 5.07 | core_loop |
 | core_saturation (mV, at 2.7 V) | at least 0 | 139 | 110 | 179 | line |
 | startup_overshoot, both ramps (%) | at most 5 | 0.12 | 0.13 | 0.06 | startup |
-| release_overshoot (%) | at most 5 | 0 | 3.33 | 0 | testmode |
-| release_settle (us) | at most 50 | 18.5 | 28.0 | 16.4 | testmode |
+| release_overshoot (%) | at most 5 | 0 | 0 | 0 | testmode |
+| release_settle (us) | at most 50 | 18.6 | 28.2 | 16.5 | testmode |
 | dnw_above_pwell, ramps and release (mV) | at least 0 | 10.4 | 10.3 | 10.8 | startup, testmode |
 | testswitch_vref (%) | at most 1 | 0.05 | 0.02 | 0.10 | testswitch |
 | testswitch_bias (%) | at most 2 | 1.15 | 1.47 | 0.91 | testswitch |
 | trim_pins_span (codes) | 7.8 to 8.2 | 7.999 | 8.001 | 7.999 | top |
 | control_lines (wrong levels) | 0 | 0 | 0 | 0 | ctrl_path |
 | vddl_threshold (V) | 0.5 to 1.2 | 0.91 | 0.96 | 0.80 | ctrl_path |
-| model_agreement (mV, -40 to 125 C) | at most 2 | 0.084 | 0.099 | 0.068 | model |
+| model_agreement (mV, -40 to 125 C) | at most 2 | 0.088 | 0.102 | 0.072 | model |
 | model_vref_code0 (mV, model at 27 C against 1.2287 V) | -2 to 2 | -0.01 | 0.21 | -0.14 | model |
 | model_tc (ppm/C, model at its trim code) | at most 60 | 19.1 | 20.1 | 20.1 | model |
 | ctrl_bench, ctrl_reset (failures, unknown outputs) | 0 | 0, 0 | | | ctrl_sim |

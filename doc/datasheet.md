@@ -75,12 +75,9 @@ The pins are meant to be driven by the die's own logic. SCK runs at up to 10 MHz
 
 ## Characteristics
 
-The three corners are tt (typical, 3.3 V, 27 C), ss_cold (slow, 2.7 V, -40 C, high resistors and capacitors) and ff_hot (fast, 3.6 V, 125 C, low resistors and capacitors). Rows marked with mismatch take the worst end of the 3 sigma range of 30 fixed-seed samples a corner. All circuit figures come from ngspice with the drawn core (ptat_core and startup) extracted from its layout, capacitance only, and the rest of the macro as schematic with estimated wire loads. The runs are named in the last column:
+The three corners are tt (typical, 3.3 V, 27 C), ss_cold (slow, 2.7 V, -40 C, high resistors and capacitors) and ff_hot (fast, 3.6 V, 125 C, low resistors and capacitors). Rows marked with mismatch take the worst end of the 3 sigma range of 30 fixed-seed samples a corner. All circuit figures come from ngspice with the drawn core (ptat_core and startup) extracted from its layout, capacitance only, and the rest of the macro as schematic with estimated wire loads. Every figure in the tables comes from one run, named A in the last column:
 
-- A: the sign-off run `signoff run signoff/scabgr.toml` in .ci/run, as quoted in the README;
-- B: `signoff sim signoff/scabgr.toml testmode --corner tt,ss_cold,ff_hot` with the serial pins of this release;
-- C: `signoff sim signoff/scabgr.toml model --corner tt,ss_cold,ff_hot`, the model bench;
-- D: `signoff sim signoff/scabgr.toml ctrl_flow`, the controller's flow.
+- A: `signoff sim signoff/scabgr.toml` of every bench at its rows' own corners (`-j 5 --out build/sim/datasheet`, 2026-12-25), the same decks, corners and seeds as the sign-off run of .ci/run. Its model bench fits and checks the Verilog-A model, and its ctrl_flow bench routes and times the controller.
 
 Note that the kit's pnp has no process corner. Its parameters sit in the device's own subcircuit and no corner moves them, so VBE moves here only with temperature, with I0 and with mismatch. Untrimmed figures therefore leave out the spread of the pnp's saturation current from wafer to wafer, which only silicon can give.
 
@@ -88,15 +85,15 @@ Note that the kit's pnp has no process corner. Its parameters sit in the device'
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| VREF | code 0, 27 C | 1.2285 | 1.2287 | 1.2289 | V | model | C |
+| VREF | code 0, 27 C | 1.2285 | 1.2287 | 1.2289 | V | model | A |
 | VREF error before trim | code 0, corners and mismatch | -1.87 | | 1.56 | % | extracted core | A |
-| VREF error after trim | best code at 27 C, corners and mismatch | -0.40 | | 0.40 | % | extracted core | A |
-| Trim step | one code | | 0.40 | | % | model | C |
+| VREF error after trim | best code at 27 C, corners and mismatch | -0.40 | | 0.38 | % | extracted core | A |
+| Trim step | one code | | 0.40 | | % | model | A |
 | Box TC after trim | -40 to 125 C | 18.7 | 18.7 | 20.0 | ppm/C | extracted core | A |
 | Line regulation | 2.7 to 3.6 V | 0.13 | 0.15 | 0.20 | mV | extracted core | A |
 | PSRR | 10 kHz | 37.2 | 39.1 | 40.1 | dB | extracted core | A |
-| Buffer phase margin | 10 pF | 69.4 | 74.5 | 78.3 | deg | extracted core | A |
-| Settling after VDD reaches 2.7 V | 10 us ramp, within 1 % | 18.2 | 20.6 | 30.7 | us | extracted core | A |
+| Buffer phase margin | 10 pF | 69.4 | 74.4 | 78.2 | deg | extracted core | A |
+| Settling after VDD reaches 2.7 V | 10 us ramp, within 1 % | 18.2 | 20.6 | 30.6 | us | extracted core | A |
 | Settling after VDD reaches 2.7 V | 1 ms ramp, within 1 % | 0 | 0 | 0 | us | extracted core | A |
 | Overshoot on a supply ramp | 10 us and 1 ms | 0.06 | 0.12 | 0.13 | % | extracted core | A |
 | Supply current | without IBIAS, 3.3 V, 27 C | | 38.5 | | uA | extracted core | A |
@@ -109,7 +106,7 @@ A settling time of 0 means that VREF was within 1 % of its final value before th
 |---|---|---|---|---|---|---|---|
 | IBIAS | tt, 27 C | | 5.09 | | uA | extracted core | A |
 | IBIAS against 5 uA x T / 300.15 K | corners | -8.2 | 1.7 | 13.2 | % | extracted core | A |
-| I0 of a mirror copy at 27 C | corners | 4.48 | 5.09 | 5.94 | uA | model | C |
+| I0 of a mirror copy at 27 C | corners | 4.48 | 5.09 | 5.94 | uA | model | A |
 
 I0 follows VT ln(8)/R, so it carries the res_high_po spread and its temperature coefficient of about +514 ppm/K on top of the PTAT law. Where low resistors meet -40 C the error reaches 22 % (doc/crossings.md), outside the ±20 % of the specification. Those crossings are listed as misses in signoff/pending.
 
@@ -117,28 +114,28 @@ I0 follows VT ln(8)/R, so it carries the res_high_po spread and its temperature 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| ATEST on VBE against the emitter of Q3 | sel = 01 | 0.019 | 0.022 | 0.037 | mV | extracted core | B |
-| VBE on ATEST | sel = 01, at the corner's temperature | 549.0 | 722.3 | 833.3 | mV | extracted core | B |
-| ATEST on PTAT against 4 I0 R | sel = 10 | -0.14 | -0.03 | 0.06 | % | extracted core | B |
-| ATEST on the bias copy against IBIAS | sel = 11, ATEST at 1 V | -0.008 | -0.001 | 0 | % | extracted core | B |
-| VREF with su_off set | | | 0.0003 | 0.0004 | mV | extracted core | B |
-| ATEST current with su_off set | sel = 11, ATEST at 1 V | 0.03 | 0.04 | 0.59 | nA | extracted core | B |
-| Settling after su_off is released | within 1 % | 16.5 | 18.6 | 28.1 | us | extracted core | B |
-| Overshoot after su_off is released | | 0 | 0 | 3.33 | % | extracted core | B |
+| ATEST on VBE against the emitter of Q3 | sel = 01 | 0.019 | 0.022 | 0.037 | mV | extracted core | A |
+| VBE on ATEST | sel = 01, at the corner's temperature | 549.0 | 722.3 | 833.3 | mV | extracted core | A |
+| ATEST on PTAT against 4 I0 R | sel = 10 | -0.14 | -0.03 | 0.06 | % | extracted core | A |
+| ATEST on the bias copy against IBIAS | sel = 11, ATEST at 1 V | -0.008 | -0.001 | 0 | % | extracted core | A |
+| VREF with su_off set | | 0.000006 | 0.00005 | 0.0001 | mV | extracted core | A |
+| ATEST current with su_off set | sel = 11, ATEST at 1 V | 0.03 | 0.04 | 0.59 | nA | extracted core | A |
+| Settling after su_off is released | within 1 % | 16.5 | 18.6 | 28.2 | us | extracted core | A |
+| Overshoot after su_off is released | | 0 | 0 | 0 | % | extracted core | A |
 | VDDL level that releases the control lines | rising | 0.80 | 0.91 | 0.96 | V | extracted core | A |
 
-The release overshoot exceeds 5 % at four cold crossings of the ranges (8.4 to 13.9 %, doc/crossings.md). It is listed in signoff/pending, and its cause is not found yet.
+Over the crossings of the ranges in doc/crossings.md, the release overshoot is at most 0.36 % and the release settles within 31 us.
 
 ### Model and controller
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Model VREF against the transistors | -40 to 125 C, code 0 and the trimmed code | 0.068 | 0.084 | 0.099 | mV | model and extracted core | C |
-| Model VREF at code 0 and 27 C against 1.2287 V | corners | -0.14 | -0.01 | 0.21 | mV | model | C |
-| Model box TC at its own trim code | corners | 19.1 | 19.1 | 20.1 | ppm/C | model | C |
-| Controller setup slack | SCK at 10 MHz, slow and fast, 5 % derate | 38.3 | | | ns | routed controller | D |
-| Controller hold slack | slow and fast, 5 % derate | 0.31 | | | ns | routed controller | D |
-| Routing and KLayout DRC violations | | | 0 | | | routed controller | D |
+| Model VREF against the transistors | -40 to 125 C, code 0 and the trimmed code | 0.072 | 0.088 | 0.102 | mV | model and extracted core | A |
+| Model VREF at code 0 and 27 C against 1.2287 V | corners | -0.14 | -0.01 | 0.21 | mV | model | A |
+| Model box TC at its own trim code | corners | 19.1 | 19.1 | 20.1 | ppm/C | model | A |
+| Controller setup slack | SCK at 10 MHz, slow and fast, 5 % derate | 38.3 | | | ns | routed controller | A |
+| Controller hold slack | slow and fast, 5 % derate | 0.31 | | | ns | routed controller | A |
+| Routing and KLayout DRC violations | | | 0 | | | routed controller | A |
 
 ## Area
 
@@ -153,7 +150,7 @@ The release overshoot exceeds 5 % at four cold crossings of the ranges (8.4 to 1
 | level_shift, nine | 7,423 | estimate |
 | vddl_detect | 1,623 | estimate |
 | trim_select | 1,226 | estimate |
-| scabgr_ctrl | 2,753 | routed die of 50.6 x 54.4 um, 812 um2 of cells (run D) |
+| scabgr_ctrl | 2,753 | routed die of 50.6 x 54.4 um, 812 um2 of cells (ctrl_flow in run A) |
 | Total | 210,718 | about 0.21 mm2, before the top-level wiring |
 
 The schematic blocks are not drawn yet. Their areas are estimates from `python3 -m scabgr.area`, which adds up each device's footprint (the gate with a 0.6 um contacted strip on each side of every finger, each resistor with its heads, each MIM with its margin and the kit's 6.7 um pnp cell) and scales the sum by 4.29. That factor is the drawn core's own ratio of cell area to device footprint, so the estimate assumes that the other blocks are drawn as loosely as the core. The buffer's 5 pF Miller capacitor and its wide input pair make it the largest block.
@@ -177,7 +174,37 @@ In step 6, code -8 is 44h, -1 is 7Ch, 0 is 04h and +7 is 3Ch. The model's trim r
 
 ## Curves
 
-The plots below are made by doc/plots.py (`make plots`), which runs the benches through `signoff sim` with the drawn core extracted. doc/plots.md names the run behind each.
+The plots below are drawn by scabgr/plots.py (`make plots`) from `signoff sim` runs at tt, ss_cold and ff_hot, with the drawn core extracted and the rest of the macro as schematic. doc/plots.md names the run behind each.
+
+VREF against temperature at the code that the trim search finds at 27 C:
+
+![VREF against temperature](plot_vref_temperature.png)
+
+VREF on a slow supply ramp from 0 V, and its change from 2.7 to 3.6 V:
+
+![VREF against VDD](plot_vref_supply.png)
+
+Start-up on the 10 us and 1 ms supply ramps, and after su_off is cleared through the serial port:
+
+![Start-up on a 10 us ramp](plot_startup_10us.png)
+
+![Start-up on a 1 ms ramp](plot_startup_1ms.png)
+
+![Release of su_off](plot_release.png)
+
+The buffer's loop gain and phase into 10 pF:
+
+![Buffer loop](plot_loop.png)
+
+VREF error at tt over the 30 mismatch samples, before and after trim:
+
+![VREF error over mismatch](plot_vref_mismatch.png)
+
+The drawn core, ptat_core and startup:
+
+![ptat_core](layout_ptat_core.png)
+
+![startup](layout_startup.png)
 
 ## Model
 

@@ -129,3 +129,7 @@ The drawn mirror has four 25 um fingers a device, since five cannot share a cent
 ## Trim of a constant offset leaves a slope
 
 Each trim code moves the tap by one unit of the string, which carries a PTAT drop. An error that scales with that drop (mirror, resistor or pnp ratios) is removed at every temperature by the code that removes it at 27 C. A constant error, such as the NMOS pair's threshold offset seen at VREF, is not: the code that cancels it at 27 C adds a PTAT slope of its own. In the trim record on the model (doc/trim_record.md), parts drawn from the untrimmed bench's spread as constant offsets reach 69.5 and 71.2 ppm/C at codes -5 and +5, two parts in 3000, while the same draws as relative errors of the drop stay below 25 ppm/C. The real split between the two has not been measured. A mismatch run of the tc bench would give it, and a pair with less offset (larger W·L) would shrink the codes that such parts need.
+
+## DC sweep of the supply from 0 V
+
+A DC sweep of the macro's supply from 0 to 3.6 V, meant for the datasheet's plot, needed gmin and source stepping at every point below about 2.2 V and landed on the on or the off state from one point to the next, which took 6.8 minutes at tt and showed nothing of the start-up. The plot now takes that range from a 2 ms ramp and keeps the DC sweep for 2.7 to 3.6 V only.
