@@ -9,9 +9,14 @@ work=$PWD/flow
 
 # Run folder
 rm -rf "$work"
-mkdir -p "$work/home" "$work/tmp" "$work/runtime"
+mkdir -p "$work/home" "$work/runtime"
 chmod 700 "$work/runtime"
-export HOME=$work/home TMPDIR=$work/tmp XDG_RUNTIME_DIR=$work/runtime
+
+# Yosys's abc hangs with TERM unset, as in CI, when TMPDIR is a long path, so the
+# temporary files go to a short folder of their own under /tmp.
+tmp=$(mktemp -d /tmp/scabgr_flow.XXXXXX)
+trap 'rm -rf "$tmp"' EXIT
+export HOME=$work/home TMPDIR=$tmp XDG_RUNTIME_DIR=$work/runtime
 
 # The kit's DRC deck asks for four threads.
 sed 's/^threads(4)$/threads(1)/' "$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc" > "$work/sky130hd.lydrc"

@@ -133,3 +133,7 @@ Each trim code moves the tap by one unit of the string, which carries a PTAT dro
 ## DC sweep of the supply from 0 V
 
 A DC sweep of the macro's supply from 0 to 3.6 V, meant for the datasheet's plot, needed gmin and source stepping at every point below about 2.2 V and landed on the on or the off state from one point to the next, which took 6.8 minutes at tt and showed nothing of the start-up. The plot now takes that range from a 2 ms ramp and keeps the DC sweep for 2.7 to 3.6 V only.
+
+## Synthesis hung in CI
+
+The first CI run of ctrl_flow stopped for over half an hour in yosys-abc, using no CPU, while the same bench ran in about a minute by hand. CI runs with TERM unset, and the bench had pointed TMPDIR into its run folder, a path of over 50 characters, and abc hangs with that pair. The bench now puts its temporary files in a short folder of its own under /tmp, which it removes on exit, and it passed in 58 s with TERM unset under a long run folder.
