@@ -128,7 +128,7 @@ The drawn mirror has four 25 um fingers a device, since five cannot share a cent
 
 ## Trim of a constant offset leaves a slope
 
-Each trim code moves the tap by one unit of the string, which carries a PTAT drop. An error that scales with that drop (mirror, resistor or pnp ratios) is removed at every temperature by the code that removes it at 27 C. A constant error, such as the NMOS pair's threshold offset seen at VREF, is not: the code that cancels it at 27 C adds a PTAT slope of its own. In the trim record on the model (doc/trim_record.md), parts drawn from the untrimmed bench's spread as constant offsets reach 69.5 and 71.2 ppm/C at codes -5 and +5, two parts in 3000, while the same draws as relative errors of the drop stay below 25 ppm/C. The real split between the two has not been measured. A mismatch run of the tc bench would give it, and a pair with less offset (larger W·L) would shrink the codes that such parts need.
+Each trim code moves the tap by one unit of the string, which carries a PTAT drop. An error that scales with that drop (mirror, resistor or pnp ratios) is removed at every temperature by the code that removes it at 27 C. A constant error, such as the NMOS pair's threshold offset seen at VREF, is not: the code that cancels it at 27 C adds a PTAT slope of its own. In the trim record on the model (doc/trim_record.md), parts drawn from the untrimmed bench's spread as constant offsets reach 69.5 and 71.3 ppm/C at codes -5 and +5, two parts in 3000, while the same draws as relative errors of the drop stay below 25 ppm/C. The real split between the two has not been measured. A mismatch run of the tc bench would give it, and a pair with less offset (larger W·L) would shrink the codes that such parts need.
 
 ## DC sweep of the supply from 0 V
 

@@ -17,23 +17,23 @@ from code 0 leaves a slope behind.
 |---|---|---|---|---|---|
 | tt | 30 | 0.021 | 0.513 | -0.905 | 0.846 |
 | ss_cold | 30 | -0.270 | 0.506 | -1.206 | 0.581 |
-| ff_hot | 30 | -0.240 | 0.542 | -1.239 | 0.700 |
+| ff_hot | 30 | -0.239 | 0.542 | -1.238 | 0.701 |
 
 ## Parts with a constant offset at VREF
 
 | Corner | Untrimmed mean (%) | Untrimmed sigma (%) | Trimmed min (%) | Trimmed max (%) | Trimmed sigma (%) | Outside ±0.6 % | Largest TC (ppm/C) | Above 60 ppm/C |
 |---|---|---|---|---|---|---|---|---|
-| tt | -0.007 | 0.506 | -0.202 | 0.201 | 0.115 | 0 | 69.53 | 1 |
-| ss_cold | -0.256 | 0.519 | -0.201 | 0.200 | 0.112 | 0 | 53.54 | 0 |
-| ff_hot | -0.229 | 0.528 | -0.202 | 0.202 | 0.116 | 0 | 71.21 | 1 |
+| tt | -0.007 | 0.506 | -0.202 | 0.201 | 0.115 | 0 | 69.49 | 1 |
+| ss_cold | -0.256 | 0.519 | -0.201 | 0.200 | 0.112 | 0 | 53.55 | 0 |
+| ff_hot | -0.228 | 0.528 | -0.202 | 0.201 | 0.116 | 0 | 71.25 | 1 |
 
 ## Parts with a relative error of the PTAT drop
 
 | Corner | Untrimmed mean (%) | Untrimmed sigma (%) | Trimmed min (%) | Trimmed max (%) | Trimmed sigma (%) | Outside ±0.6 % | Largest TC (ppm/C) | Above 60 ppm/C |
 |---|---|---|---|---|---|---|---|---|
-| tt | -0.007 | 0.506 | -0.203 | 0.205 | 0.114 | 0 | 23.01 | 0 |
-| ss_cold | -0.256 | 0.519 | -0.202 | 0.202 | 0.112 | 0 | 24.44 | 0 |
-| ff_hot | -0.229 | 0.528 | -0.204 | 0.203 | 0.116 | 0 | 23.71 | 0 |
+| tt | -0.007 | 0.506 | -0.203 | 0.205 | 0.114 | 0 | 22.97 | 0 |
+| ss_cold | -0.256 | 0.519 | -0.202 | 0.202 | 0.112 | 0 | 24.41 | 0 |
+| ff_hot | -0.228 | 0.528 | -0.203 | 0.202 | 0.116 | 0 | 23.69 | 0 |
 
 ## Codes
 
@@ -48,13 +48,13 @@ of the 3000 parts, since its step grows or shrinks with the part's error.
 | -5 | 1 | 0 | 0 |
 | -4 | 3 | 0 | 2 |
 | -3 | 17 | 10 | 7 |
-| -2 | 79 | 38 | 44 |
-| -1 | 233 | 131 | 155 |
+| -2 | 79 | 38 | 45 |
+| -1 | 233 | 131 | 154 |
 | +0 | 322 | 275 | 286 |
-| +1 | 228 | 294 | 267 |
+| +1 | 228 | 294 | 268 |
 | +2 | 91 | 190 | 164 |
 | +3 | 24 | 48 | 61 |
-| +4 | 2 | 14 | 13 |
+| +4 | 2 | 14 | 12 |
 | +5 | 0 | 0 | 1 |
 | +6 | 0 | 0 | 0 |
 | +7 | 0 | 0 | 0 |
@@ -63,5 +63,5 @@ of the 3000 parts, since its step grows or shrinks with the part's error.
 
 | Form | Corner | Part | Code | Trimmed error (%) | TC (ppm/C) |
 |---|---|---|---|---|---|
-| a constant offset at VREF | tt | 860 | -5 | -0.074 | 69.53 |
-| a constant offset at VREF | ff_hot | 459 | +5 | 0.064 | 71.21 |
+| a constant offset at VREF | tt | 860 | -5 | -0.074 | 69.49 |
+| a constant offset at VREF | ff_hot | 459 | +5 | 0.065 | 71.25 |
