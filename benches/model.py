@@ -45,11 +45,10 @@ def branch_run(vdd, folder):
 
 def buffer_run(vdd, vinp, folder):
     """Buffer output less its input over temperature and against the supply."""
-    control = [CORE_RUNNING, "set wr_singlescale", "set wr_vecnames",
+    control = [f"alter vinp dc = {vinp:.6f}", CORE_RUNNING, "set wr_singlescale", "set wr_vecnames",
                SWEEP, "let offset = v(vref) - v(inp)", "wrdata buffer_temp.txt offset",
                supply_sweep(vdd), "let offset = v(vref) - v(inp)", "wrdata buffer_line.txt offset"]
-    text = deck.build("benches/model/buffer.spice", "\n".join(control), "model fit, buffer")
-    deck.run(text.replace("{vinp}", f"{vinp:.6f}"), "buffer")
+    deck.run(deck.build("benches/model/buffer.spice", "\n".join(control), "model fit, buffer"), "buffer")
     temps, offset = read_wrdata(folder / "buffer_temp.txt", ["offset"])
     supply, offset_line = read_wrdata(folder / "buffer_line.txt", ["offset"])
     return temps, offset, modelfit.line_slope(supply, offset_line, "offset")
@@ -66,32 +65,13 @@ def compile_model(folder):
     return target
 
 
-def model_deck(parameters, vdd, control):
-    trims = [f"vtrim{bit} trim{bit} 0 0" for bit in range(4)]
-    return "\n".join([
-        "* scabgr model at its pins",
-        modelfit.model_card("scabgr_fit", "scabgr_model", parameters),
-        "nmodel vdd 0 vref ibias0 ibias1 ibias2 ibias3 trim0 trim1 trim2 trim3 scabgr_fit",
-        f"vsrc vdd 0 {vdd}",
-        *trims,
-        *[f"vib{index} ibias{index} 0 1" for index in range(4)],
-        "cload vref 0 10p",
-        ".temp 27",
-        ".control",
-        "pre_osdi scabgr_model.osdi",
-        "set num_threads=1",
-        control,
-        ".endc",
-        ".end",
-        ""])
-
-
 def model_run(parameters, vdd, folder):
     """The model's own trim at 27 C, then its sweeps at code 0 and at that code."""
+    card = modelfit.model_card("scabgr_fit", "scabgr_model", parameters)
     control = []
     for code in CODES:
-        control += [deck.set_code(code, vdd), "op", "let trim_vref = v(vref)", "print trim_vref"]
-    log = deck.run(model_deck(parameters, vdd, "\n".join(control)), "model_trim", folder)
+        control += [deck.set_code(code, vdd), "op", "let trim_vref = v(vref0)", "print trim_vref"]
+    log = deck.run(modelfit.model_deck(card, vdd, "\n".join(control)), "model_trim", folder)
     volts = deck.printed(log, "trim_vref")
     if len(volts) != len(CODES):
         raise SystemExit(f"expected {len(CODES)} model points at 27 C, got {len(volts)}")
@@ -99,9 +79,9 @@ def model_run(parameters, vdd, folder):
 
     control = ["set wr_singlescale", "set wr_vecnames"]
     for each in sorted({0, code}):
-        control += [deck.set_code(each, vdd), SWEEP, f"wrdata model_{each + 8:02d}.txt v(vref)"]
-    deck.run(model_deck(parameters, vdd, "\n".join(control)), "model_sweep", folder)
-    curves = {each: read_wrdata(folder / f"model_{each + 8:02d}.txt", ["v(vref)"]) for each in sorted({0, code})}
+        control += [deck.set_code(each, vdd), SWEEP, f"wrdata model_{each + 8:02d}.txt v(vref0)"]
+    deck.run(modelfit.model_deck(card, vdd, "\n".join(control)), "model_sweep", folder)
+    curves = {each: read_wrdata(folder / f"model_{each + 8:02d}.txt", ["v(vref0)"]) for each in sorted({0, code})}
     return volts[CODES.index(0)], code, curves
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from scabgr import deck  # noqa: E402
+from scabgr import deck, modelfit  # noqa: E402
 from scabgr.measure import best_trim, box_tc_ppm  # noqa: E402
 from scabgr.wrdata import read_wrdata  # noqa: E402
 
@@ -57,19 +57,9 @@ def untrimmed_samples(folder, corner):
     return np.array(values)
 
 
-def model_deck(card, vdd, errors, form, control):
-    lines = ["* scabgr model, virtual parts", card, f"vsrc vdd 0 {vdd}", "vib ibias 0 1",
-             *[f"vtrim{bit} trim{bit} 0 0" for bit in range(4)]]
-    for part, error in enumerate(errors):
-        lines.append(f"nmodel{part} vdd 0 vref{part} ibias ibias ibias ibias trim0 trim1 trim2 trim3 scabgr_fit"
-                     f" {form}={error:.9g}")
-    return "\n".join(lines + [".temp 27", ".control", "pre_osdi scabgr_model.osdi", "set num_threads=1",
-                              control, ".endc", ".end", ""])
-
-
 def model_code0(card, vdd, folder):
     control = "\n".join([deck.set_code(0, vdd), "op", "let part_vref = v(vref0)", "print part_vref"])
-    log = deck.run(model_deck(card, vdd, [0.0], "part_offset", control), "record_code0", folder)
+    log = deck.run(modelfit.model_deck(card, vdd, control), "record_code0", folder)
     return deck.printed(log, "part_vref")[0]
 
 
@@ -81,7 +71,7 @@ def part_curves(card, vdd, errors, form, folder):
         for first in range(0, len(errors), CHUNK):
             names = " ".join(f"v(vref{part})" for part in range(first, min(first + CHUNK, len(errors))))
             control.append(f"wrdata record_{code + 8:02d}_{first:04d}.txt {names}")
-    deck.run(model_deck(card, vdd, errors, form, "\n".join(control)), f"record_{form}", folder)
+    deck.run(modelfit.model_deck(card, vdd, "\n".join(control), [f"{form}={error:.9g}" for error in errors]), f"record_{form}", folder)
 
     curves = {}
     for code in CODES:

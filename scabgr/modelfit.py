@@ -88,3 +88,20 @@ def model_card(name, module, parameters):
     lines = [f".model {name} {module}"]
     lines += [f"+ {key}={value:.10g}" for key, value in sorted(parameters.items())]
     return "\n".join(lines)
+
+
+def model_deck(card, vdd, control, parts=("",)):
+    """A deck of the compiled model at its pins at 27 C: one instance a part, each with its own VREF and 10 pF.
+
+    parts holds each instance's own parameters, such as "part_offset=1e-3"; the TRIM pin sources
+    vtrim0 to vtrim3 and the supply vsrc are shared.
+    """
+    if not parts:
+        raise ValueError("no part to simulate")
+    lines = ["* scabgr model at its pins", card, f"vsrc vdd 0 {vdd}", "vib ibias 0 1",
+             *[f"vtrim{bit} trim{bit} 0 0" for bit in range(4)]]
+    for index, own in enumerate(parts):
+        lines.append(f"nmodel{index} vdd 0 vref{index} ibias ibias ibias ibias trim0 trim1 trim2 trim3 scabgr_fit {own}".rstrip())
+        lines.append(f"cload{index} vref{index} 0 10p")
+    return "\n".join(lines + [".temp 27", ".control", "pre_osdi scabgr_model.osdi", "set num_threads=1",
+                              control, ".endc", ".end", ""])

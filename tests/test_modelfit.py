@@ -96,3 +96,15 @@ def test_model_card():
     assert card.splitlines() == [".model fit scabgr_model", "+ eta=4", "+ vg0=1.1"]
     with pytest.raises(ValueError):
         modelfit.model_card("fit", "scabgr_model", {})
+
+
+def test_model_deck_one_instance_a_part():
+    deck = modelfit.model_deck(".model scabgr_fit scabgr_model", 3.3, "op", ["part_offset=0.001", "part_offset=-0.002"])
+    lines = deck.splitlines()
+    instances = [line for line in lines if line.startswith("nmodel")]
+    assert [line.split()[3] for line in instances] == ["vref0", "vref1"]
+    assert instances[1].endswith("scabgr_fit part_offset=-0.002")
+    assert "cload1 vref1 0 10p" in lines and "vsrc vdd 0 3.3" in lines
+    assert lines.index("pre_osdi scabgr_model.osdi") < lines.index("op") < lines.index(".endc")
+    with pytest.raises(ValueError):
+        modelfit.model_deck(".model scabgr_fit scabgr_model", 3.3, "op", [])
