@@ -8,8 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# drawn cells, um2, from their layouts (make layout)
-DRAWN = {"ptat_core": 201.8 * 229.3, "startup": 168.9 * 58.6}
+# drawn cells, um2, as the sign-off run of signoff/scabgr_core.toml measures them
+DRAWN = {"ptat_core": 46280.0, "startup": 9894.2}
 
 # the kit's fixed pnp cell, 6.7 um square
 PNP_AREA = 6.7 * 6.7

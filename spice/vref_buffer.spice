@@ -31,8 +31,9 @@ xm8 vref pcas y7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 nf=5 ad=58 as=58 pd=
 * second-stage gate preset while su_off is set
 * Left at 0 V, as the discharge of VREF through Cc leaves it, d2 had to climb to VGS
 * of xm6 on the first stage's 0.6 I0 after the release, while xm7 slewed VREF past its
-* final value (up to 17 % at -40 C). A long PMOS feeds about 1 uA into an NMOS diode of
-* xm6's length at 1/8 of its width, so d2 waits near xm6's working VGS at every corner.
+* final value (up to 17 % at -40 C). A long PMOS feeds 1 to 1.8 uA into an NMOS diode of
+* xm6's length and an eighth of its width, near xm6's own current density, so d2 waits
+* near xm6's working VGS at every corner.
 * The diode's source switch keeps it off d2 in normal mode. Pulled to VDD instead, d2
 * dragged the tail and, through the pair's gates, the tap 0.4 V below ground.
 xmpd d2 su_offb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -32,7 +32,7 @@ A self-biased delta-VBE cell makes I0 = VT ln(8)/R with no op-amp. A copy of I0 
 
 ## Results
 
-The figures below come from `signoff sim signoff/scabgr.toml` of every bench at its rows' own corners (`-j 5 --out build/sim/datasheet`, 2026-12-25), which runs the same decks, corners and fixed seeds as the sign-off run that `make test` starts. The PTAT cell and its start-up are the drawn core, simulated as extracted from their layouts (capacitance only), and the rest of the macro is schematic. Note that signoff labels every row of this configuration "on the schematic", although its netlists folder shows ptat_core and startup as extracted by Magic. Rows with samples come from 30 fixed-seed mismatch samples a corner, and the worst end of the 3 sigma range is given. The other rows are nominal.
+The figures below come from `signoff sim signoff/scabgr.toml` of every bench at its rows' own corners (`-j 5 --out build/sim/datasheet`, 2026-12-25), which runs the same decks, corners and fixed seeds as the sign-off run that `make test` starts. The PTAT cell and its start-up are the drawn core, simulated as extracted from their layouts (capacitance only), and the rest of the macro is schematic. Note that signoff labels every row of this configuration "on the schematic", although its netlists folder shows ptat_core and startup as extracted by Magic. Rows with samples come from 30 fixed-seed mismatch samples a corner, and the worst end of the 3 sigma range is given. The other rows are nominal. The model rows are figures of the Verilog-A model (model_agreement compares it with that schematic and extracted core), and the ctrl rows come from the controller's RTL in Icarus and from its routed layout. The sign-off run of .ci/run on the final version gave the same values.csv, figure for figure.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|

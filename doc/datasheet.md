@@ -141,17 +141,17 @@ Over the crossings of the ranges in doc/crossings.md, the release overshoot is a
 
 | Part | Area (um2) | How it was found |
 |---|---|---|
-| ptat_core | 46,273 | drawn, 201.8 x 229.3 um (`make layout`) |
-| startup | 9,898 | drawn, 168.9 x 58.6 um |
-| vref_buffer | 55,919 | estimate |
-| bias_out | 47,904 | estimate |
-| out_branch | 28,127 | estimate |
-| test_mux | 9,573 | estimate |
-| level_shift, nine | 7,423 | estimate |
+| ptat_core | 46,280 | drawn, 201.8 x 229.3 um (`make layout`, as signoff/scabgr_core.toml measures it) |
+| startup | 9,894 | drawn, 168.9 x 58.6 um |
+| vref_buffer | 56,218 | estimate |
+| bias_out | 47,907 | estimate |
+| out_branch | 28,129 | estimate |
+| test_mux | 9,574 | estimate |
+| level_shift, nine | 7,424 | estimate |
 | vddl_detect | 1,623 | estimate |
-| trim_select | 1,226 | estimate |
+| trim_select | 1,227 | estimate |
 | scabgr_ctrl | 2,753 | routed die of 50.6 x 54.4 um, 812 um2 of cells (ctrl_flow in run A) |
-| Total | 210,718 | about 0.21 mm2, before the top-level wiring |
+| Total | 211,028 | about 0.21 mm2, before the top-level wiring |
 
 The schematic blocks are not drawn yet. Their areas are estimates from `python3 -m scabgr.area`, which adds up each device's footprint (the gate with a 0.6 um contacted strip on each side of every finger, each resistor with its heads, each MIM with its margin and the kit's 6.7 um pnp cell) and scales the sum by 4.29. That factor is the drawn core's own ratio of cell area to device footprint, so the estimate assumes that the other blocks are drawn as loosely as the core. The buffer's 5 pF Miller capacitor and its wide input pair make it the largest block.
 

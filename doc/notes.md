@@ -86,7 +86,7 @@ The line bench read VDSAT from the core's devices, which are renumbered once the
 
 The injector (W/L = 1) drove the NMOS gate line to 1.73 V against 1.53 V final while VDD was still too low for the PMOS side to conduct, so the core then came on with too much current. VREF overshot by 6.9 % on a 10 us ramp at tt and by 19 to 23 % on every su_off release. The injector is now W/L = 1/48, which holds it to 1 to 3 uA, below I0 at every corner, so the gate line comes up from below. With the extracted core, overshoot is now at most 0.13 % on the ramps and 3.3 % on the release (ss_cold, 0.8 % on the schematic), and settling on a 10 us ramp went from 5.5 to 31 us at ss_cold (limit 50 us). At the cold crossings of doc/crossings.md the release still overshoots, by 8.4 to 9.6 % at 3.6 V and by 13.9 % at fs_cold (extracted core). There the core comes on within about 1.5 us, the buffer's output rises from 0 V at about 0.8 V/us with its second stage off, and its first stage brings the output device back too late. Three changes made it worse: a first stage at I0 instead of 0.6 I0, or an output source of 1.6 I0 instead of 2.4 I0 (about 30 % at ss and ff, 3.6 V, -40 C, on a deck of the core, string and buffer alone), and the output source's gate slowed through a long PMOS (39 % at fs_cold in the testmode bench).
 
-The cause was the state that su_off left inside the buffer. Discharging VREF pulled the second stage's gate d2 down through Cc, and with the tail off nothing lifted it again, so d2 waited at 0 V. After the release, xm7 slewed VREF up while the first stage's 0.6 I0 still had to charge d2 and Cc by about 0.95 V to VGS of xm6. A deck of the macro with the control lines driven from sources gave 16.9 % at fs_cold, against 0.4 % for a deck of the blocks alone, whose operating point had started d2 at 0.37 V. d2 is now preset during su_off: a long PMOS feeds about 1 uA into an NMOS diode of xm6's length, switched off in normal mode. Pulling d2 to VDD instead also removed the overshoot, but the falling tail dragged the tap 0.4 V below ground through the pair's gate capacitance. With the preset the release overshoot is at most 0.36 % over the crossings of doc/crossings.md (ff_rhigh_cold) and 0 at the three corners, and the tap goes no lower than -80 mV at fs_cold.
+The cause was the state that su_off left inside the buffer. Discharging VREF pulled the second stage's gate d2 down through Cc, and with the tail off nothing lifted it again, so d2 waited at 0 V. After the release, xm7 slewed VREF up while the first stage's 0.6 I0 still had to charge d2 and Cc by about 0.95 V to VGS of xm6. A deck of the macro with the control lines driven from sources gave 16.9 % at fs_cold, against 0.4 % for a deck of the blocks alone, whose operating point had started d2 at 0.37 V. d2 is now preset during su_off: a long PMOS feeds 1 to 1.8 uA into an NMOS diode of xm6's length and about its current density, switched off in normal mode. Pulling d2 to VDD instead also removed the overshoot, but the falling tail dragged the tap 0.4 V below ground through the pair's gate capacitance. With the preset the release overshoot is at most 0.36 % over the crossings of doc/crossings.md (ff_rhigh_cold) and 0 at the three corners, and the tap goes no lower than -80 mV at fs_cold.
 
 ## Test copy switching
 
@@ -137,3 +137,11 @@ A DC sweep of the macro's supply from 0 to 3.6 V, meant for the datasheet's plot
 ## Synthesis hung in CI
 
 The first CI run of ctrl_flow stopped for over half an hour in yosys-abc, using no CPU, while the same bench ran in about a minute by hand. CI runs with TERM unset, and the bench had pointed TMPDIR into its run folder, a path of over 50 characters, and abc hangs with that pair. The bench now puts its temporary files in a short folder of its own under /tmp, which it removes on exit, and it passed in 58 s with TERM unset under a long run folder.
+
+## Serial pin edges slower than the cell library allows
+
+The benches drove SCK, SDI, SLATCH and RST_N through 2 kohm and 1 pF from 2 ns source edges, about 4.4 ns from 10 to 90 %, and changed SDI a quarter period after SCK's falling edge. The cell library's limit is 1.5 ns, and the die's logic launches these pins on the falling edge. The benches now use 1.5 ns source edges through 500 ohm and 0.4 pF (about 1.3 ns) with SDI and SLATCH moving on the falling edge. In the controller's SDC, an input transition of exactly 1.5 ns left four input pins 0.16 ps over the library's limit once the port wires were added, so the SDC asks for 1.4 ns.
+
+## A plot deck that never named the supply
+
+A plot deck that ramped its own source to a fixed 3.6 V was stopped by signoff with SIGNOFF ERROR at the corners, because the deck never used {vdd}. It now also prints VREF where the ramp passes the corner's supply, which ties it to the corner.
