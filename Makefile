@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup top test pytest signoff netlists layout pictures sim crossings trim-record clean
+.PHONY: setup top test pytest signoff netlists layout pictures sim crossings trim-record tc-mismatch clean
 
 # tools that the benches call
 setup:
@@ -49,6 +49,10 @@ crossings: netlists
 # trim search on the model over 1000 virtual parts a corner, outside CI; writes doc/trim_record.md
 trim-record: netlists layout
 	$(PYTHON) benches/trim_record.py
+
+# tc bench over 30 mismatch samples a corner, each trimmed to its own code, outside CI; writes doc/tc_mismatch.md
+tc-mismatch: netlists layout
+	$(PYTHON) benches/tc_mismatch.py
 
 # the datasheet's plots from signoff sim runs, outside CI; writes doc/plot_*.png and doc/plots.md
 .PHONY: plots
