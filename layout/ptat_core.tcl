@@ -9,97 +9,9 @@ load ptat_core
 box 0 0 0 0
 source [file join [file dirname [info script]] draw.tcl]
 
-proc mcon {x1 y1 x2 y2} {
-    rect mcon $x1 $y1 $x2 $y2
-    rect metal1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-}
-
-# Tap row without metal1, tied at its ends to a ring's li. Rows of taps keep
-# every diffusion within 15 um of a tap (LU.2.1, LU.3).
-proc taprow {diff cont y x1 x2} {
-    rect $diff $x1 [expr {$y - 0.185}] $x2 [expr {$y + 0.185}]
-    rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect $cont [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
-}
-
-# Dummy: source, drain and gate joined on top, then to the rail.
-proc short {name} {
-    global dev
-    lassign $dev($name) xl xr gy x y w l
-    rect metal1 [expr {$xl - 0.115}] [expr {$y + $w / 2.0 - 0.5}] [expr {$xr + 0.115}] [expr {$gy + 0.115}]
-}
-
-# Gate or drain tie for diodes: gate strip to the right strip.
-proc diode {name} {
-    global dev
-    lassign $dev($name) xl xr gy x y w l
-    rect metal1 [expr {$xr - 0.6}] [expr {$y + $w / 2.0 - 0.3}] [expr {$xr + 0.115}] [expr {$gy + 0.115}]
-}
-
-# Pads on a strip, remembered by net so that the bus can be drawn afterwards.
-proc pad {net x y} {
-    global pads
-    via1 $x $y
-    lappend pads($net,$y) $x
-}
-
-# Gate pad of a finger run, on its last finger's gate strip.
-proc gatepad {net name} {
-    global dev pads
-    set x [lindex $dev($name) 3]
-    set y [expr {[gatey $name] + 0.14}]
-    via1 $x $y
-    lappend pads($net,$y) $x
-}
-
-# Channel trunks and taps on them
+# channel trunks
 array set trunk {e1 112 s2 113.8 d1 115.6 d2 117.4 ng 119.2 ncas 121 eb 122.8
     pg 124.6 pcas 126.4 y1 128.2 y2 130 dnw 131.8}
-proc tap {net y} {
-    global trunk span
-    via2 $trunk($net) $y
-    lappend span($net) $y
-}
-
-# Buses: every pad row of a net runs to its trunk, or to a ring at x = end.
-proc buses {} {
-    global pads trunk
-    foreach key [array names pads] {
-        lassign [split $key ,] net y
-        set xs $pads($key)
-        if {[info exists trunk($net)]} {
-            lappend xs $trunk($net)
-            tap $net $y
-        }
-        hw metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-    }
-    array unset pads
-}
-
-# A row of fingers: order lists finger kinds, role maps a kind to its
-# source, drain and gate nets, or to a rail for a dummy.
-proc fingers {prefix kind w l x0 pitch yc order role slot} {
-    set i 0
-    foreach k $order {
-        set name ${prefix}_$i
-        finger $name $kind $w $l [expr {$x0 + $i * $pitch}] $yc
-        set nets [dict get $role $k]
-        if {[llength $nets] == 1} {
-            short $name
-            pad $nets [left $name] [dict get $slot $nets]
-        } else {
-            lassign $nets source drain
-            pad $source [left $name] [dict get $slot $source]
-            pad $drain [right $name] [dict get $slot $drain]
-        }
-        incr i
-    }
-}
-proc slots {yc step args} {
-    set d {}
-    foreach {net k} $args { dict set d $net [expr {$yc + $k * $step}] }
-    return $d
-}
 
 # NMOS pair and cascodes, p-well over deep n-well
 # M1 (a) and M2 (b) in two rows of ABBA order, so both share one centroid in x
@@ -294,10 +206,7 @@ tap dnw [expr {$yd + 4.88}]
 ring mvpsd mvpsc -5 -2.5 196 226
 via1 196 $yr
 
-# trunks
-foreach net [array names span] {
-    vw metal3 $trunk($net) [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]
-}
+trunks
 
 # ports, then the inner nets that the benches read
 name vdd metal1 -0.5 180 1
