@@ -16,10 +16,10 @@ netlists: spice/out_branch.spice build/ctrl/scabgr_ctrl.vvp benches/ctrl_path_st
 spice/out_branch.spice: spice/gen_out_branch.py
 	$(PYTHON) spice/gen_out_branch.py
 
-# drawn core: GDS into build/layout, never committed
+# drawn cells: GDS into build/layout, never committed
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE_CELLS := ptat_core startup
-layout: $(CORE_CELLS:%=build/layout/%.gds)
+CELLS := ptat_core startup bias_out
+layout: $(CELLS:%=build/layout/%.gds)
 
 # Magic reports a script error and still exits 0, so the old GDS goes first.
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
@@ -29,7 +29,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	test -f $@
 
 # pictures of the drawn cells for the documents
-pictures: $(CORE_CELLS:%=doc/layout_%.png)
+pictures: $(CELLS:%=doc/layout_%.png)
 
 doc/layout_%.png: build/layout/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
