@@ -18,7 +18,7 @@ spice/out_branch.spice: spice/gen_out_branch.py
 
 # drawn cells: GDS into build/layout, never committed
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := ptat_core startup bias_out
+CELLS := ptat_core startup vref_buffer bias_out
 layout: $(CELLS:%=build/layout/%.gds)
 
 # Magic reports a script error and still exits 0, so the old GDS goes first.

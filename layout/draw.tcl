@@ -82,13 +82,20 @@ proc right {name} { global dev; lindex $dev($name) 1 }
 
 proc gatey {name} { global dev; lindex $dev($name) 2 }
 
-# Metal1 bus over the gate strips of a run of fingers.
-proc gatebus {first last} {
+proc gatebottom {name} { global dev; expr {2 * [lindex $dev($name) 4] - [lindex $dev($name) 2]} }
+
+# Metal1 bus over the top (or bottom) gate strips of a run of fingers.
+proc gatebus {first last {side top}} {
     global dev
     set x1 [expr {[lindex $dev($first) 3] - [lindex $dev($first) 6] / 2.0 + 0.02}]
     set x2 [expr {[lindex $dev($last) 3] + [lindex $dev($last) 6] / 2.0 - 0.02}]
-    set gy [gatey $first]
-    rect metal1 $x1 [expr {$gy - 0.115}] $x2 [expr {$gy + 0.4}]
+    if {$side eq "top"} {
+        set gy [gatey $first]
+        rect metal1 $x1 [expr {$gy - 0.115}] $x2 [expr {$gy + 0.4}]
+    } else {
+        set gy [gatebottom $first]
+        rect metal1 $x1 [expr {$gy - 0.4}] $x2 [expr {$gy + 0.115}]
+    }
 }
 
 # Label a net on metal, as a port when asked.
@@ -132,11 +139,15 @@ proc pad {net x y} {
     lappend pads($net,$y) $x
 }
 
-# Gate pad of a finger run, on its last finger's gate strip.
-proc gatepad {net name} {
+# Gate pad on one finger's top (or bottom) gate strip
+proc gatepad {net name {side top}} {
     global dev pads
     set x [lindex $dev($name) 3]
-    set y [expr {[gatey $name] + 0.14}]
+    if {$side eq "top"} {
+        set y [expr {[gatey $name] + 0.14}]
+    } else {
+        set y [expr {[gatebottom $name] - 0.14}]
+    }
     via1 $x $y
     lappend pads($net,$y) $x
 }

@@ -9,24 +9,27 @@ xm5 tail pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=16 nf=3 ad=17.4 as=17.4 
 * input pair, own n-well tied to the tail
 * W/L = 100 for weak inversion at tt and ss (moderate at ff_hot). W*L = 900 um2 because at 400 um2 the kit's
 * pfet pair alone gave 0.76 mV of offset (1 sigma), more than its Avt predicts.
-xm1 d1 fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=300 l=3 nf=3 ad=87 as=87 pd=306 ps=306
-xm2 d2 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=300 l=3 nf=3 ad=87 as=87 pd=306 ps=306
+* Twelve 25 um fingers a side, drawn in ABBA order.
+xm1 d1 fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=300 l=3 nf=12 ad=87 as=87 pd=324 ps=324
+xm2 d2 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=300 l=3 nf=12 ad=87 as=87 pd=324 ps=324
 
 * mirror load
 * W*L = 420 um2 for about 0.5 mV of offset; the mirror pole sits near 2.5 MHz
-xm3 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=70 l=6 ad=20.3 as=20.3 pd=72 ps=72
-xm4 d2 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=70 l=6 ad=20.3 as=20.3 pd=72 ps=72
+* Four 17.5 um fingers each, in ABBA order.
+xm3 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=70 l=6 nf=4 ad=20.3 as=20.3 pd=78 ps=78
+xm4 d2 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=70 l=6 nf=4 ad=20.3 as=20.3 pd=78 ps=78
 
 * second stage
 * W/L = 100 at L = 1 gives gm2 of 230 uS with 0.18 pF on d2, and its VGS at 12 uA
 * matches the load's at 1.5 uA to within 10 mV
-xm6 vref d2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=2 ad=29 as=29 pd=104 ps=104
+* Drawn in 25 um fingers, which keep the diffusion within 15 um of a tap.
+xm6 vref d2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 nf=4 ad=29 as=29 pd=108 ps=108
 
 * output current source, 2.4 I0 (12 uA at tt)
 * The cascode is L = 4 to stay out of the 2 to 4 um bin, whose ss model draws
-* substrate current at a volt or more of VSD.
+* substrate current at a volt or more of VSD. Both are drawn in 20 um fingers.
 xm7 y7 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=240 l=16 nf=12 ad=69.6 as=69.6 pd=264 ps=264
-xm8 vref pcas y7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 nf=5 ad=58 as=58 pd=220 ps=220
+xm8 vref pcas y7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 nf=10 ad=58 as=58 pd=220 ps=220
 
 * second-stage gate preset while su_off is set
 * Left at 0 V, as the discharge of VREF through Cc leaves it, d2 had to climb to VGS
@@ -46,9 +49,5 @@ xmds dds su_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 * pole and to the trim tree, whose 100 kohm drives the pair's gate capacitance.
 xrz d2 cz vss sky130_fd_pr__res_high_po w=1 l=75
 xcc cz vref sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-
-* well and wire loads
-cw_well tail vss 300f
-cw_fb fb vss 50f
 
 .ends vref_buffer
