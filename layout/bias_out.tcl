@@ -4,7 +4,8 @@
 # One n-well on vdd. The five mirror copies sit in four rows above the row of
 # their cascodes. Each copy's drain rises on its own metal3 trunk over the
 # array and comes down onto its cascodes' source bus. Outputs leave on metal3
-# at the bottom edge.
+# at the bottom edge, and their filter MIMs lie over the top row between the
+# trunks, bottom plates on a vss bar along the top.
 
 load bias_out
 box 0 0 0 0
@@ -21,9 +22,13 @@ set cascode_w 20
 set cascode_l 4
 set cascode_pitch 4.9
 
+# output filter MIMs, one a copy
+set filter_side 10
+
 # Copies a to e are xm0 to xm3 and the test copy xm4. The rows hold each copy
 # once and are point-symmetric about the array's centre, so every copy has
-# the same centroid; the outer copies of row 0 come to the middle of row 1.
+# the same centroid. xm0, at the ends of rows 0 and 3, takes the middle of
+# rows 1 and 2, which leaves the test copy farthest out.
 set orders {
     {x a b c d e x}
     {x c b a d e x}
@@ -38,7 +43,7 @@ set cascode_y 0
 set first_row [expr {$cascode_w / 2.0 + 1.0 + $row_pitch / 2.0}]
 set centre_x [expr {3 * $mirror_pitch}]
 
-# Trunks: each copy's drain over the middle of its cascodes, pg between two of them
+# Trunks: each copy's drain over the middle of its cascodes, pg at the left edge
 proc cascode_x {j} {
     global centre_x cascode_pitch
     expr {$centre_x + ($j - 10.5) * $cascode_pitch}
@@ -46,11 +51,17 @@ proc cascode_x {j} {
 foreach {copy k} $copies {
     set trunk(y$k) [g [cascode_x [expr {2.5 + 4 * $k}]]]
 }
-set trunk(pg) [g [expr {($trunk(y2) + $trunk(y3)) / 2.0}]]
+set trunk(pg) 2
 
-# n-well ring columns
+# n-well ring and the substrate ring around it, where the ports leave
 set ring_left [expr {-$mirror_l / 2.0 - 1.0}]
 set ring_right [expr {6 * $mirror_pitch + $mirror_l / 2.0 + 1.0}]
+set ring_bottom [expr {$cascode_y - $cascode_w / 2.0 - 1.0}]
+set ring_top [expr {$first_row + ([llength $orders] - 0.5) * $row_pitch}]
+set sub_left [expr {$ring_left - 1.8}]
+set sub_right [expr {$ring_right + 1.8}]
+set sub_bottom [expr {$ring_bottom - 1.8}]
+set sub_top [expr {$ring_top + 1.8}]
 
 # mirror rows
 set role {x vdd}
@@ -61,7 +72,7 @@ foreach order $orders {
     fingers m$r pfet $mirror_w $mirror_l 0 $mirror_pitch $y $order $role \
         [slots $y 2.4 vdd -3 y0 -2 y1 -1 y2 0 y3 1 y4 2]
     gatebus m${r}_1 m${r}_5
-    gatepad pg m${r}_4
+    gatepad pg m${r}_1
     incr r
 }
 set top_row [expr {$first_row + ($r - 1) * $row_pitch}]
@@ -85,24 +96,40 @@ foreach key [array names pads vdd,*] {
     via1 $ring_left $y
     via1 $ring_right $y
 }
-set edge_left [expr {$ring_left - 2.6}]
-lappend pads(pcas,$pcas_y) $edge_left
+lappend pads(pcas,$pcas_y) $sub_left
 buses
 trunks
 
-# outputs: from the drain bus of each copy's last cascode down past the rings
-set edge_bottom [expr {$cascode_y - $cascode_w / 2.0 - 3.6}]
+# outputs: from the drain bus of each copy's last cascode down to the substrate ring
 foreach {copy k} $copies {
     set x [right c_[expr {4 + 4 * $k}]]
     set y [dict get $slot ibias0]
     via2 $x $y
-    vw metal3 $x $y $edge_bottom
+    vw metal3 $x $y $sub_bottom
     set drop([lindex $outputs $k]) $x
 }
 
+# filter MIMs over the top row, each between its copy's trunk and the next,
+# the top plate down on metal4 to its output, the bottom plate up to the vss bar
+set filter_y $top_row
+foreach {copy k} $copies {
+    set net [lindex $outputs $k]
+    set right_end [expr {$k < 4 ? $trunk(y[expr {$k + 1}]) : $ring_right}]
+    set x [expr {($trunk(y$k) + $right_end) / 2.0}]
+    if {abs($drop($net) - $x) > $filter_side / 2.0 - 1.0} { error "$net leaves beside its filter's top plate" }
+    place f$k sky130_fd_pr__cap_mim_m3_1 $x $filter_y [list w $filter_side l $filter_side]
+    vw metal3 $x $filter_y [expr {$sub_top - 1.0}] 2.0
+    via3 $drop($net) [expr {$sub_bottom + 4.6}]
+    vw metal4 $drop($net) [expr {$sub_bottom + 4.6}] $filter_y 1.0
+    lappend bar $x
+}
+hw metal3 $sub_top [tcl::mathfunc::min {*}$bar] [tcl::mathfunc::max {*}$bar] 0.6
+foreach x $bar {
+    via1 $x $sub_top
+    via2 $x $sub_top
+}
+
 # n-well with its tap ring on vdd, tap rows between the rows
-set ring_bottom [expr {$cascode_y - $cascode_w / 2.0 - 1.0}]
-set ring_top [expr {$top_row + $row_pitch / 2.0}]
 ring mvnsd mvnsc $ring_left $ring_bottom $ring_right $ring_top
 taprow mvnsd mvnsc [expr {$first_row - $row_pitch / 2.0}] $ring_left $ring_right
 for {set i 1} {$i < [llength $orders]} {incr i} {
@@ -111,19 +138,15 @@ for {set i 1} {$i < [llength $orders]} {incr i} {
 rect nwell [expr {$ring_left - 0.7}] [expr {$ring_bottom - 0.7}] [expr {$ring_right + 0.7}] [expr {$ring_top + 0.7}]
 
 # substrate ring on vss
-set sub_left [expr {$ring_left - 1.8}]
-set sub_right [expr {$ring_right + 1.8}]
-set sub_bottom [expr {$ring_bottom - 1.8}]
-set sub_top [expr {$ring_top + 1.8}]
 ring mvpsd mvpsc $sub_left $sub_bottom $sub_right $sub_top
 
 # ports, and the copies' drains as inner nets
 name vdd metal1 $ring_left [expr {$first_row + $row_pitch / 2.0}] 1
 name vss metal1 $sub_left [expr {$first_row + $row_pitch / 2.0}] 1
 name pg metal3 $trunk(pg) [lindex $span(pg) 0] 1
-name pcas metal2 $edge_left $pcas_y 1
+name pcas metal2 [expr {$sub_left + 0.2}] $pcas_y 1
 foreach net $outputs {
-    name $net metal3 $drop($net) $edge_bottom 1
+    name $net metal3 $drop($net) [expr {$sub_bottom + 0.2}] 1
 }
 foreach {copy k} $copies {
     name y$k metal3 $trunk(y$k) [lindex $span(y$k) 0]

@@ -21,6 +21,8 @@ array set size {
     source  {240 16 12}
     cascode {200 4 10}
 }
+# Rz folded in an even number of legs, so both heads are at the bottom. A folded
+# body extracts a little short at each bend: 18.84 um legs extract as 75.00 um.
 set rz_legs 4
 set rz_leg 18.84
 set cc_side 50
@@ -56,6 +58,7 @@ set wn [tcl::mathfunc::max [fw load] [fw second] 12]
 set wt [fw pair]
 set wp [fw source]
 if {[fw tail] != $wp || [fw cascode] != $wp} { error "the vdd well's rows need one finger width" }
+if {[fn source] % 2 || $rz_legs % 2} { error "xm7's fingers and Rz's legs must be even in number" }
 set yn [expr {$wn / 2.0 + 1.0}]
 set n_top [expr {$yn + $wn / 2.0 + 1.0}]
 set t_bottom [expr {$n_top + 1.8}]
@@ -94,7 +97,7 @@ set su_off_y [expr {[gatey mds] + 0.14}]
 via1 $xds $su_off_y
 via2 $xds $su_off_y
 
-# Rz, one body in four legs with both heads at the bottom; d2 on the left head
+# Rz, d2 on the left head and cz on the right one
 set rz_x [expr {[right mdd] + 0.145 + 1.5 + 2.92}]
 place rz sky130_fd_pr__res_high_po_0p69 $rz_x $yn [list w 1 l $rz_leg wmax 1 nx $rz_legs snake 1 guard 0]
 select cell rz
@@ -160,8 +163,8 @@ set ring_right [expr {$width + 0.71}]
 set sub_left [expr {$ring_left - 1.8}]
 set sub_right [expr {$ring_right + 1.8}]
 set sub_top [expr {$p_top + 1.8}]
-set edge_left [expr {$sub_left - 1.0}]
-set edge_bottom -1.2
+set edge_left $sub_left
+set edge_bottom 0
 
 # Cc against the right edge of the vdd well, its bottom plate (vref) reached
 # on the rim beyond the cap, where the generator leaves 1.7 um of metal3

@@ -22,4 +22,14 @@ xc3 ibias3 pcas y3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=23.2 as=23.
 xm4 y4 pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 pd=116 ps=116
 xc4 tcopy pcas y4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=23.2 as=23.2 pd=88 ps=88
 
+* output filters, about 0.2 pF each
+* They take the nanosecond kicks that the test channel's switching and the
+* logic's supply edges couple into the outputs, which moved the current into
+* a load by 2.1 % in the testswitch bench (tt, drawn cell without them).
+xf0 ibias0 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xf1 ibias1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xf2 ibias2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xf3 ibias3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xf4 tcopy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 .ends bias_out
