@@ -1,4 +1,4 @@
-"""Area estimate of the schematic blocks from their devices, scaled by the drawn core's own ratio.
+"""Area estimate of the schematic blocks from their devices, scaled by the drawn cells' ratio.
 
 Run as `python3 -m scabgr.area`.
 """
@@ -8,8 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# drawn cells, um2, as the sign-off run of signoff/scabgr_core.toml measures them
-DRAWN = {"ptat_core": 46280.0, "startup": 9894.2}
+# drawn cells, um2, as the sign-off runs of their own configurations measure them
+DRAWN = {"ptat_core": 46280.0, "startup": 9894.2, "vref_buffer": 13924.7, "bias_out": 16642.9}
 
 # the kit's fixed pnp cell, 6.7 um square
 PNP_AREA = 6.7 * 6.7
