@@ -2,26 +2,39 @@
 
 ## Circuits
 
-Every block is one hand-written subcircuit under spice/, with kit devices only and the reason for each size beside the device. The string of out_branch is typed out by spice/gen_out_branch.py: edit the script and run `make netlists`. Give every MOS its junction areas, keep estimated wire loads on the long nets, and never put m= on a subcircuit of our own.
+Every block is one hand-written subcircuit under spice/, with kit devices only and the reason for each size beside the device. The string of out_branch is typed out by spice/gen_out_branch.py: edit the script and run `make netlists`. Give every MOS its junction areas, keep estimated wire loads on the long nets of a block until it is drawn, and never put m= on a subcircuit of our own.
 
 PMOS devices that see more than about 1 V of VSD must stay out of the 2 to 4 um length bin, whose ss model draws percent-level impact-ionisation current (see doc/notes.md).
 
 ## Layout
 
-The PTAT cell and its start-up are drawn. layout/ptat_core.tcl and layout/startup.tcl, with the helpers of layout/draw.tcl, place the kit's own device layouts with Magic's sky130 generators and draw the wires between them on a fixed grid. `make layout` builds build/layout/ptat_core.gds and build/layout/startup.gds, which are never committed, and `make pictures` remakes doc/layout_ptat_core.png and doc/layout_startup.png from them.
+The PTAT cell, its start-up, the VREF buffer and the bias outputs are drawn. Each has a script beside its netlist in layout/ (ptat_core.tcl, startup.tcl, vref_buffer.tcl, bias_out.tcl), which uses the helpers of layout/draw.tcl to place the kit's own device layouts with Magic's sky130 generators and to draw the wires between them on a fixed grid. `make layout` builds their GDS into build/layout/, which is never committed, and `make pictures` remakes doc/layout_CELL.png from it.
 
-| Cell | Size (um) | Area (um2) | Arrangement |
-|---|---|---|---|
-| ptat_core | 201.8 x 229.3 | 46,280 | pnp 3x3 with Q1 at the centre, pair and cascodes in ABBA rows in a p-well over deep n-well, PMOS mirror in ABBA over BAAB rows, R units side by side with end dummies, the deep n-well's R unit on its own |
-| startup | 168.9 x 58.6 | 9,894 | one row: PMOS devices in their n-well, sink chain and clamps in a p-tap ring, the MIM |
+| Cell | Size (um) | Area (um2) | Device footprint (um2) | Arrangement |
+|---|---|---|---|---|
+| ptat_core | 201.8 x 229.3 | 46,280 | 10,724 | pnp 3x3 with Q1 at the centre, pair and cascodes in ABBA rows in a p-well over deep n-well, PMOS mirror in ABBA over BAAB rows, R units side by side with end dummies, the deep n-well's R unit on its own |
+| startup | 168.9 x 58.6 | 9,894 | 2,356 | one row: PMOS devices in their n-well, sink chain and clamps in a p-tap ring, the MIM |
+| vref_buffer | 106.9 x 130.2 | 13,925 | 13,269 | vdd well with xm7, xm5 and xm8 in rows of 20 um fingers under Cc; the pair in ABBA order with end dummies in its own well on tail; one NMOS row with the load in ABBA order, xm6, the preset devices and Rz |
+| bias_out | 123.8 x 134.4 | 16,643 | 11,823 | the five copies in four point-symmetric rows of 25 um fingers with end dummies, the cascodes in a row under them, the output MIMs over the top row |
 
-signoff/scabgr_core.toml judges their DRC, LVS and extraction and runs the core bench on them alone. signoff/scabgr.toml gives both their layout key, so every bench simulates the extracted cells. A change to either schematic needs the same change in its script, or LVS fails. Devices are renumbered in the extracted netlist, so a bench must not probe a device inside these cells. It reads the labelled nets instead (ptat_core: d1, d2, y1, y2, e1, e2, s2, eb, dnw; startup: sense).
+Areas are the bounding boxes that `signoff run` of each cell's configuration reports, and footprints are those of `python3 -m scabgr.area`. The buffer's sizes are set once, in the table at the top of its script, which must follow spice/vref_buffer.spice.
+
+The pins of the drawn cells are labelled in their top cells, and so are the inner nets that a bench may read:
+
+| Cell | Inner nets |
+|---|---|
+| ptat_core | d1, d2, y1, y2, e1, e2, s2, eb, dnw |
+| startup | sense |
+| vref_buffer | tail, d1, d2, y7, cz, dds |
+| bias_out | y0 to y4, the copies' drains |
+
+signoff/scabgr_core.toml judges DRC, LVS and extraction of the core's two cells and runs the core bench on them alone. signoff/scabgr_buffer.toml and signoff/scabgr_bias.toml do the same for the buffer (the buffer bench, its loop into 10 pF) and the bias outputs (the bias bench, every output at mid-compliance), with the core from its schematics. signoff/scabgr.toml gives all four cells their layout key, so every bench simulates the extracted cells. A change to a drawn cell's schematic needs the same change in its script, or LVS fails. Devices are renumbered in the extracted netlist, so a bench must not probe a device inside these cells. It reads the labelled nets instead.
 
 ## Benches
 
 Decks in benches/ include macro_static.spice (VDDL down, TRIM pins from parameters) or macro_loads.spice with the controller in ctrl_cosim.spice. The tester sequences of top, testmode and ctrl_path are typed out by their *_stim.py scripts into *_stim.inc, which are committed; `make netlists` remakes them and compiles the controller for d_cosim. Run one bench at one corner while designing: `make sim BENCH=startup CORNER=ss_cold`.
 
-Figures that need the waveforms (settling, overshoot, phase margin) come from scabgr/post.py, which signoff runs after the deck as `python3 -m scabgr.post BENCH`. No bench reaches the working point through a nodeset or .ic on the core's nets. The static decks include benches/core_on.spice, which stops the run when the operating point lands on the zero-current state, and loop.sp and core_loop.sp carry the same check.
+Figures that need the waveforms (settling, overshoot, phase margin) come from scabgr/post.py, which signoff runs after the deck as `python3 -m scabgr.post BENCH`. No bench reaches the working point through a nodeset or .ic on the core's nets. The static decks include benches/core_on.spice, which stops the run when the operating point lands on the zero-current state, and buffer_loop.spice (the body of loop.sp and buffer.sp) and core_loop.sp carry the same check.
 
 `make crossings` runs each block's shortest bench at the crossings of benches/crossings.toml, outside CI, and writes doc/crossings.md. Run it after any change to a circuit.
 

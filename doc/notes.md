@@ -145,3 +145,22 @@ The benches drove SCK, SDI, SLATCH and RST_N through 2 kohm and 1 pF from 2 ns s
 ## A plot deck that never named the supply
 
 A plot deck that ramped its own source to a fixed 3.6 V was stopped by signoff with SIGNOFF ERROR at the corners, because the deck never used {vdd}. It now also prints VREF where the ramp passes the corner's supply, which ties it to the corner.
+
+## Bias outputs kicked by the test switching once drawn
+
+With bias_out drawn and extracted, testswitch_bias read 2.13 % at tt against its 2 % limit, where the schematic had given 1.15 %. The schematic carried 50 fF of estimated wire load from each output to vss, which the drawn cell drops because LVS refuses ideal elements. Those 50 fF had taken up part of the nanosecond kicks that reach the outputs at each edge of sel: the supply dips of the level shifters, through the cascodes' drain junctions to the n-well, and the test copy's 0.8 V swing, which moves pcas by up to 6 mV through its cascode's overlap. The new schematic without the loads gave 1.77 %, and the extracted wiring adds about 8 fF from pcas to every output. A 2 pF capacitor from pcas to vdd made it worse (2.27 %), since it carried the supply dips onto pcas. Each output and the test copy now has a 10 x 10 um MIM (about 0.2 pF) to vss, drawn over the top mirror row between the trunks, so it costs no area. testswitch_bias is now 0.82, 0.84 and 0.69 % at tt, ss_cold and ff_hot (extracted). The filters cost 0.45 dB of the psrr_10k stretch row at tt (38.39 to 37.94 dB, extracted), which drawing both blocks had already moved from 39.1 dB.
+
+## A load gate bus short of its fingers
+
+The first vref_buffer layout failed LVS with nine NMOS devices against five and a net holding one gate. The load's gate bus ran from its first finger to its fourth, because the script took one device's finger count where the row holds both devices, so four load fingers had floating gates. The bus now spans all eight.
+
+## Facts met while drawing the buffer and the bias outputs
+
+- Generated g5v0d10v5 fingers (nf = 1) pass Magic's full rules and KLayout's deck at a pitch of L + 0.9 um, against the L + 1.6 um of the core, with tap rows 1.0 um from the diffusion edge where a metal1 gate bus runs along the row. Adjacent rows share a tap row.
+- Two 5 V n-wells on different nets need 2.0 um between them (nwell.8), which sets the gap between the pair's well on tail and the vdd well.
+- The bottom gate strip of a generated finger carries the gate as well as the top one. The buffer's pair takes fb on the top strips and inp on the bottom ones, so its ABBA row needs no crossing.
+- A MIM can lie over transistors and their metal1 and metal2 wiring, and both decks pass. The buffer's Cc and the bias filters sit over devices, and only metal3 under them is taken.
+- res_high_po_0p69 with an even nx puts both heads at the bottom. Rz in four legs of 18.75 um extracted as 74.64 um, and in legs of 18.84 um as 75.00 um.
+- signoff keeps a deck's .include of the schematics of cells that its configuration does not list, and notes them as kit devices in no layout, so a block's own configuration can take the core from its schematics.
+- Values printed under one name that agree in every printed digit count once in values.csv.
+- `signoff sim` with `--at ramp=10u` stops with SIGNOFF ERROR if any bench named with it does not use {ramp}, so the startup bench runs on its own there.
