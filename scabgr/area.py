@@ -54,16 +54,38 @@ def device_footprint(line, where="line"):
     raise ValueError(f"{where}: no footprint for {model}")
 
 
+def subcircuit_footprints(path):
+    """Sum of the device footprints of each subcircuit in one block file, um2, by name."""
+    totals, name = {}, None
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        where = f"{path}:{number}"
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if name is not None or len(words) < 2:
+                raise ValueError(f"{where}: .subckt inside {name} or without a name")
+            name = words[1]
+            totals[name] = 0.0
+        elif words and words[0].lower() == ".ends":
+            if name is None:
+                raise ValueError(f"{where}: .ends without .subckt")
+            name = None
+        else:
+            footprint = device_footprint(line, where)
+            if footprint is not None:
+                if name is None:
+                    raise ValueError(f"{where}: device outside a subcircuit")
+                totals[name] += footprint
+    if name is not None:
+        raise ValueError(f"{path}: {name} has no .ends")
+    empty = [block for block, total in totals.items() if not total]
+    if not totals or empty:
+        raise ValueError(f"{path}: no kit device found in {', '.join(empty) or 'the file'}")
+    return totals
+
+
 def block_footprint(path):
     """Sum of the device footprints of one block file, um2."""
-    total, count = 0.0, 0
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        footprint = device_footprint(line, f"{path}:{number}")
-        if footprint is not None:
-            total, count = total + footprint, count + 1
-    if not count:
-        raise ValueError(f"{path}: no kit device found")
-    return total
+    return sum(subcircuit_footprints(path).values())
 
 
 def instance_counts(top_text, blocks):
@@ -81,9 +103,12 @@ def instance_counts(top_text, blocks):
 
 def estimate(spice=ROOT / "spice"):
     """Rows (block, instances, footprint, area) with area drawn for the core and estimated otherwise, and the factor."""
-    blocks = [path.stem for path in sorted(spice.glob("*.spice")) if path.stem != "scabgr"]
+    footprints = {}
+    for path in sorted(spice.glob("*.spice")):
+        if path.stem != "scabgr":
+            footprints.update(subcircuit_footprints(path))
+    blocks = sorted(footprints)
     counts = instance_counts((spice / "scabgr.spice").read_text(), blocks)
-    footprints = {block: block_footprint(spice / f"{block}.spice") for block in blocks}
     factor = sum(DRAWN.values()) / sum(footprints[block] for block in DRAWN)
     rows = []
     for block in blocks:

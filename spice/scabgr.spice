@@ -35,7 +35,7 @@ xls_tv3 vddl vdd vss tv3_l hold vss tv3 tv3b level_shift
 xls_suoff vddl vdd vss suoff_l hold vss su_off su_offb level_shift
 
 * RST_N reads 1 while VDDL is low, so the hold can only end on a real reset
-xls_rstn vddl vdd vss rstn_l vss vddl_low rstn_s rstn_sb level_shift
+xls_rstn vddl vdd vss rstn_l vss vddl_low rstn_s rstn_sb level_shift_rstn
 
 * trim lines: the VDD-domain pins unless the test word overrides them
 xtrim vdd vss trim0 trim1 trim2 trim3 tv0 tv1 tv2 tv3 ovr ovrb t0 t1 t2 t3 t0b t1b t2b t3b trim_select

@@ -30,6 +30,22 @@ def test_block_sum():
     assert area.block_footprint(CASES / "area_block.spice") == pytest.approx(expected)
 
 
+def test_subcircuits_of_one_file_apart():
+    device = 5.2 * 1.7
+    footprints = area.subcircuit_footprints(CASES / "area_two_blocks.spice")
+    assert footprints == {"area_one": pytest.approx(device), "area_two": pytest.approx(2 * device + 100)}
+    assert area.block_footprint(CASES / "area_two_blocks.spice") == pytest.approx(3 * device + 100)
+
+
+def test_refuses_broken_subcircuits():
+    with pytest.raises(ValueError, match="no .ends"):
+        area.subcircuit_footprints(CASES / "area_no_ends.spice")
+    with pytest.raises(ValueError, match="outside a subcircuit"):
+        area.subcircuit_footprints(CASES / "area_loose_device.spice")
+    with pytest.raises(OSError):
+        area.subcircuit_footprints(CASES / "area_missing.spice")
+
+
 def test_refuses_garbled_devices():
     with pytest.raises(ValueError):
         area.device_footprint("xm a b b b sky130_fd_pr__nfet_g5v0d10v5 l=2")

@@ -2,7 +2,7 @@
 
 ## Circuits
 
-Every block is one hand-written subcircuit under spice/, with kit devices only and the reason for each size beside the device. The string of out_branch is typed out by spice/gen_out_branch.py: edit the script and run `make netlists`. Give every MOS its junction areas, keep estimated wire loads on the long nets, and never put m= on a subcircuit of our own.
+Every block is one hand-written subcircuit under spice/, with kit devices only and the reason for each size beside the device. The one exception is level_shift_rstn, the RST_N shifter, which sits beside level_shift in spice/level_shift.spice so that the two stay equal apart from the devices that make it flip last. signoff/scabgr.toml names that file as its schematic. The string of out_branch is typed out by spice/gen_out_branch.py: edit the script and run `make netlists`. Give every MOS its junction areas, keep estimated wire loads on the long nets, and never put m= on a subcircuit of our own.
 
 PMOS devices that see more than about 1 V of VSD must stay out of the 2 to 4 um length bin, whose ss model draws percent-level impact-ionisation current (see doc/notes.md).
 
@@ -20,6 +20,8 @@ signoff/scabgr_core.toml judges their DRC, LVS and extraction and runs the core 
 ## Benches
 
 Decks in benches/ include macro_static.spice (VDDL down, TRIM pins from parameters) or macro_loads.spice with the controller in ctrl_cosim.spice. The tester sequences of top, testmode and ctrl_path are typed out by their *_stim.py scripts into *_stim.inc, which are committed; `make netlists` remakes them and compiles the controller for d_cosim. Run one bench at one corner while designing: `make sim BENCH=startup CORNER=ss_cold`.
+
+The release_order bench ramps VDDL under a held reset and reads each shifter's latch nodes x and xb, since the hold keeps the outputs low until the release. The drawn shifters must keep those two nets labelled.
 
 Figures that need the waveforms (settling, overshoot, phase margin) come from scabgr/post.py, which signoff runs after the deck as `python3 -m scabgr.post BENCH`. No bench reaches the working point through a nodeset or .ic on the core's nets. The static decks include benches/core_on.spice, which stops the run when the operating point lands on the zero-current state, and loop.sp and core_loop.sp carry the same check.
 

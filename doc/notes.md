@@ -145,3 +145,17 @@ The benches drove SCK, SDI, SLATCH and RST_N through 2 kohm and 1 pF from 2 ns s
 ## A plot deck that never named the supply
 
 A plot deck that ramped its own source to a fixed 3.6 V was stopped by signoff with SIGNOFF ERROR at the corners, because the deck never used {vdd}. It now also prints VREF where the ramp passes the corner's supply, which ties it to the corner.
+
+## RST_N shifter flipping with the data shifters
+
+The hold falls when the RST_N shifter reads a low RST_N, so every data shifter's latch must have flipped to its input by then. A latch that flips later drives its line high from its power-up state until it does, and on su_off or sel that is a glitch of the reference or the test port. The RST_N shifter was the same circuit as the data shifters, and at tt it flipped at a VDDL of 0.941 V against their 0.924 V (ctrl_path, extracted core), an order that only the loads decided.
+
+The RST_N shifter is now level_shift_rstn, beside level_shift in its file. Its in-low pull-down is two of the data shifters' devices in series, and its input PMOS is 4/1 instead of 2/0.5. Two things set the VDDL at which a shifter with a low input flips. At most corners it is the latch ratio, the pull-down at VGS = VDDL against the pull-up at VDD. At ss and sf, cold, it is the input PMOS, which must conduct before inb can follow VDDL. A weaker pull-down alone (one device of W = 1.5 to 3 um) moved only the first, and at sf, 2.7 V, -40 C on a 10 us ramp it still flipped 7 to 19 mV before the data shifters (a deck of the two shifters alone, not kept). The longer input PMOS moves the second.
+
+Doubling the data shifters' pull-downs instead, to make them flip earlier, raised testswitch_bias at tt from 1.15 to 1.93 % against its 2 %, because the faster latch edges draw sharper current from VDD. The data shifters are unchanged.
+
+The release_order bench reads the VDDL of each latch's flip and of the fall of hold under a held reset. It gives 130.7, 91.7 and 154.5 mV between the last data shifter and the hold at tt, ss_cold and ff_hot, and 102.1 mV at tt as the mean less 3 sigma of 30 mismatch samples (extracted core, schematic blocks).
+
+## Hold latch in long steps
+
+The ctrl_path bench ran with steps of up to 500 ns. On a falling VDDL at tt the hold latch then set at 0.95 V, while vddl_low only rose at 0.86 V, and the release on the rising VDDL read 24 mV low. Steps of 100 and 50 ns agree within 5 mV on both, so the bench now holds its step to 100 ns, which takes it from 30 to about 95 s at tt.
