@@ -9,8 +9,8 @@ rvddl vddl_src vddl 10
 vrst_n rst_n_src 0 pwl(0 {vddl} 15u {vddl} 15.002u 0 35u 0 35.002u {vddl})
 rrst_n rst_n_src rstn_l 2k
 
-* sel lines as the controller drives them: PTAT at 70 us, off at 100 us,
-* bias at 130 us with ATEST forced to 1 V, off at 160 us
+* sel lines as the controller drives them, in the order of the production test:
+* PTAT at 70 us, off at 100 us, bias at 130 us, off at 160 us
 vsel1 sel1_src 0 pwl(0 0 70u 0 70.002u {vddl} 100u {vddl} 100.002u 0 130u 0 130.002u {vddl} 160u {vddl} 160.002u 0)
 vsel0 sel0_src 0 pwl(0 0 130u 0 130.002u {vddl} 160u {vddl} 160.002u 0)
 rsel1 sel1_src sel1_l 2k
@@ -30,7 +30,8 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 0 10k
 
-* tester's 1 V force on ATEST through its relay, closed from 125 to 170 us
+* tester's 1 V force on ATEST through its relay, closed from 125 to 170 us, so
+* the bias channel is selected and left only while ATEST is held
 vforce force 0 1
 vforce_on force_on 0 pwl(0 0 125u 0 125.1u 1 170u 1 170.1u 0)
 sforce force atest force_on 0 relay

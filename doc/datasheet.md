@@ -163,11 +163,11 @@ The procedure runs at 27 C with VDD at 3.3 V and VDDL at 1.8 V, VREF loaded by t
 2. Untrimmed reference. Read VREF. It must lie within ±2.5 % of 1.2287 V (1.198 to 1.259 V). A part outside is rejected, since the trim cannot reach it.
 3. VBE. Shift 01h and read ATEST, which carries the emitter of Q3 within 2 mV. The model bench's fits give 721.6 to 723.2 mV at 27 C over the process corners. Since the pnp has no process corner in the kit, the window for production has to come from silicon. Until then a window of 722 ± 10 mV screens gross faults.
 4. PTAT node. Shift 02h and read ATEST, which is the test copy across 4R, four times the core's I0 R. It is 218.4 mV at 27 C (tt), that is, 4 VT ln(8) and the 1.5 % that the kit's pnp adds to the ideal delta-VBE. The untrimmed spread (sigma 0.51 % of VREF, or 1.24 % of the PTAT drop if it all lies there) sets a window of 218.4 mV ± 4 % (209.7 to 227.1 mV).
-5. Bias copy. Shift 03h, force ATEST to 1 V and read its current, which equals an IBIAS output within 0.01 %. It must lie within ±20 % of 5 uA at 27 C (4.0 to 6.0 uA). The model bench's fits give 4.48 to 5.94 uA over the process corners.
+5. Bias copy. Shift 00h, force ATEST to 1 V, then shift 03h and read the ATEST current, which equals an IBIAS output within 0.01 %. It must lie within ±20 % of 5 uA at 27 C (4.0 to 6.0 uA). The model bench's fits give 4.48 to 5.94 uA over the process corners. Shift 00h before ATEST is released. The bias channel steers the test copy into ATEST, so the pin must be held at 1 V for as long as the channel is selected. Into an open pin the copy falls out of saturation and upsets the bias outputs.
 6. Trim search. For each code c from -8 to +7, shift the word with trim_ovr = 1 and trim_val = c, which is 04h + 8 (c mod 16), and read VREF. Take the code whose VREF is nearest 1.2287 V. Each code moves VREF by 0.40 %, so the best code leaves at most ±0.20 % plus the noise of the reading. Shift 00h to return the trim to the pins.
 7. Program the trim. Set TRIM[3:0] to the code found (for example, -2 is 1110), read VREF again with the test register at 00h, and check that it lies within ±0.6 % of 1.2287 V (1.2213 to 1.2361 V).
-8. Zero-current state. Shift 83h (su_off with the bias channel), force ATEST to 1 V and read VREF and the ATEST current. VREF must be below 10 mV and the current below 10 nA. This is the state that the start-up must leave on every power-up.
-9. Release. Shift 00h and time VREF from the latching edge. It must be within 1 % of its final value after at most 50 us and must not overshoot its final value by more than 5 %.
+8. Zero-current state. Force ATEST to 1 V, then shift 83h (su_off with the bias channel) and read VREF and the ATEST current. VREF must be below 10 mV and the current below 10 nA. This is the state that the start-up must leave on every power-up.
+9. Release. Shift 00h and time VREF from the latching edge. It must be within 1 % of its final value after at most 50 us and must not overshoot its final value by more than 5 %. ATEST can be released once 00h is latched.
 10. Reset. Shift 1Ch (an override of +3), then pull RST_N low for 1 us and release it. VREF must return to the value of step 7 within 0.2 %, since the reset clears the override.
 
 In step 6, code -8 is 44h, -1 is 7Ch, 0 is 04h and +7 is 3Ch. The model's trim record (doc/trim_record.md, `make trim-record`) runs this search on 1000 virtual parts a corner. It gives codes from -5 to +5 and at most 0.21 % of error after trim. Two of its 3000 parts, drawn as constant offsets that need codes of -5 and +5, end at 70 and 71 ppm/C, because a code adds a PTAT slope along with its step.
