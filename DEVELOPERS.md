@@ -23,6 +23,8 @@ Decks in benches/ include macro_static.spice (VDDL down, TRIM pins from paramete
 
 The release_order bench ramps VDDL under a held reset and reads each shifter's latch nodes x and xb, since the hold keeps the outputs low until the release. The drawn shifters must keep those two nets labelled.
 
+The noise bench (benches/noise.py) runs .noise on the whole macro with the sparse solver and `set sqrnoise`, and scabgr/noise.py sorts ngspice's per-device list into groups. Devices of the extracted core are sorted by their labelled nets. A second mode of the output branch is one more entry in the bench's MODES, whose suffix goes on every figure. `python3 -m scabgr.noise RUN_FOLDER` prints the table of one run.
+
 Figures that need the waveforms (settling, overshoot, phase margin) come from scabgr/post.py, which signoff runs after the deck as `python3 -m scabgr.post BENCH`. No bench reaches the working point through a nodeset or .ic on the core's nets. The static decks include benches/core_on.spice, which stops the run when the operating point lands on the zero-current state, and loop.sp and core_loop.sp carry the same check.
 
 `make crossings` runs each block's shortest bench at the crossings of benches/crossings.toml, outside CI, and writes doc/crossings.md. Run it after any change to a circuit.
