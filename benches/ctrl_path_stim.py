@@ -191,7 +191,10 @@ def control_lines(seq, end):
         "meas tran iddl_vddl_up avg i(vvddl) from=38u to=41u > /dev/null",
         "let iq_vddl_ua = -iddl_vddl_up * 1e6",
         "",
-        "* VDDL where hold lets the lines go on the first rise, under the reset, and takes them on the first fall",
+        "* VDDL where hold lets the lines go on the first rise, under the reset, and takes them on the first fall.",
+        "* A failed measure keeps the -1 set here, so a hold that never falls still prints and fails the row.",
+        "let vddl_rise_threshold_v = -1",
+        "let vddl_fall_threshold_v = -1",
         f"meas tran vddl_rise_threshold_v find v(vddl) when v(xdut.hold)=v(xdut.holdb) td={seq.vddl_rise * 1e6:.6g}u fall=1 > /dev/null",
         f"meas tran vddl_fall_threshold_v find v(vddl) when v(xdut.hold)=v(xdut.holdb) td={seq.vddl_fall * 1e6:.6g}u rise=1 > /dev/null",
         "",
@@ -207,7 +210,8 @@ def control_lines(seq, end):
         "print control_mismatches check_points line_low_worst_mv line_high_worst_mv",
         "print hold_vdd_only hold_after_vddl_first hold_after_vddl_first_1ms hold_vddl_cycled",
         "print hold_after_reset rstn_s_in_reset rstn_s_vddl_low hold_rst_during_vddl_low",
-        "print iq_vddl_ua vddl_rise_threshold_v vddl_fall_threshold_v atest_vbe_mv atest_vbe_err_mv",
+        "print iq_vddl_ua atest_vbe_mv atest_vbe_err_mv",
+        "print vddl_rise_threshold_v vddl_fall_threshold_v",
         ".endc",
     ]
     return lines

@@ -156,6 +156,8 @@ Doubling the data shifters' pull-downs instead, to make them flip earlier, raise
 
 The release_order bench reads the VDDL of each latch's flip and of the fall of hold under a held reset. It gives 130.7, 91.7 and 154.5 mV between the last data shifter and the hold at tt, ss_cold and ff_hot, and 102.1 mV at tt as the mean less 3 sigma of 30 mismatch samples (extracted core, schematic blocks).
 
+At the twelve crossings of benches/crossings.toml the release_order bench gives 94.3 mV at ss_rlow_cold to 154.2 mV at ff_rhigh_hot, and control_lines reads 0 at all of them (ctrl_path, extracted core). vddl_threshold, now read where hold falls, misses its 1.2 V at fs_cold with 1.278 V. There the slow NMOS against the fast PMOS at 3.6 V puts the data shifters' flip at 1.122 V already, so a release 50 mV behind them can't stay under 1.2 V, and the data shifters would have to flip earlier, which brings back the supply kicks above. The case is listed in signoff/pending. ss_cold_3v6 is the next closest, at 1.193 V.
+
 ## Hold latch in long steps
 
 The ctrl_path bench ran with steps of up to 500 ns. On a falling VDDL at tt the hold latch then set at 0.95 V, while vddl_low only rose at 0.86 V, and the release on the rising VDDL read 24 mV low. Steps of 100 and 50 ns agree within 5 mV on both, so the bench now holds its step to 100 ns, which takes it from 30 to about 95 s at tt.
