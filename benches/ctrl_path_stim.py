@@ -153,7 +153,10 @@ def control_lines(seq, end):
     lines = [
         ".control",
         "save vdd vddl atest xdut.vbe i(vvddl) " + " ".join(f"xdut.{line}" for line in lines_read),
-        f"tran 10n {end * 1e6:.6g}u 0 500n",
+        "",
+        "* Steps of 500 ns let the hold latch set about 90 mV early on a VDDL fall, and",
+        "* read its release 24 mV early at tt, so the step is held to 100 ns.",
+        f"tran 10n {end * 1e6:.6g}u 0 100n",
         "",
         "* Check points are read quietly, so that only the figures below are printed.",
         "let control_mismatches = 0", "let line_low_worst = 0", "let line_high_worst = 0"]
@@ -188,9 +191,12 @@ def control_lines(seq, end):
         "meas tran iddl_vddl_up avg i(vvddl) from=38u to=41u > /dev/null",
         "let iq_vddl_ua = -iddl_vddl_up * 1e6",
         "",
-        "* vddl_low thresholds on the first VDDL rise and fall",
-        f"meas tran vddl_rise_threshold_v find v(vddl) when v(xdut.vddl_low)=v(xdut.vddl_lowb) td={seq.vddl_rise * 1e6:.6g}u fall=1 > /dev/null",
-        f"meas tran vddl_fall_threshold_v find v(vddl) when v(xdut.vddl_low)=v(xdut.vddl_lowb) td={seq.vddl_fall * 1e6:.6g}u rise=1 > /dev/null",
+        "* VDDL where hold lets the lines go on the first rise, under the reset, and takes them on the first fall.",
+        "* A failed measure keeps the -1 set here, so a hold that never falls still prints and fails the row.",
+        "let vddl_rise_threshold_v = -1",
+        "let vddl_fall_threshold_v = -1",
+        f"meas tran vddl_rise_threshold_v find v(vddl) when v(xdut.hold)=v(xdut.holdb) td={seq.vddl_rise * 1e6:.6g}u fall=1 > /dev/null",
+        f"meas tran vddl_fall_threshold_v find v(vddl) when v(xdut.hold)=v(xdut.holdb) td={seq.vddl_fall * 1e6:.6g}u rise=1 > /dev/null",
         "",
         "* ATEST on the VBE channel against the emitter of Q3",
         f"meas tran atest_vbe find v(atest) at={seq.vbe_check * 1e6:.6g}u > /dev/null",
@@ -204,7 +210,8 @@ def control_lines(seq, end):
         "print control_mismatches check_points line_low_worst_mv line_high_worst_mv",
         "print hold_vdd_only hold_after_vddl_first hold_after_vddl_first_1ms hold_vddl_cycled",
         "print hold_after_reset rstn_s_in_reset rstn_s_vddl_low hold_rst_during_vddl_low",
-        "print iq_vddl_ua vddl_rise_threshold_v vddl_fall_threshold_v atest_vbe_mv atest_vbe_err_mv",
+        "print iq_vddl_ua atest_vbe_mv atest_vbe_err_mv",
+        "print vddl_rise_threshold_v vddl_fall_threshold_v",
         ".endc",
     ]
     return lines

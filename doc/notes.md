@@ -164,3 +164,23 @@ The first vref_buffer layout failed LVS with nine NMOS devices against five and 
 - signoff keeps a deck's .include of the schematics of cells that its configuration does not list, and notes them as kit devices in no layout, so a block's own configuration can take the core from its schematics.
 - Values printed under one name that agree in every printed digit count once in values.csv.
 - `signoff sim` with `--at ramp=10u` stops with SIGNOFF ERROR if any bench named with it does not use {ramp}, so the startup bench runs on its own there.
+
+## RST_N shifter flipping with the data shifters
+
+The hold falls when the RST_N shifter reads a low RST_N, so every data shifter's latch must have flipped to its input by then. A latch that flips later drives its line high from its power-up state until it does, and on su_off or sel that is a glitch of the reference or the test port. The RST_N shifter was the same circuit as the data shifters, and at tt it flipped at a VDDL of 0.941 V against their 0.924 V (ctrl_path, extracted core), an order that only the loads decided.
+
+The RST_N shifter is now level_shift_rstn, beside level_shift in its file. Its in-low pull-down is two of the data shifters' devices in series, and its input PMOS is 4/1 instead of 2/0.5. Two things set the VDDL at which a shifter with a low input flips. At most corners it is the latch ratio, the pull-down at VGS = VDDL against the pull-up at VDD. At ss and sf, cold, it is the input PMOS, which must conduct before inb can follow VDDL. A weaker pull-down alone (one device of W = 1.5 to 3 um) moved only the first, and at sf, 2.7 V, -40 C on a 10 us ramp it still flipped 7 to 19 mV before the data shifters (a deck of the two shifters alone, not kept). The longer input PMOS moves the second.
+
+Doubling the data shifters' pull-downs instead, to make them flip earlier, raised testswitch_bias at tt from 1.15 to 1.93 % against its 2 %, because the faster latch edges draw sharper current from VDD. The data shifters are unchanged.
+
+The release_order bench reads the VDDL of each latch's flip and of the fall of hold under a held reset. It gives 130.7, 91.7 and 154.5 mV between the last data shifter and the hold at tt, ss_cold and ff_hot, and 102.1 mV at tt as the mean less 3 sigma of 30 mismatch samples (extracted core, schematic blocks).
+
+At the twelve crossings of benches/crossings.toml the release_order bench gives 94.3 mV at ss_rlow_cold to 154.2 mV at ff_rhigh_hot, and control_lines reads 0 at all of them (ctrl_path, extracted core). vddl_threshold, now read where hold falls, misses its 1.2 V at fs_cold with 1.278 V. There the slow NMOS against the fast PMOS at 3.6 V puts the data shifters' flip at 1.122 V already, so a release 50 mV behind them can't stay under 1.2 V, and the data shifters would have to flip earlier, which brings back the supply kicks above. The case is listed in signoff/pending. ss_cold_3v6 is the next closest, at 1.193 V.
+
+## Hold latch in long steps
+
+The ctrl_path bench ran with steps of up to 500 ns. On a falling VDDL at tt the hold latch then set at 0.95 V, while vddl_low only rose at 0.86 V, and the release on the rising VDDL read 24 mV low. Steps of 100 and 50 ns agree within 5 mV on both, so the bench now holds its step to 100 ns, which takes it from 30 to about 95 s at tt.
+
+## Noise analysis in ngspice
+
+The plots of a noise run are not always named noise1 and noise2: in the noise bench, after two operating points, they came out as noise2 (spectrum) and noise3 (integrated). Right after `noise` the integrated plot is the current one, and `setplot previous` reaches the spectrum, so the bench relies on that order instead of a name. With `set sqrnoise` every figure is a power and the per-device list is signed. The kit's fully-on nfet_g5v0d10v5 then shows a tiny negative power instead of the nan that it gives as a density. At tt there are eight such devices, four NMOS of vddl_detect (xmb1n, xmhn1 to xmhn3) and the NMOS of the four inverters in trim_select that hold the trim lines. They reach VREF at most through the gates of the trim tree, and together they give -5.4e-10 of the total power from 10 Hz to 100 kHz, so the totals stand. The res_high_po unit makes thermal noise only, from its body and its two heads.
