@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scabgr import deck  # noqa: E402
-from scabgr.measure import best_trim, box_tc_ppm  # noqa: E402
+from scabgr.measure import VREF_RANGE, best_trim, box_tc_ppm  # noqa: E402
 from scabgr.wrdata import read_wrdata  # noqa: E402
 
 CODES = list(range(-8, 8))
@@ -31,7 +31,15 @@ def sweeps(codes, vdd, folder):
     for code in codes:
         control += [deck.set_code(code, vdd), "dc temp -40 125 5", f"wrdata tc_{code + 8:02d}.txt v(vref)"]
     deck.run(deck.build("benches/macro_static.spice", "\n".join(control), "tc sweeps"), "tc_sweeps")
-    return {code: read_wrdata(folder / f"tc_{code + 8:02d}.txt", ["v(vref)"]) for code in codes}
+    curves = {code: read_wrdata(folder / f"tc_{code + 8:02d}.txt", ["v(vref)"]) for code in codes}
+
+    # A sweep point can land on the zero-current state, which would read as a huge TC.
+    low, high = VREF_RANGE
+    for code, (temps, volts) in curves.items():
+        dead = temps[(volts < low) | (volts > high)]
+        if dead.size:
+            raise SystemExit(f"VREF at code {code} left {low} to {high} V at {dead[0]:g} C in the sweep")
+    return curves
 
 
 def main():
