@@ -184,3 +184,28 @@ The ctrl_path bench ran with steps of up to 500 ns. On a falling VDDL at tt the 
 ## Noise analysis in ngspice
 
 The plots of a noise run are not always named noise1 and noise2: in the noise bench, after two operating points, they came out as noise2 (spectrum) and noise3 (integrated). Right after `noise` the integrated plot is the current one, and `setplot previous` reaches the spectrum, so the bench relies on that order instead of a name. With `set sqrnoise` every figure is a power and the per-device list is signed. The kit's fully-on nfet_g5v0d10v5 then shows a tiny negative power instead of the nan that it gives as a density. At tt there are eight such devices, four NMOS of vddl_detect (xmb1n, xmhn1 to xmhn3) and the NMOS of the four inverters in trim_select that hold the trim lines. They reach VREF at most through the gates of the trim tree, and together they give -5.4e-10 of the total power from 10 Hz to 100 kHz, so the totals stand. The res_high_po unit makes thermal noise only, from its body and its two heads.
+
+## Trimmed TC over mismatch, three attempts
+
+Over 30 fixed-seed samples a corner, each trimmed at 27 C to its own code, the box TC in mode 0 averages 26.7, 26.8 ppm/C at tt and ss_cold with sigma 4.6, so mean + 3 sigma is 40.4 and 40.7 ppm/C against the project's aim of 30 (doc/tc_mismatch.md has the record of the landed design). A trim code moves the tap by a PTAT step, so only an error that scales with the PTAT drop is removed at every temperature. To see which errors are not, each sample's code-0 curve was split into the parts of VREF that the labelled nets give (VBE of Q3, the string's drop, the core's I0 R, its delta-VBE and the pair's VGS difference, and the buffer's offset), and each part's departure from the nominal part was fitted as a + b T/T0. Trimming the sum of the parts on the code-0 curve, with a step of one string unit, gives back the tc bench's figures exactly (26.7, 4.6, 40.4 and 35.1 ppm/C at tt). At tt the parts that a trim turns into a slope are, as constant a (1 sigma, mV at VREF):
+
+| Part | Constant (mV) | PTAT at 27 C (mV) |
+|---|---|---|
+| NMOS pair, VGS mismatch times Rcor/R | 2.78 | 0.32 |
+| delta-VBE of Q1 against the Q2 units, times Rcor/R | 3.59 | 3.47, anti-correlated |
+| ratio of the string's drop to the core's I0 R (output copy against the core's leg, string units against R) | 1.61 | 1.07 |
+| buffer offset | 0.81 | 0.06 |
+
+Two findings change the plan's budget. The buffer's systematic offset is small at every corner (0.005, 0.04 and 0.04 mV at tt, ss_cold and ff_hot, 0.13 mV at sf, 27 C), so there is nothing to cut there. VREF at code 0 sits 3.5 mV low at sf because VBE itself moves there (see the next note). The delta-VBE term is the largest, since the kit ties each pnp unit's XTI to its saturation-current mismatch, which gives a slope of its own (0.07 mV of VBE at 27 C but 0.30 mV each of constant and PTAT part, one unit). Q1 is a single unit, so its share sets the term.
+
+Three attempts, each on the schematic at tt with the trim done on the code-0 curve as above, against 42.4 ppm/C of mean + 3 sigma for the same 30 draws on the schematic:
+
+1. NMOS pair W·L 1600 to 3600 um2 (w=300 l=12, still W/L = 25). The pair's constant part fell from 2.49 to 1.85 mV, and mean + 3 sigma to 40.7 ppm/C (mean 24.9, sigma 5.3). Cost: 4,000 um2 more gate in the core's p-well and 2.25 times the gate capacitance on ng.
+2. Attempt 1 and every PMOS copy of I0 (the core mirror, the output copy and the five bias copies) from w=100 l=16 to w=125 l=20, the longest length the kit bins (W·L 1600 to 2500 um2, the same W/L). The ratio part fell from 1.77 to 1.41 mV and mean + 3 sigma to 38.5 ppm/C (mean 24.5, sigma 4.7). Cost: 7,200 um2 more gate over eight devices, a redraw of the core and bias_out, and 1.56 times the capacitance on pg, whose impedance already sets the supply rejection.
+3. A 5x5 array at 1:24 with Q1 at the centre and R as 17 units, which raises delta-VBE from 54 to 83 mV and so cuts every loop error at VREF by a third. With the trim target at the new zero-TC point (1.2307 V) mean + 3 sigma fell to 34.8 ppm/C (mean 24.4, sigma 3.5). It is outside the specification, which asks for a 1:8 array in a 3x3.
+
+None reaches 30 ppm/C, and none was kept. Setting every part but the delta-VBE term to zero in the split above, which is an estimate from the decomposition and not a simulation, still leaves 31.7 ppm/C at tt, so with the specification's 3x3 array at 1:8 the aim is out of reach whatever the pair, the mirrors and the buffer cost. The half step of the trim adds a PTAT residual of up to 2.45 mV on its own, which alone gives up to 6.6 ppm/C of slope on a part with no bow.
+
+## The pnp moves with the corners
+
+The kit's pnp_05v5_W3p40L3p40 takes its saturation current and beta from the diffusion and well parameters of the corner files (sw_func_rdp, sw_nw_rs_mult), so VBE does move with the corners, mostly with the resistor corner. One unit at 5 uA and 27 C gives 721.9 mV at tt, +3.8 mV with high resistors, +4.2 mV at ss with high resistors, -4.8 mV at ff with low resistors, -2.0 mV at sf and +0.7 mV at fs. At sf the shift is nearly constant over temperature (-3.2 mV constant and +1.1 mV PTAT in the split above), which is why VREF at code 0 sits 3.5 mV low there. The model bench fits VBE at each corner, so the model follows these shifts.
