@@ -8,8 +8,13 @@ rsupply vsrc vdd 10
 xstartup vdd 0 pg ng stop vref 0 vdd startup
 
 * reference string at trim code 0, so the buffer sees the tree's own source impedance
-xbranch vdd 0 pg pcas 0 0 0 0 vdd vdd vdd vdd stop tap vbe out_branch
+xbranch vdd 0 pg pcas 0 0 0 0 vdd vdd vdd vdd stop tap vbe curv out_branch
 cload vref 0 10p
+
+* CURV through 10 kohm, low unless curv_b = 1
+.param curv_b=0
+vcurv curvsrc 0 {vdd*curv_b}
+rcurv curvsrc curv 10k
 
 * bias outputs and the test copy loaded near mid-compliance
 xbias vdd 0 pg pcas ibias0 ibias1 ibias2 ibias3 tcopy bias_out

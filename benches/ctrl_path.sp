@@ -12,4 +12,7 @@ rtrim0 trim0 vdd 10k
 rtrim1 trim1 vdd 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 vdd 10k
+
+* CURV pin strapped low: mode 0
+rcurv curv 0 10k
 .end

@@ -1,4 +1,4 @@
-* line: VREF over the supply range at the corner's process and temperature
+* line: VREF over the supply range at the corner's process and temperature, in both modes
 .include macro_static.spice
 
 * VDSAT replicas
@@ -31,6 +31,8 @@ xrmo ry rpg rvdd rvdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=16 nf=4 ad=29 as=29 p
 xrmoc rstop rpcas ry rvdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 nf=4 ad=23 as=23 pd=88 ps=88
 
 .control
+let vdd_v = v(src)
+set curv_high = "$&vdd_v"
 dc vsrc 2.7 3.6 0.05
 let vref_change_mv = 1000*(vecmax(v(vref))-vecmin(v(vref)))
 let vref_low_v = v(vref)[0]
@@ -54,5 +56,11 @@ let margin[9] = abs(@m.xrmoc.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xrmoc.
 print margin
 let sat_margin_mv = 1000*vecmin(margin)
 print sat_margin_mv
+
+* the same sweep with CURV high, its pin at the corner's supply
+alter vcurv dc = $curv_high
+dc vsrc 2.7 3.6 0.05
+let curv_vref_change_mv = 1000*(vecmax(v(vref))-vecmin(v(vref)))
+print curv_vref_change_mv
 .endc
 .end

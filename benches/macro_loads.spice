@@ -2,7 +2,7 @@
 
 .include ../spice/scabgr.spice
 
-xdut vdd 0 vddl vref ibias0 ibias1 ibias2 ibias3 atest_pin trim0 trim1 trim2 trim3
+xdut vdd 0 vddl vref ibias0 ibias1 ibias2 ibias3 atest_pin trim0 trim1 trim2 trim3 curv
 + sel0_l sel1_l ovr_l tv0_l tv1_l tv2_l tv3_l suoff_l rstn_l scabgr
 
 * loads: 10 pF on VREF, an NMOS diode of a constant-gm stage on each bias output

@@ -1,7 +1,7 @@
 * scabgr at its pins with VDDL down: normal mode, trim from the TRIM pins
 
 .include macro_loads.spice
-.param vddl_on=0 trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=0
+.param vddl_on=0 trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=0 curv_b=0
 
 * supplies through their source impedance
 vsrc src 0 dc {vdd} ac 1
@@ -18,6 +18,10 @@ rtrim0 trimsrc0 trim0 10k
 rtrim1 trimsrc1 trim1 10k
 rtrim2 trimsrc2 trim2 10k
 rtrim3 trimsrc3 trim3 10k
+
+* CURV pin, tied through 10 kohm
+vcurv curvsrc 0 {vdd*curv_b}
+rcurv curvsrc curv 10k
 
 .include ctrl_idle.spice
 

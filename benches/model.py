@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fits the Verilog-A model to block runs at the corner, then sweeps model and macro over temperature."""
+"""Fits the Verilog-A model to block runs at the corner, then sweeps model and macro over temperature in both modes."""
 
 import os
 import subprocess
@@ -15,6 +15,8 @@ from scabgr.wrdata import read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = list(range(-8, 8))
+MODES = (0, 1)
+PREFIX = {0: "", 1: "curv_"}
 SWEEP = "dc temp -40 125 5"
 LINE_STEP = 0.05
 
@@ -31,16 +33,21 @@ def supply_sweep(vdd):
 
 
 def branch_run(vdd, folder):
-    """VBE, the code-0 tap and a mirror copy's current over temperature; the tap against the supply."""
+    """VBE, the code-0 tap and a mirror copy's current over temperature, the tap against the supply,
+    and the code-0 tap of mode 1 over temperature."""
     control = [CORE_RUNNING, "set wr_singlescale", "set wr_vecnames",
                SWEEP, "wrdata branch_temp.txt v(vbe) v(tap) i(vcopy)",
-               supply_sweep(vdd), "wrdata branch_line.txt v(tap)"]
+               supply_sweep(vdd), "wrdata branch_line.txt v(tap)",
+               deck.set_mode(1, vdd), SWEEP, "wrdata branch_curv.txt v(tap)"]
     deck.run(deck.build("benches/model/branch.spice", "\n".join(control), "model fit, output branch"), "branch")
     temps, vbe, tap, copy = read_wrdata(folder / "branch_temp.txt", ["v(vbe)", "v(tap)", "i(vcopy)"])
     if np.any(copy <= 0):
         raise SystemExit("the mirror copy carries no current into its 1 V source")
     supply, tap_line = read_wrdata(folder / "branch_line.txt", ["v(tap)"])
-    return temps, vbe, tap - vbe, copy, modelfit.line_slope(supply, tap_line, "tap")
+    curv_temps, tap_curv = read_wrdata(folder / "branch_curv.txt", ["v(tap)"])
+    if not np.array_equal(curv_temps, temps):
+        raise SystemExit("the two modes of the branch were swept over different temperatures")
+    return temps, vbe, tap - vbe, copy, modelfit.line_slope(supply, tap_line, "tap"), tap_curv - tap
 
 
 def buffer_run(vdd, vinp, folder):
@@ -65,32 +72,36 @@ def compile_model(folder):
     return target
 
 
-def model_run(parameters, vdd, folder):
-    """The model's own trim at 27 C, then its sweeps at code 0 and at that code."""
+def model_run(parameters, vdd, folder, mode):
+    """The model's own trim at 27 C in a mode, then its sweeps at code 0 and at that code."""
     card = modelfit.model_card("scabgr_fit", "scabgr_model", parameters)
-    control = []
+    control = [deck.set_mode(mode, vdd)]
     for code in CODES:
         control += [deck.set_code(code, vdd), "op", "let trim_vref = v(vref0)", "print trim_vref"]
-    log = deck.run(modelfit.model_deck(card, vdd, "\n".join(control)), "model_trim", folder)
+    log = deck.run(modelfit.model_deck(card, vdd, "\n".join(control)), f"model_trim_{mode}", folder)
     volts = deck.printed(log, "trim_vref")
     if len(volts) != len(CODES):
         raise SystemExit(f"expected {len(CODES)} model points at 27 C, got {len(volts)}")
-    code, _ = best_trim(CODES, volts, deck.nominal())
+    code, _ = best_trim(CODES, volts, deck.nominal(mode))
 
-    control = ["set wr_singlescale", "set wr_vecnames"]
+    control = ["set wr_singlescale", "set wr_vecnames", deck.set_mode(mode, vdd)]
     for each in sorted({0, code}):
-        control += [deck.set_code(each, vdd), SWEEP, f"wrdata model_{each + 8:02d}.txt v(vref0)"]
-    deck.run(modelfit.model_deck(card, vdd, "\n".join(control)), "model_sweep", folder)
-    curves = {each: read_wrdata(folder / f"model_{each + 8:02d}.txt", ["v(vref0)"]) for each in sorted({0, code})}
+        control += [deck.set_code(each, vdd), SWEEP, f"wrdata model_{mode}_{each + 8:02d}.txt v(vref0)"]
+    deck.run(modelfit.model_deck(card, vdd, "\n".join(control)), f"model_sweep_{mode}", folder)
+    curves = {each: read_wrdata(folder / f"model_{mode}_{each + 8:02d}.txt", ["v(vref0)"]) for each in sorted({0, code})}
     return volts[CODES.index(0)], code, curves
 
 
 def macro_run(codes, vdd, folder):
+    """The whole macro's sweeps at each mode's codes, as {(mode, code): (temps, volts)}."""
     control = ["op", "set wr_singlescale", "set wr_vecnames"]
-    for code in codes:
-        control += [deck.set_code(code, vdd), SWEEP, f"wrdata macro_{code + 8:02d}.txt v(vref)"]
+    for mode in MODES:
+        control.append(deck.set_mode(mode, vdd))
+        for code in codes[mode]:
+            control += [deck.set_code(code, vdd), SWEEP, f"wrdata macro_{mode}_{code + 8:02d}.txt v(vref)"]
     deck.run(deck.build("benches/macro_static.spice", "\n".join(control), "model check, whole macro"), "macro")
-    return {code: read_wrdata(folder / f"macro_{code + 8:02d}.txt", ["v(vref)"]) for code in codes}
+    return {(mode, code): read_wrdata(folder / f"macro_{mode}_{code + 8:02d}.txt", ["v(vref)"])
+            for mode in MODES for code in codes[mode]}
 
 
 def main():
@@ -98,30 +109,38 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     # block runs and fits
-    temps, vbe, drop, copy, tap_line = branch_run(vdd, folder)
+    temps, vbe, drop, copy, tap_line, curv_delta = branch_run(vdd, folder)
     vinp = float(np.interp(27.0, temps, vbe + drop))
     buffer_temps, offset, offset_line = buffer_run(vdd, vinp, folder)
     parameters = {**modelfit.fit_vbe(temps, vbe),
                   **modelfit.fit_polynomial(temps, drop, 3, "drop"),
                   **modelfit.fit_polynomial(temps, copy, 3, "ibias"),
                   **modelfit.fit_polynomial(buffer_temps, offset, 2, "offset"),
+                  **modelfit.fit_curvature(temps, curv_delta),
                   "line": tap_line + offset_line, "vdd_fit": vdd}
     fitted = (modelfit.vbe_curve(temps, parameters["vg0"], parameters["vbe0"], parameters["eta"])
               + modelfit.polynomial_curve(temps, parameters, "drop"))
     print(f"fit_residual_mv = {1000 * np.max(np.abs(fitted - vbe - drop)):.4f}")
+    curv_fitted = modelfit.curvature_curve(temps, parameters, 2)
+    print(f"curv_fit_residual_mv = {1000 * np.max(np.abs(curv_fitted - curv_delta)):.4f}")
 
     # model against the macro; the card stays in the run folder for records on the model
     (folder / "scabgr_fit.spice").write_text(modelfit.model_card("scabgr_fit", "scabgr_model", parameters) + "\n")
     compile_model(folder)
-    vref_code0, code, model_curves = model_run(parameters, vdd, folder)
-    macro_curves = macro_run(sorted(model_curves), vdd, folder)
-    error = max(modelfit.largest_difference(*model_curves[each], *macro_curves[each]) for each in model_curves)
+    runs = {mode: model_run(parameters, vdd, folder, mode) for mode in MODES}
+    macro_curves = macro_run({mode: sorted(runs[mode][2]) for mode in MODES}, vdd, folder)
 
-    print(f"vref_error_mv = {1000 * error:.4f}")
-    print(f"model_code0_err_mv = {1000 * (vref_code0 - deck.nominal()):.4f}")
-    print(f"model_tc_ppm = {box_tc_ppm(*model_curves[code]):.3f}")
-    print(f"model_trim_code = {code}")
-    for key in ("vg0", "vbe0", "eta", "drop0", "ibias0"):
+    # vref_error_mv once a mode, mode 0 first; each value is judged
+    for mode in MODES:
+        vref_code0, code, model_curves = runs[mode]
+        error = max(modelfit.largest_difference(*model_curves[each], *macro_curves[mode, each]) for each in model_curves)
+        print(f"vref_error_mv = {1000 * error:.4f}")
+    for mode in MODES:
+        vref_code0, code, model_curves = runs[mode]
+        print(f"{PREFIX[mode]}model_code0_err_mv = {1000 * (vref_code0 - deck.nominal(mode)):.4f}")
+        print(f"{PREFIX[mode]}model_tc_ppm = {box_tc_ppm(*model_curves[code]):.3f}")
+        print(f"{PREFIX[mode]}model_trim_code = {code}")
+    for key in ("vg0", "vbe0", "eta", "drop0", "ibias0", "curv_knee0", "curv_knee1"):
         print(f"fit_{key} = {parameters[key]:.6g}")
 
 

@@ -1,7 +1,7 @@
 * startup: VDD ramp with VDDL at 0, TRIM pins at code -5
 .include macro_loads.spice
 .include ctrl_idle.spice
-.param ramp=10u
+.param ramp=10u curv_b=0
 
 * supply ramp through 10 ohm
 vsrc src 0 pwl 0 0 {ramp} {vdd}
@@ -13,6 +13,10 @@ rtrim0 trim0 vdd 10k
 rtrim1 trim1 vdd 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 vdd 10k
+
+* CURV pin tied to a rail through 10 kohm, vss unless curv_b = 1
+ecurv curvsrc 0 vdd 0 {curv_b}
+rcurv curvsrc curv 10k
 
 .save v(src) v(vref) v(xdut.xcore.dnw) v(xdut.xcore.e1)
 .tran 0.2u {ramp+400u}

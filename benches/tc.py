@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Box TC of VREF from -40 to 125 C after a trim at 27 C, and the code-0 curve that fixes the nominal."""
+"""Box TC of VREF from -40 to 125 C after a trim at 27 C, and the code-0 curve that fixes the nominal, in both modes."""
 
 import os
 import sys
@@ -9,43 +9,59 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scabgr import deck  # noqa: E402
-from scabgr.measure import best_trim, box_tc_ppm  # noqa: E402
+from scabgr.measure import best_trim, box_tc_ppm, trim_steps_pct  # noqa: E402
 from scabgr.wrdata import read_wrdata  # noqa: E402
 
 CODES = list(range(-8, 8))
+MODES = (0, 1)
+PREFIX = {0: "", 1: "curv_"}
 
 
 def trim_at_27c(vdd):
     control = ["op"]
-    for code in CODES:
-        control += [deck.set_code(code, vdd), "dc temp 27 27 1", "let trim_vref = v(vref)", "print trim_vref"]
+    for mode in MODES:
+        control.append(deck.set_mode(mode, vdd))
+        for code in CODES:
+            control += [deck.set_code(code, vdd), "dc temp 27 27 1", "let trim_vref = v(vref)", "print trim_vref"]
     log = deck.run(deck.build("benches/macro_static.spice", "\n".join(control), "tc trim at 27 C"), "tc_trim")
     volts = deck.printed(log, "trim_vref")
-    if len(volts) != len(CODES):
-        raise SystemExit(f"expected {len(CODES)} points at 27 C, got {len(volts)}")
-    return volts
+    if len(volts) != len(MODES) * len(CODES):
+        raise SystemExit(f"expected {len(MODES) * len(CODES)} points at 27 C, got {len(volts)}")
+    return {mode: volts[mode * len(CODES):(mode + 1) * len(CODES)] for mode in MODES}
 
 
 def sweeps(codes, vdd, folder):
+    """Temperature sweeps of each mode at its codes, as {(mode, code): (temps, volts)}."""
     control = ["op", "set wr_singlescale", "set wr_vecnames"]
-    for code in codes:
-        control += [deck.set_code(code, vdd), "dc temp -40 125 5", f"wrdata tc_{code + 8:02d}.txt v(vref)"]
+    for mode in MODES:
+        control.append(deck.set_mode(mode, vdd))
+        for code in codes[mode]:
+            control += [deck.set_code(code, vdd), "dc temp -40 125 5", f"wrdata tc_{mode}_{code + 8:02d}.txt v(vref)"]
     deck.run(deck.build("benches/macro_static.spice", "\n".join(control), "tc sweeps"), "tc_sweeps")
-    return {code: read_wrdata(folder / f"tc_{code + 8:02d}.txt", ["v(vref)"]) for code in codes}
+    return {(mode, code): read_wrdata(folder / f"tc_{mode}_{code + 8:02d}.txt", ["v(vref)"])
+            for mode in MODES for code in codes[mode]}
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     volts = trim_at_27c(vdd)
-    code, error = best_trim(CODES, volts, deck.nominal())
-    curves = sweeps(sorted({code, 0}), vdd, folder)
-    print(f"tc_ppm = {box_tc_ppm(*curves[code]):.3f}")
-    print(f"trim_code = {code}")
-    print(f"trim_err_pct = {error:.5f}")
-    print(f"tc_code0_ppm = {box_tc_ppm(*curves[0]):.3f}")
-    print(f"vref_code0_v = {volts[CODES.index(0)]:.6f}")
-    print(f"vref_spread_mv = {1000 * np.ptp(curves[code][1]):.3f}")
+    trimmed = {mode: best_trim(CODES, volts[mode], deck.nominal(mode)) for mode in MODES}
+    curves = sweeps({mode: sorted({trimmed[mode][0], 0}) for mode in MODES}, vdd, folder)
+
+    for mode in MODES:
+        code, error = trimmed[mode]
+        prefix = PREFIX[mode]
+        print(f"{prefix}tc_ppm = {box_tc_ppm(*curves[mode, code]):.3f}")
+        print(f"{prefix}trim_code = {code}")
+        print(f"{prefix}trim_err_pct = {error:.5f}")
+        print(f"{prefix}tc_code0_ppm = {box_tc_ppm(*curves[mode, 0]):.3f}")
+        print(f"{prefix}vref_code0_v = {volts[mode][CODES.index(0)]:.6f}")
+        print(f"{prefix}vref_spread_mv = {1000 * np.ptp(curves[mode, code][1]):.3f}")
+
+    # trim steps of mode 1 between neighbouring codes at 27 C, each judged
+    for step in trim_steps_pct(CODES, volts[1]):
+        print(f"curv_step_pct = {step:.4f}")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,9 @@ rtrim1 trim1 vdd 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 vdd 10k
 
+* CURV pin strapped low: mode 0
+rcurv curv 0 10k
+
 * tester's 1 V force on ATEST through its relay
 vforce force 0 1
 sforce force atest force_on 0 relay

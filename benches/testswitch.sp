@@ -30,6 +30,9 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 0 10k
 
+* CURV pin strapped low: mode 0
+rcurv curv 0 10k
+
 * tester's 1 V force on ATEST through its relay, closed from 125 to 170 us
 vforce force 0 1
 vforce_on force_on 0 pwl(0 0 125u 0 125.1u 1 170u 1 170.1u 0)

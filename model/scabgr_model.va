@@ -3,10 +3,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module scabgr_model(VDD, VSS, VREF, IBIAS0, IBIAS1, IBIAS2, IBIAS3, TRIM0, TRIM1, TRIM2, TRIM3);
+module scabgr_model(VDD, VSS, VREF, IBIAS0, IBIAS1, IBIAS2, IBIAS3, TRIM0, TRIM1, TRIM2, TRIM3, CURV);
     inout VDD, VSS, VREF, IBIAS0, IBIAS1, IBIAS2, IBIAS3;
-    input TRIM0, TRIM1, TRIM2, TRIM3;
-    electrical VDD, VSS, VREF, IBIAS0, IBIAS1, IBIAS2, IBIAS3, TRIM0, TRIM1, TRIM2, TRIM3;
+    input TRIM0, TRIM1, TRIM2, TRIM3, CURV;
+    electrical VDD, VSS, VREF, IBIAS0, IBIAS1, IBIAS2, IBIAS3, TRIM0, TRIM1, TRIM2, TRIM3, CURV;
 
     // VBE of Q3 at I0
     parameter real tnom = 300.15;
@@ -20,6 +20,15 @@ module scabgr_model(VDD, VSS, VREF, IBIAS0, IBIAS1, IBIAS2, IBIAS3, TRIM0, TRIM1
     parameter real drop2 = 0.0;
     parameter real drop3 = 0.0;
     parameter real units0 = 102;
+
+    // mode 1 against mode 0 at code 0: a line in T - tnom and two smooth hinges, knees in kelvin
+    parameter real curv0 = 0.0;
+    parameter real curv1 = 0.0;
+    parameter real curv_knee0 = 280.0;
+    parameter real curv_slope0 = 0.0;
+    parameter real curv_knee1 = 335.0;
+    parameter real curv_slope1 = 0.0;
+    parameter real curv_width = 4.0;
 
     // buffer offset, a quadratic in T - tnom, and the line term of the whole path
     parameter real offset0 = 0.0;
@@ -54,6 +63,7 @@ module scabgr_model(VDD, VSS, VREF, IBIAS0, IBIAS1, IBIAS2, IBIAS3, TRIM0, TRIM1
 
     real temp, dt, vt, vbe, drop, offset, i0, vdd;
     real bit0, bit1, bit2, bit3, code, vref;
+    real mode, excess0, excess1, curv;
 
     analog begin
         temp = $temperature;
@@ -74,8 +84,16 @@ module scabgr_model(VDD, VSS, VREF, IBIAS0, IBIAS1, IBIAS2, IBIAS3, TRIM0, TRIM1
         bit3 = 0.5 * (1 + tanh((V(TRIM3, VSS) - 0.5 * vdd) / vswitch));
         code = bit0 + 2 * bit1 + 4 * bit2 - 8 * bit3;
 
-        // each code moves the tap by one unit of the string
-        vref = vbe + drop * (units0 + code) / units0 + offset + line * (vdd - vdd_fit) + part_offset;
+        // CURV read like the trim pins; mode 1 adds the fitted curvature term
+        mode = 0.5 * (1 + tanh((V(CURV, VSS) - 0.5 * vdd) / vswitch));
+        excess0 = temp - curv_knee0;
+        excess1 = temp - curv_knee1;
+        curv = curv0 + curv1 * dt
+               + curv_slope0 * 0.5 * (excess0 + sqrt(excess0 * excess0 + curv_width * curv_width))
+               + curv_slope1 * 0.5 * (excess1 + sqrt(excess1 * excess1 + curv_width * curv_width));
+
+        // each code moves the tap by one unit of the string, in either mode
+        vref = vbe + drop * (units0 + code) / units0 + mode * curv + offset + line * (vdd - vdd_fit) + part_offset;
         I(VREF, VSS) <+ (V(VREF, VSS) - vref) / rout;
 
         // bias outputs, sourced from VDD while the pin leaves the copy some headroom

@@ -70,11 +70,17 @@ def printed(text, name):
     return values
 
 
-def nominal():
-    """The nominal VREF from benches/nominal.spice."""
-    match = re.search(r"(?m)^\.param\s+vref_nominal\s*=\s*([\d.eE+-]+)", (ROOT / "benches/nominal.spice").read_text())
+NOMINALS = {0: "vref_nominal", 1: "vref_nominal_curv"}
+
+
+def nominal(mode=0):
+    """The nominal VREF of a mode (0, or 1 with CURV high) from benches/nominal.spice."""
+    if mode not in NOMINALS:
+        raise ValueError(f"mode {mode} is neither 0 nor 1")
+    name = NOMINALS[mode]
+    match = re.search(rf"(?m)^\.param\s+{name}\s*=\s*([\d.eE+-]+)\s*$", (ROOT / "benches/nominal.spice").read_text())
     if not match:
-        raise SystemExit("benches/nominal.spice holds no vref_nominal")
+        raise SystemExit(f"benches/nominal.spice holds no {name}")
     return float(match[1])
 
 
@@ -88,3 +94,10 @@ def trim_bits(code):
 def set_code(code, vdd):
     """Control lines that move the TRIM pin sources to a code without a reset, so a mismatch sample stays drawn."""
     return "\n".join(f"alter vtrim{bit} dc = {vdd * value:g}" for bit, value in enumerate(trim_bits(code)))
+
+
+def set_mode(mode, vdd):
+    """A control line that moves the CURV pin source to a mode, like set_code for the TRIM pins."""
+    if mode not in (0, 1):
+        raise ValueError(f"mode {mode} is neither 0 nor 1")
+    return f"alter vcurv dc = {vdd * mode:g}"

@@ -94,14 +94,62 @@ def model_deck(card, vdd, control, parts=("",)):
     """A deck of the compiled model at its pins at 27 C: one instance a part, each with its own VREF and 10 pF.
 
     parts holds each instance's own parameters, such as "part_offset=1e-3"; the TRIM pin sources
-    vtrim0 to vtrim3 and the supply vsrc are shared.
+    vtrim0 to vtrim3, the CURV pin source vcurv (low, mode 0) and the supply vsrc are shared.
     """
     if not parts:
         raise ValueError("no part to simulate")
     lines = ["* scabgr model at its pins", card, f"vsrc vdd 0 {vdd}", "vib ibias 0 1",
-             *[f"vtrim{bit} trim{bit} 0 0" for bit in range(4)]]
+             *[f"vtrim{bit} trim{bit} 0 0" for bit in range(4)], "vcurv curv 0 0"]
     for index, own in enumerate(parts):
-        lines.append(f"nmodel{index} vdd 0 vref{index} ibias ibias ibias ibias trim0 trim1 trim2 trim3 scabgr_fit {own}".rstrip())
+        lines.append(f"nmodel{index} vdd 0 vref{index} ibias ibias ibias ibias trim0 trim1 trim2 trim3 curv scabgr_fit {own}".rstrip())
         lines.append(f"cload{index} vref{index} 0 10p")
     return "\n".join(lines + [".temp 27", ".control", "pre_osdi scabgr_model.osdi", "set num_threads=1",
                               control, ".endc", ".end", ""])
+
+
+def hinge(temps_c, knee_k, width_k):
+    """A smooth hinge in kelvin, 0 well below the knee and T - knee well above it."""
+    excess = kelvin(temps_c) - knee_k
+    return 0.5 * (excess + np.sqrt(excess**2 + width_k**2))
+
+
+def curvature_curve(temps_c, parameters, count):
+    """The mode-1 term: curv0 + curv1 (T - T0) plus each hinge's slope times its hinge."""
+    dt = kelvin(temps_c) - TNOM
+    total = parameters["curv0"] + parameters["curv1"] * dt
+    for k in range(count):
+        total = total + parameters[f"curv_slope{k}"] * hinge(temps_c, parameters[f"curv_knee{k}"], parameters["curv_width"])
+    return total
+
+
+def fit_curvature(temps_c, delta, count=2, widths=(2.0, 4.0, 8.0), step_k=1.0):
+    """Knees, slopes, width and a line of the mode-1 term, fitted to its difference from mode 0 over temperature.
+
+    Every set of knees on a grid of step_k over the swept range is tried with each width, the
+    line and slopes by least squares, and the set with the least largest residual is kept.
+    """
+    temps = kelvin(temps_c)
+    delta = _vector("delta", delta, min_length=4)
+    _same_length("temps_c", temps, "delta", delta)
+    if count not in (1, 2):
+        raise ValueError("the curvature term has one or two hinges")
+    if len(np.unique(temps)) < count + 3:
+        raise ValueError(f"{count} hinges need at least {count + 3} distinct temperatures")
+
+    grid = np.arange(temps.min(), temps.max() + step_k / 2, step_k)
+    sets = [(knee,) for knee in grid] if count == 1 else [(a, b) for i, a in enumerate(grid) for b in grid[i + 1:]]
+    best = None
+    for width in widths:
+        for knees in sets:
+            basis = np.column_stack([np.ones_like(temps), temps - TNOM]
+                                    + [0.5 * (temps - knee + np.sqrt((temps - knee)**2 + width**2)) for knee in knees])
+            coefficients, *_ = np.linalg.lstsq(basis, delta, rcond=None)
+            worst = float(np.max(np.abs(basis @ coefficients - delta)))
+            if best is None or worst < best[0]:
+                best = (worst, width, knees, coefficients)
+    worst, width, knees, coefficients = best
+    parameters = {"curv0": float(coefficients[0]), "curv1": float(coefficients[1]), "curv_width": float(width)}
+    for k, knee in enumerate(knees):
+        parameters[f"curv_knee{k}"] = float(knee)
+        parameters[f"curv_slope{k}"] = float(coefficients[2 + k])
+    return parameters

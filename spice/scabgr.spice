@@ -10,13 +10,13 @@
 .include vddl_detect.spice
 .include trim_select.spice
 
-.subckt scabgr vdd vss vddl vref ibias0 ibias1 ibias2 ibias3 atest trim0 trim1 trim2 trim3
+.subckt scabgr vdd vss vddl vref ibias0 ibias1 ibias2 ibias3 atest trim0 trim1 trim2 trim3 curv
 + sel0_l sel1_l ovr_l tv0_l tv1_l tv2_l tv3_l suoff_l rstn_l
 
 * reference
 xcore vdd vss pg pcas ng ncas ncas ptat_core
 xstartup vdd vss pg ng stop vref su_off su_offb startup
-xbranch vdd vss pg pcas t0 t1 t2 t3 t0b t1b t2b t3b stop tap vbe out_branch
+xbranch vdd vss pg pcas t0 t1 t2 t3 t0b t1b t2b t3b stop tap vbe curv out_branch
 xbuffer vdd vss pg pcas tap vref vref su_off su_offb vref_buffer
 
 * bias outputs and test port

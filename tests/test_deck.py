@@ -53,3 +53,31 @@ def test_build_needs_signoff_files(monkeypatch):
 
 def test_nominal_is_near_the_bandgap():
     assert 1.15 < deck.nominal() < 1.30
+
+
+def test_set_mode_moves_the_curv_source():
+    assert deck.set_mode(1, 3.3) == "alter vcurv dc = 3.3"
+    assert deck.set_mode(0, 2.7) == "alter vcurv dc = 0"
+
+
+@pytest.mark.parametrize("mode", [-1, 2, 0.5])
+def test_set_mode_refuses_other_modes(mode):
+    with pytest.raises(ValueError):
+        deck.set_mode(mode, 3.3)
+
+
+def test_nominal_of_each_mode_is_its_own_line():
+    assert deck.nominal(0) == deck.nominal()
+    assert deck.nominal(1) != deck.nominal(0)
+    assert 1.15 < deck.nominal(1) < 1.30
+    with pytest.raises(ValueError):
+        deck.nominal(2)
+
+
+def test_nominal_missing_line_fails(monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/nominal.spice").write_text(".param vref_nominal=1.2287\n")
+    monkeypatch.setattr(deck, "ROOT", tmp_path)
+    assert deck.nominal(0) == 1.2287
+    with pytest.raises(SystemExit):
+        deck.nominal(1)

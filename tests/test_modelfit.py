@@ -108,3 +108,64 @@ def test_model_deck_one_instance_a_part():
     assert lines.index("pre_osdi scabgr_model.osdi") < lines.index("op") < lines.index(".endc")
     with pytest.raises(ValueError):
         modelfit.model_deck(".model scabgr_fit scabgr_model", 3.3, "op", [])
+
+
+# curvature term of mode 1
+
+CURVATURE = {"curv0": 0.012, "curv1": -7e-5, "curv_width": 4.0,
+             "curv_knee0": 275.15, "curv_slope0": 6.8e-5, "curv_knee1": 335.15, "curv_slope1": 3.0e-5}
+
+
+def test_hinge_is_zero_below_and_linear_above():
+    below = modelfit.hinge([-40.0, -35.0, -30.0, -25.0], 330.0, 4.0)
+    above = modelfit.hinge([100.0, 105.0, 110.0, 115.0], 330.0, 4.0)
+    assert np.all(below < 0.2)
+    assert np.diff(above) == pytest.approx([5.0, 5.0, 5.0], abs=0.01)
+    assert modelfit.hinge([56.85, 60.0, 70.0, 80.0], 330.0, 4.0)[0] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_fit_curvature_known_hinges():
+    delta = modelfit.curvature_curve(TEMPS, CURVATURE, 2)
+    fit = modelfit.fit_curvature(TEMPS, delta)
+    for key, value in CURVATURE.items():
+        assert fit[key] == pytest.approx(value, rel=1e-6, abs=1e-9)
+
+
+def test_fit_curvature_takes_either_hinge_as_the_larger():
+    swapped = {**CURVATURE, "curv_slope0": 3.0e-5, "curv_slope1": 6.8e-5}
+    fit = modelfit.fit_curvature(TEMPS, modelfit.curvature_curve(TEMPS, swapped, 2))
+    assert fit["curv_knee0"] < fit["curv_knee1"]
+    assert fit["curv_slope0"] == pytest.approx(3.0e-5, rel=1e-6)
+    assert fit["curv_slope1"] == pytest.approx(6.8e-5, rel=1e-6)
+
+
+def test_fit_curvature_sign_of_a_falling_term():
+    falling = {**CURVATURE, "curv_slope0": -6.8e-5}
+    fit = modelfit.fit_curvature(TEMPS, modelfit.curvature_curve(TEMPS, falling, 2))
+    assert fit["curv_slope0"] == pytest.approx(-6.8e-5, rel=1e-6)
+
+
+def test_fit_curvature_one_hinge():
+    one = {key: CURVATURE[key] for key in ("curv0", "curv1", "curv_width", "curv_knee0", "curv_slope0")}
+    fit = modelfit.fit_curvature(TEMPS, modelfit.curvature_curve(TEMPS, one, 1), count=1)
+    assert fit["curv_knee0"] == pytest.approx(275.15, abs=1e-6)
+    assert "curv_knee1" not in fit
+
+
+def test_fit_curvature_refuses_bad_input():
+    delta = modelfit.curvature_curve(TEMPS, CURVATURE, 2)
+    with pytest.raises(ValueError):
+        modelfit.fit_curvature(TEMPS[:4], delta[:4])
+    with pytest.raises(ValueError):
+        modelfit.fit_curvature(TEMPS, delta[:-1])
+    with pytest.raises(ValueError):
+        modelfit.fit_curvature(TEMPS, np.full(len(TEMPS), np.nan))
+    with pytest.raises(ValueError):
+        modelfit.fit_curvature(TEMPS, delta, count=3)
+
+
+def test_model_deck_curv_pin_is_shared_and_low():
+    lines = modelfit.model_deck(".model scabgr_fit scabgr_model", 3.3, "op").splitlines()
+    assert "vcurv curv 0 0" in lines
+    instance = next(line for line in lines if line.startswith("nmodel0"))
+    assert instance.split()[11:13] == ["trim3", "curv"]

@@ -14,6 +14,9 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 0 10k
 
+* CURV pin strapped low: mode 0
+rcurv curv 0 10k
+
 * VREF where the ramp passes the corner's supply
 .meas tran vref_at_vdd_v find v(vref) at={ramp_time*vdd/3.6}
 
