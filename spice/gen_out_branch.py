@@ -12,7 +12,7 @@ PMOS = "sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6"
 # curvature mode: each hinge is (string node it feeds, um of its I0 copy, um of its CTAT sink)
 HINGES = [(9, 10, 6.6), (31, 10, 13.4)]
 PARALLEL_UNITS = 2  # pnp units beside Q3 in mode 1
-BIAS_COPY = 27  # um of the I0 copy (100 um) that biases the VGS diode
+BIAS_COPY = 27  # um of an I0 copy at L = 16 (100 um), drawn at L = 8 with half the width
 SHIFT_W = 28.8  # um of the VGS diode, at the sinks' current density near the first knee
 SINK_BODIES = 10
 SINK_BODY = "sky130_fd_pr__res_high_po w=0.69 l=163.5"
@@ -87,11 +87,13 @@ def curvature(node):
         *[f"xq5{'abcdefgh'[k]} vss cmb vbe sky130_fd_pr__pnp_05v5_W3p40L3p40" for k in range(PARALLEL_UNITS)],
         "",
         "* VGS diode on Q3's emitter, fed by a copy of I0 that also raises Q3's current",
+        "* Neither role needs a close match, so the copy is L = 8 to keep its gate area off pg.",
+        "* The hinge copies below stay at the mirror's L = 16, since their ratio sets the knees.",
         "* The copies stay biased in mode 0 and are cut at their cascode outputs. Switching the",
         "* cascode gate between pcas and vdd instead let a fresh operating point start with pcas",
         "* at vdd, and DC sweeps fell onto the core's zero-current state.",
-        f"xmd yd pg vdd vdd {mos('p', BIAS_COPY, 16)}",
-        f"xmdc gd pcas yd vdd {mos('p', BIAS_COPY * 0.8, 4)}",
+        f"xmd yd pg vdd vdd {mos('p', BIAS_COPY / 2, 8)}",
+        f"xmdc gd pcas yd vdd {mos('p', BIAS_COPY * 0.8 / 2, 4)}",
         f"xmsd gd cmb g vdd {PMOS}",
         f"xmgd g g gs vss {mos('n', SHIFT_W, 4)}",
         f"xmsv gs cm vbe vss {mos('n', 10, 0.5)}",
