@@ -19,17 +19,17 @@ signoff/scabgr_core.toml judges their DRC, LVS and extraction and runs the core 
 
 ## Benches
 
-Decks in benches/ include macro_static.spice (VDDL down, TRIM pins from parameters) or macro_loads.spice with the controller in ctrl_cosim.spice. The tester sequences of top, testmode and ctrl_path are typed out by their *_stim.py scripts into *_stim.inc, which are committed; `make netlists` remakes them and compiles the controller for d_cosim. Run one bench at one corner while designing: `make sim BENCH=startup CORNER=ss_cold`.
+Decks in benches/ include macro_static.spice (VDDL down, TRIM pins and the CURV pin from parameters) or macro_loads.spice with the controller in ctrl_cosim.spice. The untrimmed, trim, tc, line and top benches give the curvature mode's figures from the same run, with the CURV source moved by alter, under names that start with curv_. The tester sequences of top, testmode and ctrl_path are typed out by their *_stim.py scripts into *_stim.inc, which are committed; `make netlists` remakes them and compiles the controller for d_cosim. Run one bench at one corner while designing: `make sim BENCH=startup CORNER=ss_cold`.
 
 Figures that need the waveforms (settling, overshoot, phase margin) come from scabgr/post.py, which signoff runs after the deck as `python3 -m scabgr.post BENCH`. No bench reaches the working point through a nodeset or .ic on the core's nets. The static decks include benches/core_on.spice, which stops the run when the operating point lands on the zero-current state, and loop.sp and core_loop.sp carry the same check.
 
 `make crossings` runs each block's shortest bench at the crossings of benches/crossings.toml, outside CI, and writes doc/crossings.md. Run it after any change to a circuit.
 
-The nominal VREF in benches/nominal.spice is the tc bench's vref_code0_v at tt. It changes only when the circuit moves the zero-TC point, and then every error figure moves with it.
+The nominal VREF in benches/nominal.spice is the tc bench's vref_code0_v at tt, and that of the curvature mode is its curv_vref_code0_v. Each changes only when the circuit moves its mode's zero-TC point, and then every error figure of that mode moves with it.
 
 ## Model
 
-model/scabgr_model.va is the macro's Verilog-A model, compiled by OpenVAF into each run folder. The model bench (benches/model.py) runs the core with the output branch at code 0 and a copy of the mirror, then the core with the buffer on a fixed input, over -40 to 125 C at the corner. It fits VBE, the string's drop, I0 and the buffer's offset, compiles the model, and sweeps the model and the whole macro at code 0 and at the model's own trim code. The fitted card is left in the run folder as scabgr_fit.spice. OpenVAF has no discrete events, so the trim pins are read through tanh steps and the model has no state.
+model/scabgr_model.va is the macro's Verilog-A model, compiled by OpenVAF into each run folder. The model bench (benches/model.py) runs the core with the output branch at code 0 and a copy of the mirror, then the core with the buffer on a fixed input, over -40 to 125 C at the corner. It fits VBE, the string's drop, I0, the buffer's offset and the curvature mode's difference from mode 0 at code 0 (a line and two smooth hinges), compiles the model, and sweeps the model and the whole macro in both modes at code 0 and at the model's own trim code. The fitted card is left in the run folder as scabgr_fit.spice. OpenVAF has no discrete events, so the trim pins are read through tanh steps and the model has no state.
 
 `make trim-record` runs the model and untrimmed benches at the three corners, draws 1000 parts a corner from the untrimmed spread, trims each on the model and writes doc/trim_record.md. It is too long for CI.
 

@@ -145,3 +145,29 @@ The benches drove SCK, SDI, SLATCH and RST_N through 2 kohm and 1 pF from 2 ns s
 ## A plot deck that never named the supply
 
 A plot deck that ramped its own source to a fixed 3.6 V was stopped by signoff with SIGNOFF ERROR at the corners, because the deck never used {vdd}. It now also prints VREF where the ramp passes the corner's supply, which ties it to the corner.
+
+## Curvature mode, choice of the correction
+
+The mode-0 curve bows by 3.8 mV from -40 to 125 C (18.7 ppm/C at tt, tc bench, extracted core), and the kit's pnp card has XTI = 5, so eta - 1 is about 4 at a PTAT current. Two candidates were dropped on paper. A second resistor in part of Rcor needs about 0.24 V of res_generic_nd (30 mV of res_iso_pw) for the curvature, and its ratio to res_high_po moves by -6 to +9 % at the resistor corners, which after the trim leaves 10 to 16 ppm/C of slope at ss_cold and ff_hot. A base resistor on Q3 would use beta's T^1.7, but the card scales bf by sw_nw_rs_mult, so the term moves by +28 % at ss and -19 % at ff. The correction that went in is made of the kit's pnp and res_high_po ratios only: hinge currents (a PTAT copy less VBE/rv, rectified) into the bottom of the string, and pnp units beside Q3 for the linear part.
+
+A single hinge, tuned on a deck of the core, string and buffer (schematic), reached 5.0 ppm/C at tt and 6.5 to 8 ppm/C at ss_cold and ff_hot, against 4.4 ppm/C for an ideal hinge on the tt curve. A fit of the same curve with two hinges gave 1.95 ppm/C, and two hinges sharing one sink went in: 2.42, 4.13 and 5.34 ppm/C at tt, ss_cold and ff_hot on the tc bench (extracted core). Their knees sit near 0 C and 60 C. rv is res_high_po at w = 0.69, and its width moves against the string's w = 3 by 1.3 % at ss and ff, so the knees move by about 2 K there. At w = 1.41 (four times the area) the worst corner on the blocks deck went from 5.0 to 4.3 ppm/C, which did not pay for the area.
+
+## Mode copies switched at their cascode gate
+
+The first version cut the mode's I0 copies off by moving their cascode gate between pcas and vdd, a transmission gate and a pull-up. On the deck of the core, string and buffer at ss_cold with CURV high, a DC temperature sweep found the core's zero-current state at some points (VREF 0.06 V at -25 C) and other points off by 5 to 8 mV. A point that does not converge from its neighbour restarts from 0 V on every node, where the mode line reads 0 and the pull-up holds pcas at vdd, so the restart starved the core. The copies now stay biased in both modes and are cut at their cascode outputs, and the same sweep has no wrong point.
+
+## Mode 0 leakage into the off mode devices
+
+With the mode's devices in place and CURV low, VREF on the tc bench at tt (extracted core) was 14 uV low at 125 C, and tc_box read 18.757 ppm/C against 18.734. The rectifiers and the VGS diode sat at VGS = 0 between string nodes and nodes held at 0 V, and drew about 2 nA from the string at 125 C. Each is now joined to the string through an NMOS switch whose middle node is held at vdd in mode 0, so the switch sees a negative VGS. The difference against the branch without the mode is now at most 1.1 uV at 125 C at the three corners (deck of the core, string and buffer), and tc_box reads 18.734, 19.639 and 19.963 ppm/C again.
+
+## Mismatch draws move with added devices
+
+The mode adds 41 devices to out_branch. Each draws its mismatch from the run's fixed seed before vref_buffer and the blocks after it do, so every sample of those blocks changes. With CURV low the untrimmed bench gave 1.573 % at tt (3 sigma of 30 samples) against 1.560 % before. The same benches with the mode's devices left out of the netlist give 1.560 % again, so the change is in the draws and not in the circuit.
+
+## A deck run outside signoff without its .spiceinit
+
+A hand-made deck of the core, string and buffer at ss_cold, run by plain ngspice without the .spiceinit that signoff writes (ngbehavior=hsa among others), returned an operating point in which the NMOS cascode of the core drew 1.44 uA from pg while nothing fed pg (VREF 0.09 V). With the same .spiceinit in the run folder the deck gave the right point. Copy build/sim/*/spice/.spiceinit next to any deck run by hand.
+
+## The kit's pnp moves with the corners
+
+The pnp_05v5 card has no corner section of its own, but it does read two corner switches: is scales as 1/sw_func_rdp, which the resistor corners move by -14 % (high) and +19 % (low), and bf as sw_nw_rs_mult^0.95, which the transistor corners move by +28 % (ss) and -19 % (ff). This is read from the kit's card and was not simulated on its own; At a given current that moves VBE by about 4 mV from typical at either resistor corner.
