@@ -29,6 +29,9 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 0 10k
 
+* CURV pin strapped low: mode 0
+rcurv curv 0 10k
+
 * A shifter's flip is read where its latch nodes x and xb cross, since hold
 * keeps its output low until the release. The drawn shifters must label x and xb.
 .control

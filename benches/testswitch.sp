@@ -30,6 +30,9 @@ rtrim1 trim1 0 10k
 rtrim2 trim2 0 10k
 rtrim3 trim3 0 10k
 
+* CURV pin strapped low: mode 0
+rcurv curv 0 10k
+
 * tester's 1 V force on ATEST through its relay, closed from 125 to 170 us, so
 * the bias channel is selected and left only while ATEST is held
 vforce force 0 1
