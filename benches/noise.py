@@ -10,19 +10,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scabgr import deck  # noqa: E402
 from scabgr.noise import DENSITY_POINTS, GROUPS, grouped, vref_figures  # noqa: E402
 
-# modes of the output branch: the suffix of their figures and the control lines that select them
-MODES = {"": []}
+# modes of the output branch, CURV low and high, and the suffix of their figures
+MODES = {"": 0, "_curv": 1}
 
 POINTS_PER_DECADE = 20
 
 
-def control(mode_lines, devices_file):
+def control(mode, vdd, devices_file):
     index = {name: round(POINTS_PER_DECADE * math.log10(frequency / 10.0)) for name, frequency in DENSITY_POINTS.items()}
     lines = [
         # KLU breaks .noise, and sqrnoise gives every figure below as a power
         "option sparse",
         "set sqrnoise",
-        *mode_lines,
+        deck.set_mode(mode, vdd),
         "op",
         f"noise v(vref) vsrc dec {POINTS_PER_DECADE} 10 100k 1",
         "let band_power = onoise_total",
@@ -40,9 +40,10 @@ def control(mode_lines, devices_file):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     netlist = deck.environment_path("SIGNOFF_NETLIST").read_text()
-    for suffix, mode_lines in MODES.items():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for suffix, mode in MODES.items():
         devices_file = f"devices{suffix}.txt"
-        log = deck.run(deck.build("benches/macro_static.spice", control(mode_lines, devices_file), f"noise{suffix}"),
+        log = deck.run(deck.build("benches/macro_static.spice", control(mode, vdd, devices_file), f"noise{suffix}"),
                        f"noise{suffix}")
         names = ["band_power", "flicker_power"] + [f"{kind}_{point}" for point in DENSITY_POINTS for kind in ("frequency", "density")]
         printed = {name: deck.printed(log, name)[-1] for name in names}

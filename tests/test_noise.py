@@ -124,3 +124,14 @@ def test_refuses_empty_input():
         noise.grouped(case("noise_devices.txt"), "")
     with pytest.raises(OSError):
         noise.main(["noise", str(CASES / "no_such_run")])
+
+
+def test_branch_devices_by_name():
+    assert noise.group_of("xdut.xbranch.xr12", {}) == "string"
+    assert noise.group_of("xdut.xbranch.xnt0l3", {}) == "trim_tree"
+    assert noise.group_of("xdut.xbranch.xmo", {}) == "branch_copy"
+    assert noise.group_of("xdut.xbranch.xmh1", {}) == "curvature"
+    assert noise.group_of("xdut.xbranch.xrv4", {}) == "curvature"
+    assert noise.group_of("xdut.xbranch.xq5a", {}) == "curvature"
+    with pytest.raises(ValueError):
+        noise.group_of("xdut.xnewblock.xm1", {})
