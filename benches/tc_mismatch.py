@@ -23,7 +23,8 @@ LIMIT_PPM = 60.0
 
 # figures the tc bench prints for each mode, and the wrdata file of its code-0 curve
 MODES = {
-    "mode 0": {"tc": "tc_ppm", "code": "trim_code", "error": "trim_err_pct", "curve": "tc_08.txt"},
+    "mode 0": {"tc": "tc_ppm", "code": "trim_code", "error": "trim_err_pct", "curve": "tc_0_08.txt"},
+    "mode 1": {"tc": "curv_tc_ppm", "code": "curv_trim_code", "error": "curv_trim_err_pct", "curve": "tc_1_08.txt"},
 }
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim search on the model over 1000 virtual parts a corner; writes doc/trim_record.md."""
+"""Trim search on the model over 1000 virtual parts a corner and mode; writes doc/trim_record.md."""
 
 import re
 import subprocess
@@ -12,11 +12,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scabgr import deck, modelfit  # noqa: E402
 from scabgr.measure import best_trim, box_tc_ppm  # noqa: E402
+from scabgr.tcrecord import spread  # noqa: E402
 from scabgr.wrdata import read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build/trim_record"
+SPLIT = ROOT / "doc/tc_mismatch.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+MODES = {"mode 0": 0, "mode 1": 1}
 CODES = list(range(-8, 8))
 PARTS = 1000
 CHUNK = 100
@@ -44,48 +47,52 @@ def corner_supplies():
     return supplies
 
 
-def untrimmed_samples(folder, corner):
-    """Each mismatch sample's untrimmed error in percent, from the untrimmed bench's logs."""
-    values = []
-    for log in sorted(folder.glob(f"{corner}_sample_*/run.log")):
-        found = re.findall(r"(?m)^vref_err_pct\s*=\s*(\S+)\s*$", log.read_text())
-        if len(found) != 1:
-            raise SystemExit(f"{log}: expected one vref_err_pct, found {len(found)}")
-        values.append(float(found[0]))
-    if len(values) < 10:
-        raise SystemExit(f"only {len(values)} untrimmed samples at {corner}")
-    return np.array(values)
+def error_splits():
+    """The TC record's split of each corner and mode: {(corner, mode): {name: value}}, in mV at VREF."""
+    if not SPLIT.is_file():
+        raise SystemExit(f"{SPLIT} is missing; run make tc-mismatch first")
+    splits = {}
+    for item in tomllib.loads(SPLIT.read_text()).get("split", []):
+        splits[(item["corner"], item["mode"])] = item
+    missing = [key for key in ((corner, mode) for corner in CORNERS for mode in MODES) if key not in splits]
+    if missing:
+        raise SystemExit(f"{SPLIT} has no split for {missing}")
+    return splits
 
 
-def model_code0(card, vdd, folder):
-    control = "\n".join([deck.set_code(0, vdd), "op", "let part_vref = v(vref0)", "print part_vref"])
-    log = deck.run(modelfit.model_deck(card, vdd, control), "record_code0", folder)
-    return deck.printed(log, "part_vref")[0]
+def draw_parts(split, generator):
+    """Constant offsets and PTAT parts at 27 C, in volts, drawn jointly from the record's spread."""
+    means = np.array([split["constant_mean_mv"], split["ptat_mean_mv"]])
+    sigmas = np.array([split["constant_sigma_mv"], split["ptat_sigma_mv"]])
+    correlation = split["correlation"]
+    covariance = np.outer(sigmas, sigmas) * np.array([[1, correlation], [correlation, 1]])
+    draws = generator.multivariate_normal(means, covariance, PARTS) / 1000
+    return draws[:, 0], draws[:, 1]
 
 
-def part_curves(card, vdd, errors, form, folder):
+def part_curves(card, vdd, mode, parts, name, folder):
     """VREF of every part from -40 to 125 C at every code: {code: (temps, array parts x temps)}."""
-    control = ["set wr_singlescale", "set wr_vecnames"]
+    control = [deck.set_mode(mode, vdd), "set wr_singlescale", "set wr_vecnames"]
     for code in CODES:
         control += [deck.set_code(code, vdd), "dc temp -40 125 1"]
-        for first in range(0, len(errors), CHUNK):
-            names = " ".join(f"v(vref{part})" for part in range(first, min(first + CHUNK, len(errors))))
-            control.append(f"wrdata record_{code + 8:02d}_{first:04d}.txt {names}")
-    deck.run(modelfit.model_deck(card, vdd, "\n".join(control), [f"{form}={error:.9g}" for error in errors]), f"record_{form}", folder)
+        for first in range(0, len(parts), CHUNK):
+            names = " ".join(f"v(vref{part})" for part in range(first, min(first + CHUNK, len(parts))))
+            control.append(f"wrdata {name}_{code + 8:02d}_{first:04d}.txt {names}")
+    deck.run(modelfit.model_deck(card, vdd, "\n".join(control), parts), name, folder)
 
     curves = {}
     for code in CODES:
         rows = []
-        for first in range(0, len(errors), CHUNK):
-            names = [f"v(vref{part})" for part in range(first, min(first + CHUNK, len(errors)))]
-            temps, *volts = read_wrdata(folder / f"record_{code + 8:02d}_{first:04d}.txt", names)
+        for first in range(0, len(parts), CHUNK):
+            names = [f"v(vref{part})" for part in range(first, min(first + CHUNK, len(parts)))]
+            temps, *volts = read_wrdata(folder / f"{name}_{code + 8:02d}_{first:04d}.txt", names)
             rows += volts
         curves[code] = (temps, np.array(rows))
     return curves
 
 
 def trim_parts(curves, nominal):
-    """Each part's code, residual error in percent and box TC after trim."""
+    """Each part's untrimmed error in percent, its code, its residual error in percent and its box TC after trim."""
     temps = curves[0][0]
     at_27 = np.flatnonzero(np.abs(temps - 27.0) < 1e-9)
     if len(at_27) != 1:
@@ -94,68 +101,58 @@ def trim_parts(curves, nominal):
     for part in range(curves[0][1].shape[0]):
         volts = [curves[code][1][part, at_27[0]] for code in CODES]
         code, error = best_trim(CODES, volts, nominal)
-        results.append((code, error, box_tc_ppm(temps, curves[code][1][part])))
+        untrimmed = 100 * (volts[CODES.index(0)] - nominal) / nominal
+        results.append((untrimmed, code, error, box_tc_ppm(temps, curves[code][1][part])))
     return results
 
 
-FORMS = {
-    "part_offset": "a constant offset at VREF",
-    "part_scale": "a relative error of the PTAT drop",
-}
+def record_row(corner, mode, parts):
+    untrimmed, _, errors, tcs = (np.array(column) for column in zip(*parts))
+    tc = spread(tcs, "tc")
+    return (f"| {corner} | {mode} | {untrimmed.mean():+.3f} | {untrimmed.std(ddof=1):.3f} | {errors.min():+.3f} "
+            f"| {errors.max():+.3f} | {int(np.sum(np.abs(errors) > TRIMMED_LIMIT_PCT))} | {tc['mean']:.1f} "
+            f"| {tc['sigma']:.1f} | {tc['mean_3sigma']:.1f} | {tc['worst']:.1f} | {int(np.sum(tcs > TC_LIMIT_PPM))} |")
 
 
-def results_table(summary):
-    lines = ["| Corner | Untrimmed mean (%) | Untrimmed sigma (%) | Trimmed min (%) | Trimmed max (%) "
-             f"| Trimmed sigma (%) | Outside ±{TRIMMED_LIMIT_PCT} % | Largest TC (ppm/C) | Above {TC_LIMIT_PPM:g} ppm/C |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for corner, item in summary.items():
-        errors = np.array([error for _, error, _ in item["parts"]])
-        tcs = np.array([tc for _, _, tc in item["parts"]])
-        lines.append(f"| {corner} | {item['draws'].mean():.3f} | {item['draws'].std(ddof=1):.3f} "
-                     f"| {errors.min():.3f} | {errors.max():.3f} | {errors.std(ddof=1):.3f} "
-                     f"| {int(np.sum(np.abs(errors) > TRIMMED_LIMIT_PCT))} | {tcs.max():.2f} | {int(np.sum(tcs > TC_LIMIT_PPM))} |")
-    return lines
-
-
-def report(samples, summaries):
+def report(splits, results):
     lines = ["# Trim record on the model", "",
-             f"Generated by benches/trim_record.py (`make trim-record`), {PARTS} virtual parts a corner with seed {SEED}.",
+             f"Generated by benches/trim_record.py (`make trim-record`), {PARTS} virtual parts a corner and mode with seed {SEED}.",
              "",
-             "Each part is the Verilog-A model, fitted by the model bench at that corner, with an untrimmed error",
-             "drawn from the normal spread of the untrimmed bench's 30 mismatch samples at the same corner (schematic",
-             "blocks with the extracted core). The search takes the code nearest the nominal at 27 C, as the trim",
-             "bench does, and the TC is the box TC from -40 to 125 C at that code. Mismatch moves VREF partly as a",
-             "constant (the pair's threshold) and partly in proportion to the PTAT drop (mirror, resistor and pnp",
-             "ratios), and the split is not measured here. We run both ends: the same draws as a constant offset",
-             "and as a relative error of the drop. A trim code adds a PTAT step, so a constant offset trimmed far",
-             "from code 0 leaves a slope behind.", "",
-             "## Untrimmed samples", "",
-             "| Corner | Samples | Mean (%) | Sigma (%) | Min (%) | Max (%) |", "|---|---|---|---|---|---|"]
-    for corner, values in samples.items():
-        lines.append(f"| {corner} | {len(values)} | {values.mean():.3f} | {values.std(ddof=1):.3f} "
-                     f"| {values.min():.3f} | {values.max():.3f} |")
+             "Each part is the Verilog-A model, fitted by the model bench at that corner, with an error of its own in two",
+             "parts: a constant offset at VREF and a relative error of the PTAT drop. Both are drawn jointly from the split",
+             "that the trimmed-TC record measured over 30 mismatch samples of the macro at the same corner and mode",
+             "(doc/tc_mismatch.md, with the extracted cells and the rest of the macro as schematic). The search takes the",
+             "code nearest the mode's nominal at 27 C, as the trim bench does, and the TC is the box TC from -40 to",
+             "125 C at that code. A trim code adds a PTAT step, so the constant part of a part's error is turned into a",
+             "slope, and the record shows how far that goes over many more parts than the macro's own 30.", "",
+             "## Error split drawn from", "",
+             "| Corner | Mode | Constant mean (mV) | Constant sigma (mV) | PTAT mean (mV) | PTAT sigma (mV) | Correlation |",
+             "|---|---|---|---|---|---|---|"]
+    for (corner, mode), split in splits.items():
+        lines.append(f"| {corner} | {mode} | {split['constant_mean_mv']:+.2f} | {split['constant_sigma_mv']:.2f} "
+                     f"| {split['ptat_mean_mv']:+.2f} | {split['ptat_sigma_mv']:.2f} | {split['correlation']:+.2f} |")
 
-    for form, summary in summaries.items():
-        lines += ["", f"## Parts with {FORMS[form]}", ""] + results_table(summary)
+    lines += ["", "## Parts after trim", "",
+              "| Corner | Mode | Untrimmed mean (%) | Untrimmed sigma (%) | Trimmed min (%) | Trimmed max (%) "
+              f"| Outside ±{TRIMMED_LIMIT_PCT} % | TC mean (ppm/C) | TC sigma (ppm/C) | TC mean + 3 sigma (ppm/C) "
+              f"| Largest TC (ppm/C) | Above {TC_LIMIT_PPM:g} ppm/C |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines += [record_row(corner, mode, parts) for (corner, mode), parts in results.items()]
 
-    offset, scale = summaries["part_offset"], summaries["part_scale"]
-    differ = sum(first[0] != second[0] for corner in offset
-                 for first, second in zip(offset[corner]["parts"], scale[corner]["parts"]))
-    lines += ["", "## Codes", "", f"Codes found for parts with a constant offset. The other form picks another code for {differ}",
-              f"of the {PARTS * len(offset)} parts, since its step grows or shrinks with the part's error.", "",
-              "| Code | " + " | ".join(samples) + " |", "|---|" + "---|" * len(samples)]
+    lines += ["", "## Codes", "", "| Code | " + " | ".join(f"{corner}, {mode}" for corner, mode in results) + " |",
+              "|---|" + "---|" * len(results)]
     for code in CODES:
-        counts = [sum(1 for part_code, _, _ in item["parts"] if part_code == code) for item in offset.values()]
+        counts = [sum(1 for _, part_code, _, _ in parts if part_code == code) for parts in results.values()]
         lines.append(f"| {code:+d} | " + " | ".join(str(count) for count in counts) + " |")
 
-    failures = [(form, corner, index, *part) for form, summary in summaries.items()
-                for corner, item in summary.items() for index, part in enumerate(item["parts"])
-                if abs(part[1]) > TRIMMED_LIMIT_PCT or part[2] > TC_LIMIT_PPM]
+    failures = [(corner, mode, index, code, error, tc) for (corner, mode), parts in results.items()
+                for index, (_, code, error, tc) in enumerate(parts)
+                if abs(error) > TRIMMED_LIMIT_PCT or tc > TC_LIMIT_PPM]
     lines += ["", "## Failures", ""]
     if failures:
-        lines += ["| Form | Corner | Part | Code | Trimmed error (%) | TC (ppm/C) |", "|---|---|---|---|---|---|"]
-        lines += [f"| {FORMS[form]} | {corner} | {index} | {code:+d} | {error:.3f} | {tc:.2f} |"
-                  for form, corner, index, code, error, tc in failures]
+        lines += ["| Corner | Mode | Part | Code | Trimmed error (%) | TC (ppm/C) |", "|---|---|---|---|---|---|"]
+        lines += [f"| {corner} | {mode} | {index} | {code:+d} | {error:+.3f} | {tc:.2f} |"
+                  for corner, mode, index, code, error, tc in failures]
     else:
         lines.append(f"No part is outside ±{TRIMMED_LIMIT_PCT} % after trim or above {TC_LIMIT_PPM:g} ppm/C.")
     return "\n".join(lines) + "\n", len(failures)
@@ -163,30 +160,24 @@ def report(samples, summaries):
 
 def main():
     supplies = corner_supplies()
+    splits = error_splits()
     models = signoff_sim("model")
-    untrimmed = signoff_sim("untrimmed")
-    nominal = deck.nominal()
     generator = np.random.default_rng(SEED)
 
-    samples, summaries = {}, {form: {} for form in FORMS}
+    results = {}
     for corner in CORNERS:
         folder = models / corner
         card = (folder / "scabgr_fit.spice").read_text()
         if not (folder / "scabgr_model.osdi").is_file():
             raise SystemExit(f"{folder}: the model bench left no compiled model")
-        samples[corner] = untrimmed_samples(untrimmed, corner)
-        draws = generator.normal(samples[corner].mean(), samples[corner].std(ddof=1), PARTS)
-
-        # each part's untrimmed VREF at 27 C put on its draw, by either form
-        code0 = model_code0(card, supplies[corner], folder)
         drop = float(re.search(r"(?m)^\+ drop0=(\S+)$", card)[1])
-        targets = nominal * (1 + draws / 100)
-        errors = {"part_offset": targets - code0, "part_scale": (targets - code0) / drop}
-        for form in FORMS:
-            curves = part_curves(card, supplies[corner], errors[form], form, folder)
-            summaries[form][corner] = {"draws": draws, "parts": trim_parts(curves, nominal)}
+        for mode, level in MODES.items():
+            constant, ptat = draw_parts(splits[(corner, mode)], generator)
+            parts = [f"part_offset={offset:.9g} part_scale={share / drop:.9g}" for offset, share in zip(constant, ptat)]
+            curves = part_curves(card, supplies[corner], level, parts, f"record_{level}", folder)
+            results[(corner, mode)] = trim_parts(curves, deck.nominal(level))
 
-    text, failures = report(samples, summaries)
+    text, failures = report({key: splits[key] for key in results}, results)
     (ROOT / "doc/trim_record.md").write_text(text)
     print(text)
     print(f"parts failing = {failures}")
