@@ -150,7 +150,7 @@ A plot deck that ramped its own source to a fixed 3.6 V was stopped by signoff w
 
 The mode-0 curve bows by 3.8 mV from -40 to 125 C (18.7 ppm/C at tt, tc bench, extracted core), and the kit's pnp card has XTI = 5, so eta - 1 is about 4 at a PTAT current. Two candidates were dropped on paper. A second resistor in part of Rcor needs about 0.24 V of res_generic_nd (30 mV of res_iso_pw) for the curvature, and its ratio to res_high_po moves by -6 to +9 % at the resistor corners, which after the trim leaves 10 to 16 ppm/C of slope at ss_cold and ff_hot. A base resistor on Q3 would use beta's T^1.7, but the card scales bf by sw_nw_rs_mult, so the term moves by +28 % at ss and -19 % at ff. The correction that went in is made of the kit's pnp and res_high_po ratios only: hinge currents (a PTAT copy less VBE/rv, rectified) into the bottom of the string, and pnp units beside Q3 for the linear part.
 
-A single hinge, tuned on a deck of the core, string and buffer (schematic), reached 5.0 ppm/C at tt and 6.5 to 8 ppm/C at ss_cold and ff_hot, against 4.4 ppm/C for an ideal hinge on the tt curve. A fit of the same curve with two hinges gave 1.95 ppm/C, and two hinges sharing one sink went in: 2.42, 4.13 and 5.34 ppm/C at tt, ss_cold and ff_hot on the tc bench (extracted core). Their knees sit near 0 C and 60 C. rv is res_high_po at w = 0.69, and its width moves against the string's w = 3 by 1.3 % at ss and ff, so the knees move by about 2 K there. At w = 1.41 (four times the area) the worst corner on the blocks deck went from 5.0 to 4.3 ppm/C, which did not pay for the area.
+A single hinge, tuned on a hand-made deck of the core, string and buffer (all schematic), reached 5.0 to 5.4 ppm/C at tt and 5.7 to 8 ppm/C at ss_cold and ff_hot, against 4.4 ppm/C for an ideal hinge on the tt curve. A fit of the same curve with two hinges gave 1.95 ppm/C, and two hinges sharing one sink went in: 2.42, 4.13 and 5.34 ppm/C at tt, ss_cold and ff_hot on the tc bench (extracted core). Their knees sit near 0 C and 60 C. rv is res_high_po at w = 0.69, and its width moves against the string's w = 3 by 1.3 % at ss and ff, so the knees move by about 2 K there. At w = 1.41 (four times the area) the worst corner on the hand-made deck went from 5.0 to 4.3 ppm/C, which did not pay for the area.
 
 ## Mode copies switched at their cascode gate
 
