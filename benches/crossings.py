@@ -196,9 +196,9 @@ signoff/scabgr.toml and adds the crossings as corners. Every figure is from one 
 the drawn core (ptat_core, startup) extracted from its layout and the rest of the macro as schematic, and signoff
 judges each row at the crossing as it would at a corner.
 
-The kit's pnp has no process corner. Its parameters sit in the device's own subcircuit and no corner section moves
-them, so the spread of VBE comes only from temperature and mismatch. These runs have no mismatch, so VBE moves here
-only with temperature and with the current that the core gives it.
+The kit's pnp has no corner section of its own, but its card reads the diffusion and well switches of the corner
+files, so its saturation current follows the resistor corner and its beta the transistor corner. One unit at 5 uA and
+27 C moves by about 4 mV between typical and either resistor corner. These runs have no mismatch.
 
 This run was made on {date} with `make crossings` ({runs} runs, two at a time, {minutes:.1f} min).
 """
