@@ -48,7 +48,13 @@ The nominal VREF in benches/nominal.spice is the tc bench's vref_code0_v at tt, 
 
 model/scabgr_model.va is the macro's Verilog-A model, compiled by OpenVAF into each run folder. The model bench (benches/model.py) runs the core with the output branch at code 0 and a copy of the mirror, then the core with the buffer on a fixed input, over -40 to 125 C at the corner. It fits VBE, the string's drop, I0, the buffer's offset and the curvature mode's difference from mode 0 at code 0 (a line and two smooth hinges), compiles the model, and sweeps the model and the whole macro in both modes at code 0 and at the model's own trim code. The fitted card is left in the run folder as scabgr_fit.spice. OpenVAF has no discrete events, so the trim pins are read through tanh steps and the model has no state.
 
-`make trim-record` runs the model and untrimmed benches at the three corners, draws 1000 parts a corner from the untrimmed spread, trims each on the model and writes doc/trim_record.md. It is too long for CI.
+## Records outside CI
+
+`make tc-mismatch` runs the tc bench over 30 mismatch samples at each corner (signoff's fixed seeds), each sample trimmed at 27 C to its own code in both modes, and writes doc/tc_mismatch.md with every sample's code, trimmed error and box TC. It also splits each sample's untrimmed error into a constant and a PTAT part (scabgr/tcrecord.py) and writes the spread of the two into doc/tc_mismatch.toml. It takes about an hour on six cores; `JOBS=N` sets how many runs go at once.
+
+`make trim-record` runs the model bench at the three corners, draws 1000 parts a corner and mode from that split (so run `make tc-mismatch` first), trims each on the model and writes doc/trim_record.md.
+
+`make crossings` is the third record, described under Benches.
 
 ## Controller
 
