@@ -23,9 +23,9 @@ PLOT_CONFIG = f"{BUILD}/plots.toml"
 LIMITS = ROOT / "signoff/scabgr.limits.toml"
 STIMULUS = ROOT / "benches/testmode_stim.inc"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-DRAWN_CELLS = ("ptat_core", "startup")
+DRAWN_CELLS = ("ptat_core", "startup", "vref_buffer", "bias_out")
 WORKERS = 2
-SOURCE = "schematic, extracted core"
+SOURCE = "schematic, extracted core, buffer and bias outputs"
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 # benches of our own, known to signoff only through build/plots/plots.toml
@@ -131,14 +131,15 @@ def extracted_core(out):
             raise ValueError(f"{netlist}: not an extracted netlist of {cell} ({first!r})")
 
 
-def tc_curve(folder):
-    """Trim code found at 27 C, and VREF at that code from -40 to 125 C, from a run of the tc bench."""
+def tc_curve(folder, mode=0):
+    """Trim code found at 27 C, and VREF at that code from -40 to 125 C, of one mode from a run of the tc bench."""
     folder = Path(folder)
-    code = printed_figure(folder / "command.log", "trim_code")
+    name = ("trim_code", "curv_trim_code")[mode]
+    code = printed_figure(folder / "command.log", name)
     if code != int(code) or not -8 <= code <= 7:
-        raise ValueError(f"{folder}: trim_code {code:g} is not a code from -8 to 7")
+        raise ValueError(f"{folder}: {name} {code:g} is not a code from -8 to 7")
     code = int(code)
-    table = folder / f"tc_{code + 8:02d}.txt"
+    table = folder / f"tc_{mode}_{code + 8:02d}.txt"
     temperature, vref = read_wrdata(table, ["v(vref)"])
     _spans(table, "temperature", temperature, -40, 125)
     return code, temperature, vref
@@ -243,15 +244,16 @@ def _save(figure, name, caption):
 
 
 def draw_tc(corners):
-    figure, axes = _figure()
-    axis = axes[0][0]
-    for corner in CORNERS:
-        code, temperature, vref = tc_curve(RUNS["tc"].folder(corner))
-        label = f"{corner_label(corner, corners, 'temp')}, code {code}, {box_tc_ppm(temperature, vref):.1f} ppm/C"
-        axis.plot(temperature, vref, color=COLOURS[corner], label=label)
-    axis.set(title="VREF against temperature, trimmed at 27 C", xlabel="Temperature (C)", ylabel="VREF (V)")
-    axis.grid(alpha=0.3)
-    axis.legend()
+    figure, axes = _figure(1, 2, sharex=False)
+    for mode, axis in enumerate(axes[0]):
+        for corner in CORNERS:
+            code, temperature, vref = tc_curve(RUNS["tc"].folder(corner), mode)
+            label = f"{corner_label(corner, corners, 'temp')}, code {code}, {box_tc_ppm(temperature, vref):.1f} ppm/C"
+            axis.plot(temperature, vref, color=COLOURS[corner], label=label)
+        title = ("CURV low", "CURV high, curvature corrected")[mode]
+        axis.set(title=f"VREF, trimmed at 27 C, {title}", xlabel="Temperature (C)", ylabel="VREF (V)")
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize="small")
     _save(figure, "plot_vref_temperature.png", f"{SOURCE}, tc bench, box TC in the legend")
 
 
@@ -358,7 +360,7 @@ class Plot:
 
 PLOTS = [
     Plot("plot_vref_temperature.png", ("tc",),
-         "VREF from -40 to 125 C at the code that the trim search finds at 27 C, at each corner's process and supply."),
+         "VREF from -40 to 125 C at the code that the trim search finds at 27 C, at each corner's process and supply, with CURV low and high."),
     Plot("plot_vref_supply.png", ("supply", "line"),
          "VREF on a 2 ms supply ramp from 0 to 3.6 V, which shows where the macro starts, and its change over "
          "2.7 to 3.6 V from a DC sweep, at each corner's process and temperature."),
@@ -376,7 +378,7 @@ DOCUMENT = """\
 # Datasheet plots
 
 `make plots` draws these plots from `signoff sim` runs, outside CI. Every run simulates the macro's schematic
-with the drawn core (ptat_core, startup) extracted from its layout, which is what the caption "{source}"
+with the drawn cells ({drawn}) extracted from their layouts, which is what the caption "{source}"
 means, at the corners of the sign-off configuration ({corners}). The plot decks in benches/plots are added
 to that configuration by {plot_config}, which the script writes. Each run is one folder under {build}.
 
@@ -397,7 +399,8 @@ def write_document(corners, path=DOC / "plots.md"):
         runs = "<br>".join(f"`{RUNS[name].text()}`" for name in plot.runs)
         rows.append(f"| [{plot.png}]({plot.png}) | {runs} | {plot.about} |")
     listed = ", ".join(corner_label(name, corners) for name in CORNERS)
-    Path(path).write_text(DOCUMENT.format(source=SOURCE, corners=listed, plot_config=PLOT_CONFIG, build=BUILD,
+    Path(path).write_text(DOCUMENT.format(source=SOURCE, drawn=", ".join(DRAWN_CELLS), corners=listed,
+                                          plot_config=PLOT_CONFIG, build=BUILD,
                                           rows="\n".join(rows)))
 
 

@@ -23,7 +23,7 @@ def test_printed_figure_known_answer():
     ("tc_twice/command.log", "trim_code", "2 times"),
     ("tc/command.log", "settle_us", "0 times"),
     ("missing/command.log", "trim_code", "cannot read"),
-    ("tc/tc_06.txt", "v(vref)", "0 times"),
+    ("tc/tc_0_06.txt", "v(vref)", "0 times"),
 ])
 def test_printed_figure_bad_logs(path, name, message):
     with pytest.raises(ValueError, match=message):
@@ -33,11 +33,18 @@ def test_printed_figure_bad_logs(path, name, message):
 # temperature sweep
 
 def test_tc_curve_reads_the_trimmed_code():
-    # code -2 lives in tc_06.txt; a factor of 2 or a swapped sign in the code would pick another file
+    # code -2 lives in tc_0_06.txt; a factor of 2 or a swapped sign in the code would pick another file
     code, temperature, vref = plots.tc_curve(CASES / "tc")
     assert code == -2
     assert temperature.tolist() == [-40, 15, 70, 125]
     assert vref.tolist() == pytest.approx([1.227, 1.229, 1.2289, 1.2271], rel=1e-12)
+
+
+def test_tc_curve_reads_each_mode_apart():
+    # mode 1 has its own code and its own file, tc_1_11.txt for code 3
+    code, temperature, vref = plots.tc_curve(CASES / "tc", 1)
+    assert code == 3
+    assert vref.tolist() == pytest.approx([1.208, 1.2081, 1.20815, 1.2079], rel=1e-12)
 
 
 @pytest.mark.parametrize("folder, message", [
@@ -167,6 +174,8 @@ def test_extracted_core():
     plots.extracted_core(CASES / "extracted")
     with pytest.raises(ValueError, match="not an extracted netlist of ptat_core"):
         plots.extracted_core(CASES / "schematic")
+    with pytest.raises(ValueError, match="vref_buffer.spice: cannot read"):
+        plots.extracted_core(CASES / "extracted_core_only")
     with pytest.raises(ValueError, match="cannot read"):
         plots.extracted_core(CASES / "missing")
 
