@@ -53,12 +53,9 @@ def read_run(folder, mode):
         raise ValueError(f"{folder} has no command.log")
     found = tcrecord.figures(log.read_text(), str(log))
     names = MODES[mode]
-    missing = [names[key] for key in ("tc", "code", "error") if names[key] not in found]
-    if missing:
-        raise ValueError(f"{log} lacks {', '.join(missing)}")
+    tc, code, error = (tcrecord.single(found, names[key], str(log)) for key in ("tc", "code", "error"))
     temps, volts = read_wrdata(folder / names["curve"], ["v(vref)"])
-    return {"tc": found[names["tc"]], "code": int(found[names["code"]]), "error": found[names["error"]],
-            "temps": temps, "volts": volts}
+    return {"tc": tc, "code": int(code), "error": error, "temps": temps, "volts": volts}
 
 
 def corner_record(folder, corner, mode):
@@ -160,12 +157,19 @@ def split_file(splits):
     return "\n".join(lines)
 
 
-def main():
+def main(arguments):
+    # --reuse writes the record again from the runs already in build/tc_mismatch, without simulating
+    reuse = arguments == ["--reuse"]
+    if arguments and not reuse:
+        raise SystemExit("usage: tc_mismatch.py [--reuse]")
     records, failed_runs = {}, []
     for corner in CORNERS:
-        folder, status = run_corner(corner)
-        if status != 0:
-            failed_runs.append(f"signoff sim at {corner} exited {status}")
+        if reuse:
+            folder = OUT / corner / "spec" / "tc"
+        else:
+            folder, status = run_corner(corner)
+            if status != 0:
+                failed_runs.append(f"signoff sim at {corner} exited {status}")
         for mode in MODES:
             try:
                 records[(corner, mode)] = corner_record(folder, corner, mode)
@@ -183,4 +187,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

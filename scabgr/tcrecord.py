@@ -12,7 +12,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def figures(text, where="log"):
-    """Every 'name = number' line of a bench's output, {name: value}; any other non-blank line is an error."""
+    """Every 'name = number' line of a bench's output, {name: [values in order]}; any other non-blank line is an error."""
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -27,12 +27,18 @@ def figures(text, where="log"):
             raise ValueError(f"{where}:{number}: {name} is not a number: {value!r}") from None
         if not np.isfinite(value):
             raise ValueError(f"{where}:{number}: {name} is not finite")
-        if name in found:
-            raise ValueError(f"{where}:{number}: {name} printed twice")
-        found[name] = value
+        found.setdefault(name, []).append(value)
     if not found:
         raise ValueError(f"{where}: no figures")
     return found
+
+
+def single(found, name, where="log"):
+    """The one value printed under name."""
+    values = found.get(name, [])
+    if len(values) != 1:
+        raise ValueError(f"{where}: {name} printed {len(values)} times, expected once")
+    return values[0]
 
 
 def error_split(temps_c, nominal, sample):

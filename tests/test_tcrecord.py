@@ -12,8 +12,10 @@ KELVIN = TEMPS + 273.15
 # printed figures
 
 def test_figures_reads_every_line():
-    text = "tc_ppm = 25.634\ntrim_code = -2\n\ntrim_err_pct = -0.12\n"
-    assert tcrecord.figures(text) == {"tc_ppm": 25.634, "trim_code": -2.0, "trim_err_pct": -0.12}
+    text = "tc_ppm = 25.634\ntrim_code = -2\n\ncurv_step_pct = 0.41\ncurv_step_pct = 0.39\n"
+    found = tcrecord.figures(text)
+    assert found == {"tc_ppm": [25.634], "trim_code": [-2.0], "curv_step_pct": [0.41, 0.39]}
+    assert tcrecord.single(found, "trim_code") == -2.0
 
 
 def test_figures_refuses_garbled_or_missing_output():
@@ -23,8 +25,10 @@ def test_figures_refuses_garbled_or_missing_output():
         tcrecord.figures("tc_ppm = nan-ish\n")
     with pytest.raises(ValueError, match="not finite"):
         tcrecord.figures("tc_ppm = nan\n")
-    with pytest.raises(ValueError, match="twice"):
-        tcrecord.figures("tc_ppm = 1\ntc_ppm = 2\n")
+    with pytest.raises(ValueError, match="2 times"):
+        tcrecord.single(tcrecord.figures("tc_ppm = 1\ntc_ppm = 2\n"), "tc_ppm")
+    with pytest.raises(ValueError, match="0 times"):
+        tcrecord.single(tcrecord.figures("tc_ppm = 1\n"), "trim_code")
     with pytest.raises(ValueError, match="no figures"):
         tcrecord.figures("\n\n")
 
