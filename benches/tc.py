@@ -15,29 +15,27 @@ from scabgr.wrdata import read_wrdata  # noqa: E402
 CODES = list(range(-8, 8))
 MODES = (0, 1)
 PREFIX = {0: "", 1: "curv_"}
+BENCH = "benches/macro_static.spice"
+AT_27C = "dc temp 27 27 1"
 
 
 def trim_at_27c(vdd):
-    control = ["op"]
-    for mode in MODES:
-        control.append(deck.set_mode(mode, vdd))
-        for code in CODES:
-            control += [deck.set_code(code, vdd), "dc temp 27 27 1", "let trim_vref = v(vref)", "print trim_vref"]
-    log = deck.run(deck.build("benches/macro_static.spice", "\n".join(control), "tc trim at 27 C"), "tc_trim")
-    volts = deck.printed(log, "trim_vref")
-    if len(volts) != len(MODES) * len(CODES):
-        raise SystemExit(f"expected {len(MODES) * len(CODES)} points at 27 C, got {len(volts)}")
-    return {mode: volts[mode * len(CODES):(mode + 1) * len(CODES)] for mode in MODES}
+    """VREF at 27 C as {mode: {code: volts}}: every code of mode 1, for its steps, and the codes of mode 0 that
+    the trim search needs, since every operating point starts from scratch."""
+    requests = [(0, 0)] + [(1, code) for code in CODES]
+    start, volts = deck.trim_points(BENCH, requests, vdd, AT_27C, "tc_trim")
+    points = {0: {0: volts[0]}, 1: dict(zip(CODES, volts[1:]))}
+    return deck.search_trim(BENCH, points, vdd, AT_27C, "tc_trim", start)[0]
 
 
 def sweeps(codes, vdd, folder):
     """Temperature sweeps of each mode at its codes, as {(mode, code): (temps, volts)}."""
-    control = ["op", "set wr_singlescale", "set wr_vecnames"]
+    control = ["set wr_singlescale", "set wr_vecnames"]
     for mode in MODES:
         control.append(deck.set_mode(mode, vdd))
         for code in codes[mode]:
             control += [deck.set_code(code, vdd), "dc temp -40 125 5", f"wrdata tc_{mode}_{code + 8:02d}.txt v(vref)"]
-    deck.run(deck.build("benches/macro_static.spice", "\n".join(control), "tc sweeps"), "tc_sweeps")
+    deck.run(deck.build(BENCH, "\n".join(control), "tc sweeps"), "tc_sweeps")
     curves = {(mode, code): read_wrdata(folder / f"tc_{mode}_{code + 8:02d}.txt", ["v(vref)"])
               for mode in MODES for code in codes[mode]}
 
@@ -53,8 +51,9 @@ def sweeps(codes, vdd, folder):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    volts = trim_at_27c(vdd)
-    trimmed = {mode: best_trim(CODES, volts[mode], deck.nominal(mode)) for mode in MODES}
+    points = trim_at_27c(vdd)
+    trimmed = {mode: best_trim(sorted(points[mode]), [points[mode][code] for code in sorted(points[mode])], deck.nominal(mode))
+               for mode in MODES}
     curves = sweeps({mode: sorted({trimmed[mode][0], 0}) for mode in MODES}, vdd, folder)
 
     for mode in MODES:
@@ -64,11 +63,11 @@ def main():
         print(f"{prefix}trim_code = {code}")
         print(f"{prefix}trim_err_pct = {error:.5f}")
         print(f"{prefix}tc_code0_ppm = {box_tc_ppm(*curves[mode, 0]):.3f}")
-        print(f"{prefix}vref_code0_v = {volts[mode][CODES.index(0)]:.6f}")
+        print(f"{prefix}vref_code0_v = {points[mode][0]:.6f}")
         print(f"{prefix}vref_spread_mv = {1000 * np.ptp(curves[mode, code][1]):.3f}")
 
     # trim steps of mode 1 between neighbouring codes at 27 C, each judged
-    for step in trim_steps_pct(CODES, volts[1]):
+    for step in trim_steps_pct(CODES, [points[1][code] for code in CODES]):
         print(f"curv_step_pct = {step:.4f}")
 
 

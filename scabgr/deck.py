@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from scabgr.measure import trim_search_next
+
 ROOT = Path(__file__).resolve().parent.parent
 FAILURES = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                       r"unable to open|undefined parameter|too (few|many) parameters|could not find a valid modelname", re.I | re.M)
@@ -101,3 +103,45 @@ def set_mode(mode, vdd):
     if mode not in (0, 1):
         raise ValueError(f"mode {mode} is neither 0 nor 1")
     return f"alter vcurv dc = {vdd * mode:g}"
+
+
+# one string unit at 27 C, about 0.4 % of VREF: the trim search's first guess of a step
+TRIM_STEP_V = 0.00496
+TRIM_ROUNDS = 8
+
+
+def trim_points(bench_file, requests, vdd, analysis, name):
+    """VREF at each (mode, code) of requests, one operating point each by analysis, in one run.
+
+    Returns VREF at the run's first operating point (mode 0 and code 0, from benches/core_on.spice) and
+    the list of the requests' VREF.
+    """
+    control = ["let trim_start = v(vref)", "print trim_start"]
+    for mode, code in requests:
+        control += [set_mode(mode, vdd), set_code(code, vdd), analysis, "let trim_vref = v(vref)", "print trim_vref"]
+    log = run(build(bench_file, "\n".join(control), f"{name}: trim points"), name)
+    start = printed(log, "trim_start")
+    volts = printed(log, "trim_vref") if requests else []
+    if len(start) != 1 or len(volts) != len(requests):
+        raise SystemExit(f"{name}: expected 1 starting point and {len(requests)} trim points, got {len(start)} and {len(volts)}")
+    return start[0], volts
+
+
+def search_trim(bench_file, points, vdd, analysis, name, start=None):
+    """Adds trim points to points ({mode: {code: VREF}}) until each mode's code nearest its nominal is known.
+
+    Each round is a run of its own, and a run draws its sample from the same seed, so every run must start
+    from the same VREF (start, if an earlier run gave it).
+    """
+    for round_number in range(1, TRIM_ROUNDS + 1):
+        wanted = [(mode, code) for mode, known in points.items()
+                  for code in (trim_search_next(known, nominal(mode), TRIM_STEP_V) if known else [0])]
+        if not wanted:
+            return points, start
+        first, volts = trim_points(bench_file, wanted, vdd, analysis, f"{name}_{round_number}")
+        if start is not None and abs(first - start) > 1e-6:
+            raise SystemExit(f"{name}: run {round_number} started from {first:.6f} V against {start:.6f} V, so the sample was redrawn")
+        start = first
+        for (mode, code), value in zip(wanted, volts):
+            points[mode][code] = value
+    raise SystemExit(f"{name}: the trim search had not ended after {TRIM_ROUNDS} runs")

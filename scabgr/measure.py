@@ -212,14 +212,14 @@ def phase_margin(freq_hz, loop_gain):
     return worst
 
 
-def _trim_table(codes, volts):
+def _trim_table(codes, volts, min_points=2):
     """Codes and volts checked as a trim sweep, sorted by code."""
     try:
         code_values = np.asarray(codes)
     except (TypeError, ValueError):
         raise ValueError("codes is not numeric") from None
-    if code_values.ndim != 1 or code_values.size < 2:
-        raise ValueError("at least 2 trim codes are needed")
+    if code_values.ndim != 1 or code_values.size < min_points:
+        raise ValueError(f"at least {min_points} trim codes are needed")
     if code_values.dtype.kind not in "iu":
         raise ValueError("trim codes must be integers")
 
@@ -229,7 +229,7 @@ def _trim_table(codes, volts):
     if np.unique(code_values).size != code_values.size:
         raise ValueError("trim codes contain a duplicate")
 
-    volts = _vector("volts", volts)
+    volts = _vector("volts", volts, min_length=min_points)
     _same_length("codes", code_values, "volts", volts)
 
     order = np.argsort(code_values)
@@ -257,3 +257,35 @@ def trim_steps_pct(codes, volts):
     if np.any(volts <= 0):
         raise ValueError("volts must be positive")
     return 100 * np.diff(volts) / volts[:-1] / np.diff(codes)
+
+
+def trim_search_next(points, target, step):
+    """Codes still to simulate before the code nearest target is known, for VREF rising with the code.
+
+    points maps each code simulated so far to its VREF, and step is the expected VREF step per code, used
+    until two points give the slope. The answer is [] once two neighbouring codes straddle target, or an end
+    code lies on the near side of it. Points that do not rise with the code ask for every code still missing,
+    so that best_trim then sees the whole sweep.
+    """
+    codes, volts = _trim_table(list(points), list(points.values()), min_points=1)
+    target, step = _scalar("target", target), _scalar("step", step)
+    if target <= 0 or step <= 0:
+        raise ValueError("target and step must be positive")
+    missing = [code for code in TRIM_CODES if code not in points]
+    if np.any(np.diff(volts) <= 0):
+        return missing
+
+    # the bracket so far: the highest code at or below target and the lowest above it
+    below, above = codes[volts <= target], codes[volts > target]
+    low = int(below.max()) if below.size else TRIM_CODES.start - 1
+    high = int(above.min()) if above.size else TRIM_CODES.stop
+    if high == low + 1:
+        return []
+
+    # next guess from the point nearest target and the slope of all points
+    slope = np.polyfit(codes, volts, 1)[0] if codes.size > 1 else step
+    nearest = int(np.argmin(np.abs(volts - target)))
+    position = codes[nearest] + (target - volts[nearest]) / slope
+    guess = math.floor(position)
+    wanted = sorted({min(max(code, low + 1), high - 1) for code in (guess, guess + 1)})
+    return [code for code in wanted if code in missing]

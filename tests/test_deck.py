@@ -81,3 +81,53 @@ def test_nominal_missing_line_fails(monkeypatch, tmp_path):
     assert deck.nominal(0) == 1.2287
     with pytest.raises(SystemExit):
         deck.nominal(1)
+
+
+def fake_runs(monkeypatch, curves, starts):
+    """trim_points answered from curves ({mode: {code: volts}}), each run starting from the next of starts."""
+    runs = []
+
+    def trim_points(bench_file, requests, vdd, analysis, name):
+        runs.append(list(requests))
+        return starts[len(runs) - 1], [curves[mode][code] for mode, code in requests]
+
+    monkeypatch.setattr(deck, "trim_points", trim_points)
+    return runs
+
+
+def ramp(offset, step=0.00496):
+    return {code: offset + step * code for code in range(-8, 8)}
+
+
+def test_search_trim_brackets_each_nominal(monkeypatch):
+    # mode 0 sits 2.4 steps low at code 0, mode 1 1.3 steps high
+    curves = {0: ramp(deck.nominal(0) - 2.4 * 0.00496), 1: ramp(deck.nominal(1) + 1.3 * 0.00496)}
+    runs = fake_runs(monkeypatch, curves, [1.0] * 4)
+    points, start = deck.search_trim("bench", {0: {}, 1: {}}, 3.3, "op", "trim")
+    assert runs == [[(0, 0), (1, 0)], [(0, 2), (0, 3), (1, -2), (1, -1)]]
+    assert sorted(points[0]) == [0, 2, 3] and sorted(points[1]) == [-2, -1, 0]
+    assert start == 1.0
+
+
+def test_search_trim_keeps_known_points(monkeypatch):
+    curves = {0: ramp(deck.nominal(0) + 0.2 * 0.00496), 1: ramp(deck.nominal(1))}
+    runs = fake_runs(monkeypatch, curves, [1.0] * 4)
+    known = {0: {0: curves[0][0]}, 1: dict(curves[1])}
+    deck.search_trim("bench", known, 3.3, "op", "trim", start=1.0)
+    assert runs == [[(0, -1)]]
+
+
+def test_search_trim_sample_redrawn_fails(monkeypatch):
+    curves = {0: ramp(deck.nominal(0) - 2.4 * 0.00496)}
+    fake_runs(monkeypatch, curves, [1.0, 1.001])
+    with pytest.raises(SystemExit, match="redrawn"):
+        deck.search_trim("bench", {0: {}}, 3.3, "op", "trim")
+
+
+def test_search_trim_gives_up(monkeypatch):
+    # every run answers the same volts for any code, so the points never rise
+    flat = {0: {code: 1.0 for code in range(-8, 8)}}
+    monkeypatch.setattr(deck, "TRIM_ROUNDS", 1)
+    fake_runs(monkeypatch, flat, [1.0] * 4)
+    with pytest.raises(SystemExit, match="had not ended"):
+        deck.search_trim("bench", {0: {0: 1.0, 1: 1.0}}, 3.3, "op", "trim", start=1.0)

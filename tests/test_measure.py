@@ -13,6 +13,7 @@ from scabgr.measure import (
     settle_time,
     startup_level,
     supply_start_time,
+    trim_search_next,
     trim_steps_pct,
     vref_settle_time,
     wrap_degrees,
@@ -505,6 +506,70 @@ def test_best_trim_non_monotonic():
 def test_best_trim_bad_input(codes, volts, target, message):
     with pytest.raises(ValueError, match=message):
         best_trim(codes, volts, target)
+
+
+# the trim search over a few codes
+
+STEP = 1.236 * 0.004
+
+
+def searched(curve, target, first=0):
+    """The points that the search asks for, starting from one code, and how many it took."""
+    points = {first: curve[first]}
+    while wanted := trim_search_next(points, target, STEP):
+        points |= {code: curve[code] for code in wanted}
+    return points
+
+
+def test_trim_search_first_guess():
+    # code 0 sits 2.3 steps below target, so 2 and 3 straddle it
+    assert trim_search_next({0: 1.236 - 2.3 * STEP}, 1.236, STEP) == [2, 3]
+    assert trim_search_next({0: 1.236 + 2.3 * STEP}, 1.236, STEP) == [-3, -2]
+    # a guess past the end of the codes is held to the end code
+    assert trim_search_next({0: 1.236 - 12 * STEP}, 1.236, STEP) == [7]
+
+
+@pytest.mark.parametrize("offset", np.linspace(-0.045, 0.045, 61))
+def test_trim_search_finds_the_sweep_code(offset):
+    curve = dict(zip(TRIM_CODES, trim_ramp(offset=offset)))
+    points = searched(curve, 1.236)
+    assert len(points) <= 4
+    assert best_trim(list(points), list(points.values()), 1.236) == best_trim(TRIM_CODES, list(curve.values()), 1.236)
+
+
+def test_trim_search_done_when_straddled():
+    lower, upper = 1.236 - 0.3 * STEP, 1.236 + 0.7 * STEP
+    assert trim_search_next({2: lower, 3: upper, 0: lower - 2 * STEP}, 1.236, STEP) == []
+    assert trim_search_next({3: upper, 0: lower - 2 * STEP, 2: lower}, 1.236, STEP) == []
+    assert trim_search_next({7: 1.2, 0: 1.1}, 1.236, STEP) == []
+    assert trim_search_next({-8: 1.3, 0: 1.35}, 1.236, STEP) == []
+
+
+def test_trim_search_uses_the_measured_slope():
+    # steps of twice the expected size: from codes 0 and 2 the target lies between 1 and 2
+    points = {0: 1.236 - 3 * STEP, 2: 1.236 + STEP}
+    assert trim_search_next(points, 1.236, STEP) == [1]
+
+
+def test_trim_search_not_rising_asks_for_every_code():
+    points = {0: 1.230, 1: 1.228, 2: 1.240}
+    assert trim_search_next(points, 1.236, STEP) == [code for code in TRIM_CODES if code not in points]
+
+
+@pytest.mark.parametrize(
+    "points, target, step, message",
+    [
+        ({}, 1.236, STEP, "at least 1"),
+        ({0.0: 1.23}, 1.236, STEP, "integers"),
+        ({8: 1.23}, 1.236, STEP, "-8 to 7"),
+        ({0: math.nan}, 1.236, STEP, "non-finite"),
+        ({0: 1.23}, 1.236, 0.0, "positive"),
+        ({0: 1.23}, "x", STEP, "not a number"),
+    ],
+)
+def test_trim_search_bad_input(points, target, step, message):
+    with pytest.raises(ValueError, match=message):
+        trim_search_next(points, target, step)
 
 
 def test_trim_steps_linear_ramp():
