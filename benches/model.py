@@ -94,7 +94,7 @@ def model_run(parameters, vdd, folder, mode):
 
 def macro_run(codes, vdd, folder):
     """The whole macro's sweeps at each mode's codes, as {(mode, code): (temps, volts)}."""
-    control = ["op", "set wr_singlescale", "set wr_vecnames"]
+    control = ["set wr_singlescale", "set wr_vecnames"]
     for mode in MODES:
         control.append(deck.set_mode(mode, vdd))
         for code in codes[mode]:

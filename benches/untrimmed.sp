@@ -7,7 +7,7 @@ vnominalc nominalc 0 {vref_nominal_curv}
 rnominalc nominalc 0 1meg
 
 .control
-op
+* the operating point of benches/core_on.spice is code 0 in mode 0
 let vref_err_pct = 100*(v(vref)-v(nominal))/v(nominal)
 let vref_v = v(vref)
 print vref_err_pct vref_v
