@@ -35,15 +35,15 @@ doc/layout_%.png: build/layout/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # the whole macro at typical: controller, supply ramp, reset, trim pins
-top: netlists
+top: netlists layout
 	signoff sim signoff/scabgr.toml top --corner tt
 
 # one bench at one corner while designing: make sim BENCH=line CORNER=ss_cold
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/scabgr.toml $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) benches/crossings.py
 
 # trim search on the model over 1000 virtual parts a corner, outside CI; writes doc/trim_record.md
