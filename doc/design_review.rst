@@ -223,8 +223,9 @@ could not see and what would break once the core is drawn.
      - medium
      - The model bench also prints the model's own VREF at 27 C and code 0 against the nominal,
        and its box TC at the code it trims to. Code 0 one unit high moves the first by 4.95 mV.
-     - Rows ``model_vref_code0`` (within 2 mV) and ``model_tc`` (*project*), and the planted
-       fault ``code0_tap_one_high``.
+     - Rows ``model_vref_code0`` (within 2 mV) and ``model_tc`` (*project*). The planted fault
+       ``code0_tap_one_high`` is caught on the ``untrimmed`` bench by row ``vref_code0_nominal``
+       (*project*), whose nominal part reads 0.40 % high with it.
    * - 21
      - SCK edges slower than the cell library allows.
      - low
@@ -241,3 +242,91 @@ could not see and what would break once the core is drawn.
      - xm8 is w=200 l=4, the comments are corrected, and ``phase_margin`` wraps into
        (-180, 180] degrees.
      - Row ``buffer_pm``; ``tests/test_measure.py``, an unwrapped -409 degrees reads 131.
+
+Review of the finished specification
+------------------------------------
+
+Once every row of the specification held with the core drawn, the macro was read again as a
+whole, and the cases that no bench ran were simulated beside it: the trimmed TC over mismatch,
+the output noise, IBIAS over its compliance and a supply step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 23
+     - The trimmed TC was shown for the nominal part only, which trims to code 0. Over 30
+       samples a corner each trimmed at 27 C to its own code, mean + 3 sigma is about
+       41 ppm/C.
+     - medium
+     - ``make tc-mismatch`` runs the ``tc`` bench over 30 fixed-seed samples a corner in both
+       modes and splits each sample's error into a constant and a PTAT part, which the model's
+       trim record draws from. Three attempts to bring mode 0 to 30 ppm/C at mean + 3 sigma are
+       in ``doc/notes.md``. None reached it with the specification's 3x3 array.
+     - ``doc/tc_mismatch.md`` and ``doc/tc_mismatch.toml``; ``doc/trim_record.md``; the
+       datasheet's TC rows.
+   * - 24
+     - The VDDL level of the release was read on the shifters' outputs, while the lines are let
+       go when hold falls. The order of the RST_N shifter after the data shifters rested on
+       17 mV that nothing set.
+     - low
+     - ``level_shift_rstn`` flips about 0.1 V of VDDL after the data shifters by construction,
+       and ``vddl_threshold`` is read where hold falls.
+     - ``release_order`` bench, rows ``release_order`` at every corner and
+       ``release_order_mismatch`` over 30 samples at tt (at least 50 mV, *project*);
+       ``vddl_threshold``.
+   * - 25
+     - The production test selected the bias channel before ATEST was forced, into an open pin.
+     - low
+     - Step 5 of the procedure forces ATEST to 1 V first and releases it after the channel is
+       deselected, in the order that ``testswitch`` runs.
+     - ``testswitch`` bench, rows ``testswitch_vref`` and ``testswitch_bias``.
+   * - 26
+     - VREF's noise was not characterised.
+     - medium
+     - A ``noise`` bench runs ``.noise`` on the whole macro with the sparse solver in both
+       modes and sorts ngspice's per-device list into device groups. VREF has 905 to 917 nV/rtHz
+       at 1 kHz and 111 to 122 uV rms from 10 Hz to 100 kHz at the three corners, with Q1, the
+       Q2 units and the core's mirror and pair the largest groups.
+     - Rows ``vref_noise_rms``, ``vref_noise_1khz`` and their mode-1 rows (*project*); the
+       datasheet's noise table.
+   * - 27
+     - A leftover ``ptat_core.tcl.orig`` was committed, and the core cell is 4.3 times its
+       device footprint.
+     - low
+     - The leftover is gone. ``vref_buffer`` and ``bias_out`` are placed closely, at 1.05 and
+       1.41 times their device footprints.
+     - ``signoff/scabgr_buffer.toml`` and ``signoff/scabgr_bias.toml``; the datasheet's area
+       table.
+
+Review of the curvature mode
+----------------------------
+
+The curvature mode, the noise bench and the drawn buffer and bias outputs were read, and a clean
+clone's sign-off was timed. Of this review's findings only the sign-off time is repaired so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 33
+     - Sign-off took 48 minutes on 8 cores. The trim bench solved 34 operating points from
+       scratch for each of its 90 samples, and the code-0 and curvature faults reran the
+       ``model`` and ``tc`` benches at every corner with two cores each.
+     - medium
+     - The trim bench and the ``tc`` bench's mode 0 solve only the codes that bracket the
+       nominal, which gives the same codes and errors. The two faults are caught by rows on the
+       nominal part's code-0 VREF on the ``untrimmed`` bench. Every row, sample, corner and
+       fault is kept.
+     - The time of ``.ci/run`` on a clean clone; ``doc/notes.md`` has the times of each bench
+       before and after.

@@ -42,6 +42,8 @@ Figures that need the waveforms (settling, overshoot, phase margin) come from sc
 
 `make crossings` runs each block's shortest bench at the crossings of benches/crossings.toml, outside CI, and writes doc/crossings.md. Run it after any change to a circuit.
 
+Every operating point of the whole macro is solved from scratch by gmin stepping, about 3 s at one corner, and a DC sweep does not help, since each of its points falls back to the same stepping. The trim bench in both modes, and the tc bench in mode 0, therefore find the code by a search (trim_search_next in scabgr/measure.py) that solves code 0, predicts the code from the step, and solves the codes that straddle the nominal, each round a run of its own from the same sample. The tc bench solves all sixteen codes of mode 1, whose steps it judges. VREF rises with the code, so the search gives the code and error of a sweep of all sixteen. Rows with samples or several corners multiply a bench's time, and so does a [[fault]], which reruns its row at every corner with the cores divided among the faults. Aim a fault at the shortest bench whose row shows it.
+
 The nominal VREF in benches/nominal.spice is the tc bench's vref_code0_v at tt, and that of the curvature mode is its curv_vref_code0_v. Each changes only when the circuit moves its mode's zero-TC point, and then every error figure of that mode moves with it.
 
 ## Model
