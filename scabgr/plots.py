@@ -250,7 +250,7 @@ def draw_tc(corners):
             code, temperature, vref = tc_curve(RUNS["tc"].folder(corner), mode)
             label = f"{corner_label(corner, corners, 'temp')}, code {code}, {box_tc_ppm(temperature, vref):.1f} ppm/C"
             axis.plot(temperature, vref, color=COLOURS[corner], label=label)
-        title = ("CURV low", "CURV high, curvature corrected")[mode]
+        title = ("CURV low", "CURV high")[mode]
         axis.set(title=f"VREF, trimmed at 27 C, {title}", xlabel="Temperature (C)", ylabel="VREF (V)")
         axis.grid(alpha=0.3)
         axis.legend(fontsize="small")

@@ -2,7 +2,7 @@
 # Datasheet plots
 
 `make plots` draws these plots from `signoff sim` runs, outside CI. Every run simulates the macro's schematic
-with the drawn core (ptat_core, startup) extracted from its layout, which is what the caption "schematic, extracted core"
+with the drawn cells (ptat_core, startup, vref_buffer, bias_out) extracted from their layouts, which is what the caption "schematic, extracted core, buffer and bias outputs"
 means, at the corners of the sign-off configuration (tt 3.3 V 27 C, ss_cold 2.7 V -40 C, ff_hot 3.6 V 125 C). The plot decks in benches/plots are added
 to that configuration by build/plots/plots.toml, which the script writes. Each run is one folder under build/plots.
 
@@ -13,7 +13,7 @@ tens of millivolts of supply.
 
 | Plot | Run | What it shows |
 |---|---|---|
-| [plot_vref_temperature.png](plot_vref_temperature.png) | `signoff sim signoff/scabgr.toml tc --corner tt,ss_cold,ff_hot -j 2 --out build/plots/tc` | VREF from -40 to 125 C at the code that the trim search finds at 27 C, at each corner's process and supply. |
+| [plot_vref_temperature.png](plot_vref_temperature.png) | `signoff sim signoff/scabgr.toml tc --corner tt,ss_cold,ff_hot -j 2 --out build/plots/tc` | VREF from -40 to 125 C at the code that the trim search finds at 27 C, at each corner's process and supply, with CURV low and high. |
 | [plot_vref_supply.png](plot_vref_supply.png) | `signoff sim build/plots/plots.toml plot_supply --corner tt,ss_cold,ff_hot -j 2 --out build/plots/supply`<br>`signoff sim build/plots/plots.toml plot_line --corner tt,ss_cold,ff_hot -j 2 --out build/plots/line` | VREF on a 2 ms supply ramp from 0 to 3.6 V, which shows where the macro starts, and its change over 2.7 to 3.6 V from a DC sweep, at each corner's process and temperature. |
 | [plot_startup_10us.png](plot_startup_10us.png) | `signoff sim build/plots/plots.toml plot_startup --corner tt,ss_cold,ff_hot --at ramp=10u,1m -j 2 --out build/plots/startup` | VREF and IBIAS0 through a 10 us supply ramp. |
 | [plot_startup_1ms.png](plot_startup_1ms.png) | `signoff sim build/plots/plots.toml plot_startup --corner tt,ss_cold,ff_hot --at ramp=10u,1m -j 2 --out build/plots/startup` | VREF and IBIAS0 through a 1 ms supply ramp. |
