@@ -52,7 +52,7 @@ model/scabgr_model.va is the macro's Verilog-A model, compiled by OpenVAF into e
 
 ## Records outside CI
 
-`make tc-mismatch` runs the tc bench over 30 mismatch samples at each corner (signoff's fixed seeds), each sample trimmed at 27 C to its own code in both modes, and writes doc/tc_mismatch.md with every sample's code, trimmed error and box TC. It also splits each sample's untrimmed error into a constant and a PTAT part (scabgr/tcrecord.py) and writes the spread of the two into doc/tc_mismatch.toml. It takes about an hour on six cores; `JOBS=N` sets how many runs go at once.
+`make tc-mismatch` runs the tc bench over 30 mismatch samples at each corner (signoff's fixed seeds), each sample trimmed at 27 C to its own code in both modes, and writes doc/tc_mismatch.md with every sample's code, trimmed error and box TC. It also splits each sample's untrimmed error into a constant and a PTAT part (scabgr/tcrecord.py) and writes the spread of the two into doc/tc_mismatch.toml. It took about two hours on seven cores, beside other runs; `JOBS=N` sets how many runs go at once.
 
 `make trim-record` runs the model bench at the three corners, draws 1000 parts a corner and mode from that split (so run `make tc-mismatch` first), trims each on the model and writes doc/trim_record.md.
 
