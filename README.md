@@ -1,8 +1,8 @@
 # scabgr
 
-scabgr is a trimmed bandgap bias macro for a processor die in SKY130. It gives a buffered reference of 1.2287 V into 10 pF, four 5 uA PTAT bias currents for constant-gm biasing, a 4-bit trim in 0.4 % steps, and a serial test port on the 1.8 V logic rail. It runs from a 2.7 to 3.6 V rail over -40 to 125 C and feeds the PLL, the thermal-sense ADC and the I/O calibration blocks.
+scabgr is a trimmed bandgap bias macro for a processor die in SKY130. It gives a buffered reference of 1.2287 V into 10 pF, four 5 uA PTAT bias currents for constant-gm biasing, a 4-bit trim in 0.4 % steps, and a serial test port on the 1.8 V logic rail. A static pin, CURV, selects a curvature-corrected mode in which the reference sits at 1.2080 V and the nominal part's box TC falls from about 19 ppm/C to 2.4 to 5.3 ppm/C. It runs from a 2.7 to 3.6 V rail over -40 to 125 C and feeds the PLL, the thermal-sense ADC and the I/O calibration blocks.
 
-A self-biased delta-VBE cell makes I0 = VT ln(8)/R with no op-amp. A copy of I0 flows through a string of 109 resistor units over a diode-connected pnp (Q3), so a tap 102 units up sits at VBE + I0 Rcor, where the slopes of VBE and of the PTAT drop cancel. The trim tree picks one of sixteen taps around it, and a two-stage Miller buffer drives the tap onto VREF. R, Rcor and the trim steps are all the same res_high_po unit, so their ratio holds over process and temperature.
+A self-biased delta-VBE cell makes I0 = VT ln(8)/R with no op-amp. A copy of I0 flows through a string of 109 resistor units over a diode-connected pnp (Q3), so a tap 102 units up sits at VBE + I0 Rcor, where the slopes of VBE and of the PTAT drop cancel. The trim tree picks one of sixteen taps around it, and a two-stage Miller buffer drives the tap onto VREF. R, Rcor and the trim steps are all the same res_high_po unit, so their ratio holds over process and temperature. With CURV high, two rectified hinge currents (a PTAT copy of I0 less VBE over a resistor) enter the bottom of the string and two more pnp units join Q3, which bends the tap against the bow of VBE.
 
 ```
  VDDL  SCK SDI SLATCH RST_N                      TRIM[3:0] (VDD domain)        VDD
@@ -23,7 +23,8 @@ A self-biased delta-VBE cell makes I0 = VT ln(8)/R with no op-amp. A copy of I0 
    +---------------+      +---------------+           +---------------+
    | out_branch    |--tap-| vref_buffer   |--> VREF   | bias_out x4   |--> IBIAS[3:0]
    | Rcor string,  |      | PMOS pair,    |   10 pF   | test copy leg |--+
-   | Q3, 16:1 tree |      | Miller        |           +---------------+  |
+   | Q3, 16:1 tree,|      | Miller        |           +---------------+  |
+   | CURV hinges   |      |               |                              |
    +---------------+      +---------------+                              v
           | VBE                                            +--------------------+
           +----------------------------------------------->| test_mux (TGs, 4R) |--> ATEST
@@ -32,54 +33,93 @@ A self-biased delta-VBE cell makes I0 = VT ln(8)/R with no op-amp. A copy of I0 
 
 ## Results
 
-The figures below come from `signoff sim signoff/scabgr.toml` of every bench at its rows' own corners (`-j 5 --out build/sim/datasheet`, 2026-12-25), which runs the same decks, corners and fixed seeds as the sign-off run that `make test` starts. The PTAT cell and its start-up are the drawn core, simulated as extracted from their layouts (capacitance only), and the rest of the macro is schematic. Note that signoff labels every row of this configuration "on the schematic", although its netlists folder shows ptat_core and startup as extracted by Magic. Rows with samples come from 30 fixed-seed mismatch samples a corner, and the worst end of the 3 sigma range is given. The other rows are nominal. The model rows are figures of the Verilog-A model (model_agreement compares it with that schematic and extracted core), and the ctrl rows come from the controller's RTL in Icarus and from its routed layout. The sign-off run of .ci/run on the final version gave the same values.csv, figure for figure.
+The figures below come from run A, `signoff sim signoff/scabgr.toml` of every bench at its rows' own corners (`-j 8 --out build/sim/datasheet`, 2026-12-26), which runs the same decks, corners and fixed seeds as the sign-off run that `make test` starts. The PTAT cell, its start-up, the VREF buffer and the bias outputs are drawn and simulated as extracted from their layouts (capacitance only). The output branch, the test multiplexer, the level shifters, vddl_detect and trim_select are schematic with estimated wire loads. signoff labels every row of this configuration "on the schematic", although its netlists folder shows the four drawn cells as extracted by Magic. Rows with samples come from 30 fixed-seed mismatch samples a corner, and the worst end of the 3 sigma range is given. The other rows are nominal. The model rows are figures of the Verilog-A model, and the ctrl rows come from the controller's RTL in Icarus and from its routed layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | vref_typical, vref_corners (V, pins at -5) | 1.14 to 1.26 | 1.2038 | 1.2060 | 1.1920 | top |
-| ibias_typical (uA) | 4.5 to 5.5, tt | 5.086 | | | top |
-| ibias_ptat (%) | -20 to 20 | 1.73 | -8.21 | 13.22 | top |
+| ibias_typical (uA) | 4.5 to 5.5, tt | 5.087 | | | top |
+| ibias_ptat (%) | -20 to 20 | 1.73 | -8.11 | 13.16 | top |
 | supply_current (uA) | at most 60, tt | 38.5 | | | top |
-| vref_untrimmed, 3 sigma (%) | -2.5 to 2.5 | 1.56 | -1.79 | -1.87 | untrimmed |
-| vref_trimmed at 27 C, 3 sigma (%) | -0.6 to 0.6 | -0.40 | -0.40 | -0.40 | trim |
+| vref_untrimmed, 3 sigma (%) | -2.5 to 2.5 | 1.56 | -1.78 | -1.86 | untrimmed |
+| vref_trimmed at 27 C, 3 sigma (%) | -0.6 to 0.6 | -0.34 | -0.34 | -0.32 | trim |
 | tc_box (ppm/C) | at most 60 | 18.7 | 19.6 | 20.0 | tc |
 | tc_box_typical, stretch (ppm/C) | at most 25 | 18.7 | | | tc |
 | line (mV, 2.7 to 3.6 V) | at most 3 | 0.15 | 0.20 | 0.13 | line |
-| startup, 10 us ramp (us) | at most 50 | 20.6 | 30.7 | 18.2 | startup |
+| startup, 10 us ramp (us) | at most 50 | 21.4 | 31.9 | 18.9 | startup |
 | startup, 1 ms ramp (us) | at most 50 | 0 | 0 | 0 | startup |
-| buffer_pm (deg) | at least 55 | 74.4 | 78.2 | 69.4 | loop |
-| psrr_10k, stretch (dB) | at least 60 | 39.1 | 37.2 | 40.1 | psrr |
+| buffer_pm (deg) | at least 55 | 73.6 | 77.3 | 68.6 | loop |
+| psrr_10k, stretch (dB) | at least 60 | 37.9 | 36.1 | 38.9 | psrr |
 | core_loop_gain, margin below 0 dB (dB) | at least 3 | 5.15 | 5.20 | 5.07 | core_loop |
 | core_saturation (mV, at 2.7 V) | at least 0 | 139 | 110 | 179 | line |
-| startup_overshoot, both ramps (%) | at most 5 | 0.12 | 0.13 | 0.06 | startup |
+| startup_overshoot, both ramps (%) | at most 5 | 0.13 | 0.15 | 0.07 | startup |
 | release_overshoot (%) | at most 5 | 0 | 0 | 0 | testmode |
-| release_settle (us) | at most 50 | 18.6 | 28.2 | 16.5 | testmode |
-| dnw_above_pwell, ramps and release (mV) | at least 0 | 10.4 | 10.3 | 10.8 | startup, testmode |
-| testswitch_vref (%) | at most 1 | 0.05 | 0.02 | 0.10 | testswitch |
-| testswitch_bias (%) | at most 2 | 1.15 | 1.47 | 0.91 | testswitch |
-| trim_pins_span (codes) | 7.8 to 8.2 | 7.999 | 8.001 | 7.999 | top |
+| release_settle (us) | at most 50 | 19.6 | 29.7 | 17.3 | testmode |
+| dnw_above_pwell, ramps and release (mV) | at least 0 | 10.5 | 10.5 | 11.1 | startup, testmode |
+| testswitch_vref (%) | at most 1 | 0.05 | 0.03 | 0.09 | testswitch |
+| testswitch_bias (%) | at most 2 | 0.82 | 0.84 | 0.69 | testswitch |
+| trim_pins_span (codes) | 7.8 to 8.2 | 8.000 | 8.001 | 8.001 | top |
+| vref_code0_nominal, at 27 C (%) | -0.2 to 0.2 | -0.001 | 0.017 | -0.011 | untrimmed |
 | control_lines (wrong levels) | 0 | 0 | 0 | 0 | ctrl_path |
-| vddl_threshold (V) | 0.5 to 1.2 | 0.91 | 0.96 | 0.80 | ctrl_path |
-| model_agreement (mV, -40 to 125 C) | at most 2 | 0.088 | 0.102 | 0.072 | model |
+| vddl_threshold (V) | 0.5 to 1.2 | 1.05 | 1.15 | 0.93 | ctrl_path |
+| release_order (mV) | at least 50 | 130.7 | 91.7 | 154.5 | release_order |
+| release_order_mismatch, mean less 3 sigma (mV) | at least 50 | 103.0 | | | release_order |
+| vref_noise_rms, 10 Hz to 100 kHz (uV) | at most 135 | 115.9 | 110.5 | 121.9 | noise |
+| vref_noise_1khz (nV/rtHz) | at most 1010 | 917 | 913 | 905 | noise |
+| model_agreement (mV, -40 to 125 C) | at most 2 | 0.087 | 0.106 | 0.080 | model |
 | model_vref_code0 (mV, model at 27 C against 1.2287 V) | -2 to 2 | -0.01 | 0.21 | -0.14 | model |
 | model_tc (ppm/C, model at its trim code) | at most 60 | 19.1 | 20.1 | 20.1 | model |
 | ctrl_bench, ctrl_reset (failures, unknown outputs) | 0 | 0, 0 | | | ctrl_sim |
 | ctrl_setup_slack, ctrl_hold_slack (ns, slow and fast) | at least 0 | 38.3, 0.31 | | | ctrl_flow |
 | ctrl_route (violations) | 0 | 0 | | | ctrl_flow |
 
-The other test-port rows of `signoff/scabgr.toml` (clamps, channels, the VDDL cycle, the dropout and the reset) are met at every corner with wide margins. The drawn core alone, in `signoff/scabgr_core.toml`, gives a core current of +1.9 %, -8.0 % and +13.4 % against 5 uA scaled by absolute temperature (row core_current, -20 to 20 %), with zero DRC errors and an LVS match.
+With CURV high, the same run gives:
 
-The PSRR stretch row is missed. Its loss is the core's gate line pg, whose impedance of about 49 kohm meets the capacitance of the lines and junctions on it, and three recorded attempts in doc/notes.md did not come within 8 dB of it. `make crossings` runs each block's shortest bench at twelve crossings of the ranges outside CI (doc/crossings.md). One row misses there, ibias_ptat where low resistors meet -40 C, and it stands listed in `signoff/pending`, which CI prints.
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| curv_tc_box, nominal part (ppm/C) | at most 10 | 2.42 | 4.13 | 5.34 | tc |
+| curv_tc_box_typical, stretch (ppm/C) | at most 5 | 2.42 | | | tc |
+| curv_trim_step, each of the 15 steps (%) | 0.36 to 0.44 | 0.401 to 0.425 | 0.401 to 0.424 | 0.402 to 0.426 | tc |
+| curv_vref_untrimmed, 3 sigma (%) | -2.5 to 2.5 | 1.61 | 1.53 | 1.78 | untrimmed |
+| curv_vref_trimmed at 27 C, 3 sigma (%) | -0.6 to 0.6 | 0.34 | -0.35 | -0.34 | trim |
+| curv_vref_code0_nominal, at -40, 27 and 125 C (%) | -0.2 to 0.2 | -0.029 | -0.041 | -0.053 | untrimmed |
+| curv_line (mV, 2.7 to 3.6 V, pin at the corner's VDD) | at most 3 | 0.16 | 0.22 | 0.14 | line |
+| curv_supply_current, added (uA) | at most 5, tt | 2.42 | | | top |
+| curv_startup, 10 us ramp (us) | at most 50 | 21.4 | 31.9 | 18.9 | startup |
+| curv_buffer_pm (deg) | at least 55 | 73.6 | 77.5 | 68.7 | loop |
+| curv_vref_noise_rms (uV) | at most 134 | 118.0 | 110.5 | 126.0 | noise |
+| curv_vref_noise_1khz (nV/rtHz) | at most 1008 | 933 | 912 | 936 | noise |
 
-The Verilog-A model (model/scabgr_model.va) is fitted to the blocks at each corner by the model bench and agrees with the macro's transistors within 0.1 mV from -40 to 125 C. `make trim-record` runs the trim search on it over 1000 virtual parts a corner (doc/trim_record.md). The controller passes its own self-checking bench in Icarus (ctrl_sim) and goes through the stock OpenROAD flow on sky130hd (ctrl_flow, flow/ctrl/). The sign-off run plants four faults, which it must catch: a slip in the control wiring, one in the layout, one in the output branch that moves a figure of the model, and one in the logic. doc/datasheet.md describes the macro for an integrator, with its area and production test.
+The other test-port rows of `signoff/scabgr.toml` (clamps, channels, the VDDL cycle, the dropout and the reset) are met at every corner with wide margins. Each drawn cell is also judged alone, with DRC, LVS and extraction, in a configuration of its own (the sign-off run of .ci/run on the final version, at tt, ss_cold and ff_hot). The core in `signoff/scabgr_core.toml` gives a core current of +1.7 %, -8.2 % and +13.2 % against 5 uA scaled by absolute temperature (row core_current, -20 to 20 %). The buffer in `signoff/scabgr_buffer.toml`, biased by the core's schematic, has a phase margin of 73.5, 77.3 and 68.6 degrees into 10 pF (at least 55). The bias outputs in `signoff/scabgr_bias.toml`, fed by the core's schematic, read +1.7 %, -8.0 % and +13.1 % against 5 uA scaled by absolute temperature at mid-compliance (-20 to 20 %).
 
-## Drawn core
+The PSRR stretch row is missed. Its loss is the core's gate line pg, whose impedance of about 49 kohm meets the capacitance of the lines and junctions on it, and three recorded attempts in doc/notes.md did not come within 8 dB of it. `make crossings` runs each block's shortest bench at twelve crossings of the ranges outside CI (doc/crossings.md). Two rows miss there, ibias_ptat where low resistors meet -40 C and vddl_threshold at fs_cold, and both stand listed in `signoff/pending`, which CI prints.
 
-The PTAT cell and its start-up are drawn by the Magic scripts in layout/ (`make layout`). ptat_core is 201.8 x 229.3 um, with the 3x3 pnp array around Q1, the NMOS pair and cascodes in ABBA rows in one p-well over deep n-well, the PMOS mirror in ABBA over BAAB rows and the R units side by side between dummies. startup is one row of 168.9 x 58.6 um. The deep n-well sits on VDD through one R unit, so its net (dnw) can be checked against the p-well (e1) in the benches.
+The box TC rows above are for the nominal part. `make tc-mismatch` (run B, doc/tc_mismatch.md, 2026-12-26) trims each of 30 fixed-seed samples a corner at 27 C to its own code and sweeps it from -40 to 125 C, with the same four cells extracted. In mode 0 the mean is 26.9 to 28.2 ppm/C at the three corners and mean + 3 sigma 41.2 to 44.4 ppm/C (worst sample 37.1). With CURV high the mean falls to 15.0 to 16.3 ppm/C, but mean + 3 sigma stays at 40.0 to 41.7 ppm/C (worst sample 33.9), since a trim at 27 C turns a constant error into a slope and cannot see the spread of delta-VBE's slope. Every sample meets the specification's 60 ppm/C, and none of the three recorded attempts in doc/notes.md brought mode 0 to the project's aim of 30 ppm/C at mean + 3 sigma with the specification's 3x3 array.
+
+The noise bench (`.noise` with the sparse solver, run A) gives VREF 8.3 to 8.7 uV/rtHz at 10 Hz, 905 to 917 nV/rtHz at 1 kHz, 111 to 122 uV rms from 10 Hz to 100 kHz and 369 to 387 uV peak to peak from 0.1 to 10 Hz (6.6 sigma) in mode 0 at the three corners. Q1, the eight Q2 units, the core's PMOS mirror and its NMOS pair make about 80 % of the power, each multiplied by about Rcor/R on its way to VREF. Mode 1 adds 0 to 3.4 % of rms. The datasheet has the table by device group.
+
+The Verilog-A model (model/scabgr_model.va) is fitted to the blocks at each corner by the model bench and agrees with the macro's transistors within 0.11 mV from -40 to 125 C in both modes. `make trim-record` runs the trim search on it over 1000 virtual parts a corner and mode (doc/trim_record.md). The controller passes its own self-checking bench in Icarus (ctrl_sim) and goes through the stock OpenROAD flow on sky130hd (ctrl_flow, flow/ctrl/). The sign-off run plants five faults, which it must catch: a slip in the control wiring, one in the layout of the core, one in the output branch that moves the nominal part's code-0 VREF, one in the wiring of the curvature mode, and one in the logic. doc/datasheet.md describes the macro for an integrator, with its area, noise and production test.
+
+## Drawn cells
+
+Four cells are drawn by the Magic scripts in layout/ (`make layout`), and every bench simulates them extracted. Their areas are the bounding boxes that signoff reports, against the device footprint that `python3 -m scabgr.area` adds up.
+
+| Cell | Size (um) | Area (um2) | Area against device footprint | Configuration |
+|---|---|---|---|---|
+| ptat_core | 201.8 x 229.3 | 46,280 | 4.32 | scabgr_core |
+| startup | 168.9 x 58.6 | 9,894 | 4.20 | scabgr_core |
+| vref_buffer | 106.9 x 130.2 | 13,925 | 1.05 | scabgr_buffer |
+| bias_out | 123.8 x 134.4 | 16,643 | 1.41 | scabgr_bias |
+
+ptat_core holds the 3x3 pnp array around Q1, the NMOS pair and cascodes in ABBA rows in one p-well over deep n-well, the PMOS mirror in ABBA over BAAB rows and the R units side by side between dummies. The deep n-well sits on VDD through one R unit, so its net (dnw) can be checked against the p-well (e1) in the benches. vref_buffer has its input pair in ABBA order with end dummies in its own n-well, the NMOS load in ABBA order, and Cc as a MIM over the output stage. bias_out has the five copies in four point-symmetric rows of 25 um fingers with end dummies, over a row of their cascodes.
 
 ![ptat_core](doc/layout_ptat_core.png)
 
 ![startup](doc/layout_startup.png)
+
+![vref_buffer](doc/layout_vref_buffer.png)
+
+![bias_out](doc/layout_bias_out.png)
 
 ## Running it
 
@@ -92,7 +132,7 @@ make top     # the whole macro at typical, with its controller in d_cosim
 make test    # installs the Python packages, runs pytest, then signoff run on every configuration in signoff/
 ```
 
-While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`. Longer records stay outside CI: `make crossings`, `make trim-record` and `make plots`. `make ctrl-sim` and `make ctrl-flow` run the controller's bench and flow without signoff.
+Either command builds what it reads first, the generated netlists and the GDS of the drawn cells, so both work first on a fresh clone. While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`. Longer records stay outside CI: `make tc-mismatch` (the trimmed TC over 30 samples a corner, about two hours on seven cores), `make trim-record`, `make crossings` and `make plots`. `make ctrl-sim` and `make ctrl-flow` run the controller's bench and flow without signoff.
 
 ## Layout of the repository
 
@@ -102,12 +142,12 @@ While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`
 | rtl/ | scabgr_ctrl.sv, the serial test controller |
 | model/ | scabgr_model.va, the Verilog-A model |
 | flow/ | flow/ctrl: config.mk, SDC and timing script of the controller in the stock OpenROAD flow |
-| layout/ | Magic scripts of the drawn core (ptat_core.tcl, startup.tcl), their shared drawing helpers (draw.tcl), and png.py, which draws their pictures |
-| benches/ | ngspice decks, the command benches (trim.py, tc.py, model.py with its block decks in benches/model), the trim record, the controller's bench (ctrl_sim) and flow runner (ctrl_flow.sh), the stimulus generators with their generated .inc files, and the crossings (crossings.toml, crossings.py) |
+| layout/ | Magic scripts of the drawn cells (ptat_core.tcl, startup.tcl, vref_buffer.tcl, bias_out.tcl), their shared drawing helpers (draw.tcl), and png.py, which draws their pictures |
+| benches/ | ngspice decks, the command benches (trim.py, tc.py, noise.py, model.py with its block decks in benches/model), the records outside CI (tc_mismatch.py, trim_record.py), the controller's bench (ctrl_sim) and flow runner (ctrl_flow.sh), the stimulus generators with their generated .inc files, and the crossings (crossings.toml, crossings.py) |
 | scabgr/ | measurements (box TC, settling, overshoot, phase margin, trim search), the figures of the benches' waveforms (post.py), the model's fits (modelfit.py), the flow's figures (ctrl_flow.py), the area estimate (area.py), the wrdata reader and the deck builder of the command benches |
 | tests/ | pytest tests of the measurements and of the crossings script; tests/cases holds their inputs, tests/faults the planted faults |
-| signoff/ | scabgr.toml and scabgr_core.toml (the drawn core), the locked limits they include, and the pending list |
-| doc/ | datasheet.md with its plots, design_review.rst, notes.md, crossings.md, trim_record.md and the pictures of the drawn cells |
+| signoff/ | scabgr.toml (the whole macro), scabgr_core.toml, scabgr_buffer.toml and scabgr_bias.toml (the drawn cells alone), the locked limits of these and of the blocks still to be drawn, and the pending list |
+| doc/ | datasheet.md with its plots, design_review.rst, notes.md, the records crossings.md, tc_mismatch.md and trim_record.md, and the pictures of the drawn cells |
 
 ## Pins
 
@@ -115,15 +155,16 @@ While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`
 |---|---|---|---|
 | VDD, VSS | supply | 2.7 to 3.6 V | Analog rail |
 | VDDL | supply | 1.62 to 1.98 V, may be 0 | Logic rail of the controller and the shifter inputs |
-| VREF | output | VDD | Buffered reference, 1.2287 V at code 0 |
+| VREF | output | VDD | Buffered reference, 1.2287 V at code 0, 1.2080 V with CURV high |
 | IBIAS[3:0] | output | VDD | 5 uA at 27 C, PTAT, sourced; compliance 0.3 V to VDD - 0.7 V |
 | ATEST | analog | VDD | Test channel, released in normal mode |
 | TRIM[3:0] | input | VDD | Trim code, two's complement, 0000 is the untrimmed centre; static |
+| CURV | input | VDD | High for the curvature-corrected mode; static, tied to VDD or VSS |
 | SCK, SDI, SLATCH | input | VDDL | Serial port, SDI shifted in MSB first on the rising edge of SCK |
 | RST_N | input | VDDL | Reset, low while VDDL rises and for at least 1 us after |
 | SDO | output | VDDL | MSB of the shift register |
 
-The TRIM pins are in the VDD domain, so the trim holds while VDDL is down. The test word, shifted in MSB first and latched by a rising SCK edge with SLATCH high, is:
+The TRIM pins and CURV are in the VDD domain, so the trim and the mode hold while VDDL is down. The test word, shifted in MSB first and latched by a rising SCK edge with SLATCH high, is:
 
 | Bits | Field | Meaning |
 |---|---|---|

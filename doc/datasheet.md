@@ -1,8 +1,10 @@
 # scabgr datasheet
 
-scabgr is a trimmed bandgap bias macro for SKY130. From a 2.7 to 3.6 V rail it gives a buffered reference of 1.2287 V at code 0 into 10 pF, four sourced 5 uA PTAT bias currents for constant-gm stages, and a 4-bit trim in 0.40 % steps. A serial test port on the 1.8 V logic rail selects a test channel onto ATEST, overrides the trim and can hold the core at zero current. It works from -40 to 125 C.
+scabgr is a trimmed bandgap bias macro for SKY130. From a 2.7 to 3.6 V rail it gives a buffered reference of 1.2287 V at code 0 into 10 pF, four sourced 5 uA PTAT bias currents for constant-gm stages, and a 4-bit trim in 0.40 % steps. A static pin, CURV, selects a curvature-corrected mode in which VREF sits at 1.2080 V at code 0 and bows by a few ppm/C instead of about 19. A serial test port on the 1.8 V logic rail selects a test channel onto ATEST, overrides the trim and can hold the core at zero current. It works from -40 to 125 C.
 
 A self-biased delta-VBE cell with a 1:8 pnp array makes I0 = VT ln(8)/R, 5 uA at 27 C. A copy of I0 runs through a string of res_high_po units over a diode-connected pnp (Q3). At the tap 102 units up, the falling VBE and the rising drop across the string cancel, and a 16:1 tree of transmission gates picks one of sixteen taps around it. A two-stage Miller buffer drives the tap onto VREF. Four more copies of I0 leave the macro on IBIAS[3:0], and a fifth, the test copy, flows into an on-chip 4R or onto ATEST. A state-sensing start-up lifts the core out of its zero-current state and then turns itself off.
+
+With CURV high, two hinge currents, each a PTAT copy of I0 less VBE over a resistor and rectified, enter the bottom of the string, and two more pnp units join Q3. The hinges bend the tap against the bow of VBE near 0 C and 60 C. The mode uses the same res_high_po unit and pnp as the rest of the branch, so its correction follows their ratios over process.
 
 ```
  VDDL  SCK SDI SLATCH RST_N                      TRIM[3:0] (VDD domain)        VDD
@@ -40,11 +42,12 @@ A self-biased delta-VBE cell with a 1:8 pnp array makes I0 = VT ln(8)/R, 5 uA at
 | IBIAS[3:0] | output | VDD | 5 uA at 27 C, PTAT, sourced into the load; compliance 0.3 V to VDD - 0.7 V |
 | ATEST | analog | VDD | Test channel, released while sel = 00 |
 | TRIM[3:0] | input | VDD | Trim code, two's complement, 0000 is the untrimmed centre; static |
+| CURV | input | VDD | High for the curvature-corrected mode; static |
 | SCK, SDI, SLATCH | input | VDDL | Serial port |
 | RST_N | input | VDDL | Asynchronous reset, low while VDDL rises and for at least 1 us after |
 | SDO | output | VDDL | MSB of the shift register, for a chain check |
 
-The TRIM pins are in the VDD domain, so the trim holds while VDDL is down. They are meant to be strapped or fused on the die once the production trim has found the code.
+The TRIM pins and CURV are in the VDD domain, so the trim and the mode hold while VDDL is down. The TRIM pins are meant to be strapped or fused on the die once the production trim has found the code. CURV must be tied to VDD or VSS. It has no pull-down, and a level short of the rails splits the mode's current between its two paths, which moves VREF by several millivolts.
 
 ## Serial port and register map
 
@@ -75,37 +78,85 @@ The pins are meant to be driven by the die's own logic. SCK runs at up to 10 MHz
 
 ## Characteristics
 
-The three corners are tt (typical, 3.3 V, 27 C), ss_cold (slow, 2.7 V, -40 C, high resistors and capacitors) and ff_hot (fast, 3.6 V, 125 C, low resistors and capacitors). Rows marked with mismatch take the worst end of the 3 sigma range of 30 fixed-seed samples a corner. All circuit figures come from ngspice with the drawn core (ptat_core and startup) extracted from its layout, capacitance only, and the rest of the macro as schematic with estimated wire loads. Every figure in the tables comes from one run, named A in the last column:
+The three corners are tt (typical, 3.3 V, 27 C), ss_cold (slow, 2.7 V, -40 C, high resistors and capacitors) and ff_hot (fast, 3.6 V, 125 C, low resistors and capacitors). Rows marked with mismatch take the worst end of the 3 sigma range of 30 fixed-seed samples a corner. All circuit figures come from ngspice with the four drawn cells (ptat_core, startup, vref_buffer and bias_out) extracted from their layouts, capacitance only, and the rest of the macro as schematic with estimated wire loads. Each figure names its run in the last column:
 
-- A: `signoff sim signoff/scabgr.toml` of every bench at its rows' own corners (`-j 5 --out build/sim/datasheet`, 2026-12-25), the same decks, corners and seeds as the sign-off run of .ci/run. Its model bench fits and checks the Verilog-A model, and its ctrl_flow bench routes and times the controller.
+- A: `signoff sim signoff/scabgr.toml` of every bench at its rows' own corners (`-j 8 --out build/sim/datasheet`, 2026-12-26), the same decks, corners and seeds as the sign-off run of .ci/run. Its model bench fits and checks the Verilog-A model, and its ctrl_flow bench routes and times the controller.
+- B: `make tc-mismatch`, the tc bench over 30 fixed-seed samples a corner, each trimmed at 27 C to its own code, outside CI (doc/tc_mismatch.md, 2026-12-26).
 
-Note that the kit's pnp has no process corner. Its parameters sit in the device's own subcircuit and no corner moves them, so VBE moves here only with temperature, with I0 and with mismatch. Untrimmed figures therefore leave out the spread of the pnp's saturation current from wafer to wafer, which only silicon can give.
+The kit's pnp has no corner section of its own, but its card reads two of the corners' switches, so VBE of a unit moves by a few millivolts between corners, mostly with the resistor corner (doc/notes.md). The untrimmed figures hold no wafer-to-wafer spread of the pnp's saturation current beyond that, which only silicon can give.
 
 ### Reference
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| VREF | code 0, 27 C | 1.2285 | 1.2287 | 1.2289 | V | model | A |
-| VREF error before trim | code 0, corners and mismatch | -1.87 | | 1.56 | % | extracted core | A |
-| VREF error after trim | best code at 27 C, corners and mismatch | -0.40 | | 0.38 | % | extracted core | A |
+| VREF | code 0, 27 C, corners | 1.2285 | 1.2287 | 1.2289 | V | extracted cells | A |
+| VREF error before trim | code 0, corners and mismatch | -1.86 | | 1.56 | % | extracted cells | A |
+| VREF error after trim | best code at 27 C, corners and mismatch | -0.34 | | 0.31 | % | extracted cells | A |
 | Trim step | one code | | 0.40 | | % | model | A |
-| Box TC after trim | -40 to 125 C | 18.7 | 18.7 | 20.0 | ppm/C | extracted core | A |
-| Line regulation | 2.7 to 3.6 V | 0.13 | 0.15 | 0.20 | mV | extracted core | A |
-| PSRR | 10 kHz | 37.2 | 39.1 | 40.1 | dB | extracted core | A |
-| Buffer phase margin | 10 pF | 69.4 | 74.4 | 78.2 | deg | extracted core | A |
-| Settling after VDD reaches 2.7 V | 10 us ramp, within 1 % | 18.2 | 20.6 | 30.6 | us | extracted core | A |
-| Settling after VDD reaches 2.7 V | 1 ms ramp, within 1 % | 0 | 0 | 0 | us | extracted core | A |
-| Overshoot on a supply ramp | 10 us and 1 ms | 0.06 | 0.12 | 0.13 | % | extracted core | A |
-| Supply current | without IBIAS, 3.3 V, 27 C | | 38.5 | | uA | extracted core | A |
+| Box TC after trim, nominal part | -40 to 125 C | 18.7 | 18.7 | 20.0 | ppm/C | extracted cells | A |
+| Box TC after trim, over mismatch | -40 to 125 C, mean and mean + 3 sigma | | 26.9 | 44.4 | ppm/C | extracted cells | B |
+| Line regulation | 2.7 to 3.6 V | 0.13 | 0.15 | 0.20 | mV | extracted cells | A |
+| PSRR | 10 kHz | 36.1 | 37.9 | 38.9 | dB | extracted cells | A |
+| Buffer phase margin | 10 pF | 68.6 | 73.6 | 77.3 | deg | extracted cells | A |
+| Settling after VDD reaches 2.7 V | 10 us ramp, within 1 % | 18.9 | 21.4 | 31.9 | us | extracted cells | A |
+| Settling after VDD reaches 2.7 V | 1 ms ramp, within 1 % | 0 | 0 | 0 | us | extracted cells | A |
+| Overshoot on a supply ramp | 10 us and 1 ms | 0 | 0.13 | 0.15 | % | extracted cells | A |
+| Supply current | without IBIAS, 3.3 V, 27 C | | 38.5 | | uA | extracted cells | A |
 
-A settling time of 0 means that VREF was within 1 % of its final value before the supply reached 2.7 V.
+A settling time of 0 means that VREF was within 1 % of its final value before the supply reached 2.7 V. The typical TC over mismatch is the mean of the samples at tt.
+
+### Reference with CURV high
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| VREF | code 0, 27 C, corners | 1.2080 | 1.2080 | 1.2081 | V | extracted cells | A |
+| VREF at code 0 against 1.2080 V | -40, 27 and 125 C, corners, nominal part | -0.053 | | 0.023 | % | extracted cells | A |
+| VREF error before trim | code 0, corners and mismatch | -1.65 | | 1.78 | % | extracted cells | A |
+| VREF error after trim | best code at 27 C, corners and mismatch | -0.35 | | 0.34 | % | extracted cells | A |
+| Trim step | each of the 15 steps, 27 C | 0.401 | | 0.426 | % | extracted cells | A |
+| Box TC after trim, nominal part | -40 to 125 C | 2.4 | 2.4 | 5.3 | ppm/C | extracted cells | A |
+| Box TC after trim, over mismatch | -40 to 125 C, mean and mean + 3 sigma | | 15.0 | 41.7 | ppm/C | extracted cells | B |
+| Line regulation | 2.7 to 3.6 V, CURV at the corner's VDD | 0.14 | 0.16 | 0.22 | mV | extracted cells | A |
+| Buffer phase margin | 10 pF | 68.7 | 73.6 | 77.5 | deg | extracted cells | A |
+| Settling after VDD reaches 2.7 V | 10 us ramp, within 1 % | 18.9 | 21.4 | 31.9 | us | extracted cells | A |
+| Supply current added | 3.3 V, 27 C | | 2.4 | | uA | extracted cells | A |
+
+Over 30 fixed-seed samples a corner, each trimmed at 27 C to its own code (run B, doc/tc_mismatch.md), the box TC in mode 0 averages 26.9 to 28.2 ppm/C at the three corners with a sigma of 4.8 to 5.4, so mean + 3 sigma is 41.2 to 44.4 ppm/C and the worst sample reaches 37.1. With CURV high the mean falls to 15.0 to 16.3 ppm/C, but the sigma grows to 8.1 to 8.9, so mean + 3 sigma is 40.0 to 41.7 ppm/C and the worst sample reaches 33.9. Every sample is inside the specification's 60 ppm/C. Two errors of a real part survive a trim at one temperature. A constant error at 27 C is cancelled by a PTAT step, and each code adds a slope of about 13.5 ppm/C (2.7 mV from -40 to 125 C). The spread of delta-VBE's slope, from the pnp units' own temperature exponents, cannot be seen at 27 C at all. The curvature mode flattens the nominal part's bow, which is smaller than either, so on real parts it gains little at mean + 3 sigma. doc/notes.md splits this error into the parts of VREF that cause it.
+
+### Noise
+
+VREF's output noise at code 0, from `.noise` against the supply source with the sparse solver (run A, extracted cells):
+
+| Corner | Mode | 10 Hz (nV/rtHz) | 1 kHz (nV/rtHz) | 100 kHz (nV/rtHz) | 10 Hz to 100 kHz (uV rms) | 0.1 to 10 Hz (uV p-p, 6.6 sigma) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 8,592 | 917 | 222 | 115.9 | 383 |
+| ss_cold | 0 | 8,663 | 913 | 200 | 110.5 | 387 |
+| ff_hot | 0 | 8,293 | 905 | 249 | 121.9 | 369 |
+| tt | 1 | 8,749 | 933 | 227 | 118.0 | 390 |
+| ss_cold | 1 | 8,651 | 912 | 201 | 110.5 | 386 |
+| ff_hot | 1 | 8,580 | 936 | 257 | 126.0 | 382 |
+
+Each device group's share of the power from 10 Hz to 100 kHz, in mode 0 (run A). The groups below 1 % at every corner (Q3, the cascodes and their bias, Rb, the trim tree, the start-up, the curvature devices, the bias outputs and the logic) add up to less than 0.6 %:
+
+| Group | tt (%) | ss_cold (%) | ff_hot (%) |
+|---|---|---|---|
+| Q1 | 32.4 | 35.4 | 28.1 |
+| Q2, the eight units | 19.0 | 21.5 | 15.9 |
+| PMOS mirror of the core | 18.8 | 16.5 | 21.7 |
+| NMOS pair of the core | 13.2 | 11.1 | 16.1 |
+| R units of the core | 10.0 | 9.2 | 11.0 |
+| Output branch's copy of I0 | 3.7 | 3.3 | 4.1 |
+| Buffer | 1.3 | 1.3 | 1.4 |
+| String | 1.2 | 1.2 | 1.3 |
+
+Every source in the core reaches VREF multiplied by about Rcor/R, the ratio of the string's drop to the core's, so the core sets the noise and the buffer adds little. The 1/f noise of Q1, a single unit, is the largest share, and the low-frequency noise follows from it. In mode 1 the curvature devices add 0.10 to 0.14 % of the power and the shares of the other groups are within 0.4 points of mode 0's.
 
 ### Bias outputs
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| IBIAS | tt, 27 C | | 5.09 | | uA | extracted core | A |
-| IBIAS against 5 uA x T / 300.15 K | corners | -8.2 | 1.7 | 13.2 | % | extracted core | A |
+| IBIAS | tt, 27 C | | 5.09 | | uA | extracted cells | A |
+| IBIAS against 5 uA x T / 300.15 K | corners | -8.1 | 1.7 | 13.2 | % | extracted cells | A |
 | I0 of a mirror copy at 27 C | corners | 4.48 | 5.09 | 5.94 | uA | model | A |
 
 I0 follows VT ln(8)/R, so it carries the res_high_po spread and its temperature coefficient of about +514 ppm/K on top of the PTAT law. Where low resistors meet -40 C the error reaches 22 % (doc/crossings.md), outside the ±20 % of the specification. Those crossings are listed as misses in signoff/pending.
@@ -114,15 +165,16 @@ I0 follows VT ln(8)/R, so it carries the res_high_po spread and its temperature 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| ATEST on VBE against the emitter of Q3 | sel = 01 | 0.019 | 0.022 | 0.037 | mV | extracted core | A |
-| VBE on ATEST | sel = 01, at the corner's temperature | 549.0 | 722.3 | 833.3 | mV | extracted core | A |
-| ATEST on PTAT against 4 I0 R | sel = 10 | -0.14 | -0.03 | 0.06 | % | extracted core | A |
-| ATEST on the bias copy against IBIAS | sel = 11, ATEST at 1 V | -0.008 | -0.001 | 0 | % | extracted core | A |
-| VREF with su_off set | | 0.000006 | 0.00005 | 0.0001 | mV | extracted core | A |
-| ATEST current with su_off set | sel = 11, ATEST at 1 V | 0.03 | 0.04 | 0.59 | nA | extracted core | A |
-| Settling after su_off is released | within 1 % | 16.5 | 18.6 | 28.2 | us | extracted core | A |
-| Overshoot after su_off is released | | 0 | 0 | 0 | % | extracted core | A |
-| VDDL level that releases the control lines | rising | 0.80 | 0.91 | 0.96 | V | extracted core | A |
+| ATEST on VBE against the emitter of Q3 | sel = 01 | 0.018 | 0.022 | 0.037 | mV | extracted cells | A |
+| VBE on ATEST | sel = 01, at the corner's temperature | 549.0 | 722.3 | 833.3 | mV | extracted cells | A |
+| ATEST on PTAT against 4 I0 R | sel = 10 | -0.035 | -0.030 | -0.001 | % | extracted cells | A |
+| ATEST on the bias copy against IBIAS | sel = 11, ATEST at 1 V | -0.008 | -0.001 | 0 | % | extracted cells | A |
+| VREF with su_off set | | 0.00001 | 0.00008 | 0.0002 | mV | extracted cells | A |
+| ATEST current with su_off set | sel = 11, ATEST at 1 V | 0.05 | 0.06 | 0.56 | nA | extracted cells | A |
+| Settling after su_off is released | within 1 % | 17.3 | 19.6 | 29.7 | us | extracted cells | A |
+| Overshoot after su_off is released | | 0 | 0 | 0 | % | extracted cells | A |
+| VDDL level that releases the control lines | rising, where hold falls | 0.93 | 1.05 | 1.15 | V | extracted cells | A |
+| VDDL from the last data shifter's flip to the release | rising, 10 us ramp | 91.7 | 130.7 | 154.5 | mV | extracted cells | A |
 
 Over the crossings of the ranges in doc/crossings.md, the release overshoot is at most 0.36 % and the release settles within 31 us.
 
@@ -130,34 +182,35 @@ Over the crossings of the ranges in doc/crossings.md, the release overshoot is a
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Model VREF against the transistors | -40 to 125 C, code 0 and the trimmed code | 0.072 | 0.088 | 0.102 | mV | model and extracted core | A |
+| Model VREF against the transistors | -40 to 125 C, code 0 and the trimmed code, both modes | 0.071 | 0.087 | 0.106 | mV | model and extracted cells | A |
 | Model VREF at code 0 and 27 C against 1.2287 V | corners | -0.14 | -0.01 | 0.21 | mV | model | A |
 | Model box TC at its own trim code | corners | 19.1 | 19.1 | 20.1 | ppm/C | model | A |
+| Model box TC at its own trim code, CURV high | corners | 2.6 | 2.6 | 5.7 | ppm/C | model | A |
 | Controller setup slack | SCK at 10 MHz, slow and fast, 5 % derate | 38.3 | | | ns | routed controller | A |
 | Controller hold slack | slow and fast, 5 % derate | 0.31 | | | ns | routed controller | A |
 | Routing and KLayout DRC violations | | | 0 | | | routed controller | A |
 
 ## Area
 
-| Part | Area (um2) | How it was found |
-|---|---|---|
-| ptat_core | 46,280 | drawn, 201.8 x 229.3 um (`make layout`, as signoff/scabgr_core.toml measures it) |
-| startup | 9,894 | drawn, 168.9 x 58.6 um |
-| vref_buffer | 56,218 | estimate |
-| bias_out | 47,907 | estimate |
-| out_branch | 28,129 | estimate |
-| test_mux | 9,574 | estimate |
-| level_shift, nine | 7,424 | estimate |
-| vddl_detect | 1,623 | estimate |
-| trim_select | 1,227 | estimate |
-| scabgr_ctrl | 2,753 | routed die of 50.6 x 54.4 um, 812 um2 of cells (ctrl_flow in run A) |
-| Total | 211,028 | about 0.21 mm2, before the top-level wiring |
+| Part | Area (um2) | Area against device footprint | How it was found |
+|---|---|---|---|
+| ptat_core | 46,280 | 4.32 | drawn, 201.8 x 229.3 um (`make layout`, as signoff/scabgr_core.toml measures it) |
+| startup | 9,894 | 4.20 | drawn, 168.9 x 58.6 um |
+| vref_buffer | 13,925 | 1.05 | drawn, 106.9 x 130.2 um (signoff/scabgr_buffer.toml) |
+| bias_out | 16,643 | 1.41 | drawn, 123.8 x 134.4 um (signoff/scabgr_bias.toml) |
+| out_branch | 20,302 | 2.27 | estimate |
+| test_mux | 5,066 | 2.27 | estimate |
+| level_shift, nine | 3,962 | 2.27 | estimate |
+| vddl_detect | 859 | 2.27 | estimate |
+| trim_select | 649 | 2.27 | estimate |
+| scabgr_ctrl | 2,753 | | routed die of 50.6 x 54.4 um, 812 um2 of cells (ctrl_flow in run A) |
+| Total | 120,333 | | about 0.12 mm2, before the top-level wiring |
 
-The schematic blocks are not drawn yet. Their areas are estimates from `python3 -m scabgr.area`, which adds up each device's footprint (the gate with a 0.6 um contacted strip on each side of every finger, each resistor with its heads, each MIM with its margin and the kit's 6.7 um pnp cell) and scales the sum by 4.29. That factor is the drawn core's own ratio of cell area to device footprint, so the estimate assumes that the other blocks are drawn as loosely as the core. The buffer's 5 pF Miller capacitor and its wide input pair make it the largest block.
+The four drawn cells are placed as their matching needs. The core keeps its 3x3 pnp array, its p-well over deep n-well and its resistor units far apart and so takes 4.3 times its device footprint. The buffer and the bias outputs are placed closely, with their MIMs over the devices. The blocks that are not drawn yet are estimates from `python3 -m scabgr.area`, which adds up each device's footprint (the gate with a 0.6 um contacted strip on each side of every finger, each resistor with its heads, each MIM with its margin and the kit's 6.7 um pnp cell) and scales the sum by 2.27, the ratio of all four drawn cells together.
 
 ## Production test
 
-The procedure runs at 27 C with VDD at 3.3 V and VDDL at 1.8 V, VREF loaded by the tester's 10 pF, ATEST on a tester channel that can read a voltage at high impedance or force 1 V and read the current, and the TRIM pins at 0000. Every serial word below is shifted MSB first and latched with the ninth clock, and every reading is taken at least 100 us after the latch.
+The procedure below is for a part that runs with CURV low, which is held low through the whole test. Its windows and target do not fit a part that runs with CURV high. The procedure runs at 27 C with VDD at 3.3 V and VDDL at 1.8 V, VREF loaded by the tester's 10 pF, ATEST on a tester channel that can read a voltage at high impedance or force 1 V and read the current, and the TRIM pins at 0000. Every serial word below is shifted MSB first and latched with the ninth clock, and every reading is taken at least 100 us after the latch.
 
 1. Power up. Bring up VDD, then VDDL, with RST_N low, and release RST_N at least 1 us after VDDL is up. The controller is in normal mode (test register 00h).
 2. Untrimmed reference. Read VREF. It must lie within ±2.5 % of 1.2287 V (1.198 to 1.259 V). A part outside is rejected, since the trim cannot reach it.
@@ -170,11 +223,11 @@ The procedure runs at 27 C with VDD at 3.3 V and VDDL at 1.8 V, VREF loaded by t
 9. Release. Shift 00h and time VREF from the latching edge. It must be within 1 % of its final value after at most 50 us and must not overshoot its final value by more than 5 %. ATEST can be released once 00h is latched.
 10. Reset. Shift 1Ch (an override of +3), then pull RST_N low for 1 us and release it. VREF must return to the value of step 7 within 0.2 %, since the reset clears the override.
 
-In step 6, code -8 is 44h, -1 is 7Ch, 0 is 04h and +7 is 3Ch. The model's trim record (doc/trim_record.md, `make trim-record`) runs this search on 1000 virtual parts a corner. It gives codes from -5 to +5 and at most 0.21 % of error after trim. Two of its 3000 parts, drawn as constant offsets that need codes of -5 and +5, end at 70 and 71 ppm/C, because a code adds a PTAT slope along with its step.
+In step 6, code -8 is 44h, -1 is 7Ch, 0 is 04h and +7 is 3Ch. The model's trim record (doc/trim_record.md, `make trim-record`) runs this search on 1000 virtual parts a corner and mode, whose constant and PTAT errors are drawn from the split of run B. It gives codes from -5 to +5 and at most 0.21 % of error after trim. Its box TC has a mean + 3 sigma of 46.8 to 47.9 ppm/C in mode 0 and 43.3 to 45.8 ppm/C in mode 1, and 8 of its 6000 parts, at codes of +2 to +5 and -3, end between 60.3 and 75.7 ppm/C, because a code adds a PTAT slope along with its step. The model holds no spread of delta-VBE's slope, so these figures differ from run B's.
 
 ## Curves
 
-The plots below are drawn by scabgr/plots.py (`make plots`) from `signoff sim` runs at tt, ss_cold and ff_hot, with the drawn core extracted and the rest of the macro as schematic. doc/plots.md names the run behind each.
+The plots below are drawn by scabgr/plots.py (`make plots`) from `signoff sim` runs at tt, ss_cold and ff_hot, with the drawn cells extracted and the rest of the macro as schematic. doc/plots.md names the run behind each.
 
 VREF against temperature at the code that the trim search finds at 27 C:
 
@@ -200,12 +253,16 @@ VREF error at tt over the 30 mismatch samples, before and after trim:
 
 ![VREF error over mismatch](plot_vref_mismatch.png)
 
-The drawn core, ptat_core and startup:
+The drawn cells, ptat_core, startup, vref_buffer and bias_out:
 
 ![ptat_core](layout_ptat_core.png)
 
 ![startup](layout_startup.png)
 
+![vref_buffer](layout_vref_buffer.png)
+
+![bias_out](layout_bias_out.png)
+
 ## Model
 
-model/scabgr_model.va is a Verilog-A model of the macro at its pins (VDD, VSS, VREF, IBIAS[3:0] and TRIM[3:0]), compiled with OpenVAF. Its VREF is VBE of Q3 in the usual form, VG0 - (VG0 - VBE0) T/T0 - (eta - 1) VT ln(T/T0), plus the string's drop at code 0 as a cubic in temperature, scaled by (102 + code)/102, plus the buffer's offset as a quadratic in temperature and a line term. Each IBIAS is I0(T), a cubic fitted to a bench copy of the mirror, times its ratio of 1. The model bench fits these terms from the blocks at each corner, so the model is only valid at the corner it was fitted to. It has no start-up, no test port, no noise and no mismatch, and its trim pins read against half the supply through smooth steps.
+model/scabgr_model.va is a Verilog-A model of the macro at its pins (VDD, VSS, VREF, IBIAS[3:0], TRIM[3:0] and CURV), compiled with OpenVAF. Its VREF is VBE of Q3 in the usual form, VG0 - (VG0 - VBE0) T/T0 - (eta - 1) VT ln(T/T0), plus the string's drop at code 0 as a cubic in temperature, scaled by (102 + code)/102, plus the buffer's offset as a quadratic in temperature and a line term. With CURV high it adds the curvature mode's difference from mode 0 at code 0, fitted as a line in temperature and two smooth hinges whose knees the fit places near 0 C and 58 C. Each IBIAS is I0(T), a cubic fitted to a bench copy of the mirror, times its ratio of 1. The model bench fits these terms from the blocks at each corner, so the model is only valid at the corner it was fitted to. It has no start-up, no test port, no noise and no mismatch, and its trim pins and CURV read against half the supply through smooth steps.

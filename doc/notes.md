@@ -231,3 +231,17 @@ The mode adds 41 devices to out_branch. Each draws its mismatch from the run's f
 ## A deck run outside signoff without its .spiceinit
 
 A hand-made deck of the core, string and buffer at ss_cold, run by plain ngspice without the .spiceinit that signoff writes (ngbehavior=hsa among others), returned an operating point in which the NMOS cascode of the core drew 1.44 uA from pg while nothing fed pg (VREF 0.09 V). With the same .spiceinit in the run folder the deck gave the right point. Copy build/sim/*/spice/.spiceinit next to any deck run by hand.
+
+## Sign-off time
+
+A clean clone's .ci/run of 41cfabc took 2561 s on 8 cores (run S1 below, with a few single-bench runs of this note beside it), of which the scabgr configuration's spec check took 1627 s and its faults 882 s. Two things set it.
+
+Every operating point of the whole macro starts from scratch. Newton from the zero state fails, dynamic gmin stepping stalls at a node shunt near 9.35 nS, and true gmin stepping (the device gmin) then converges, about 2,000 iterations or 3 s at one corner. A DC sweep gains nothing. A sweep of the TRIM pins over the sixteen codes from one code source took 107 s against about 110 s for sixteen separate points, since each point failed to converge from its neighbour and fell back to the same stepping. The core with its start-up alone does the same at steps of 1e-4 C, while the core alone reached through a nodeset on pg and ng goes from point to point in 17 iterations. No bench reaches its working point through a nodeset on the core's nets, so the count of operating points is what can be cut, not their cost. The trim bench solved 34 of them for each of its 90 samples, 147 of the spec check's 211 CPU minutes.
+
+VREF rises with the code, so the trim bench now solves code 0 in both modes, predicts each mode's code from the step, and solves the two codes that straddle the nominal in a second run of the same sample, about 7 operating points in place of 34 (trim_search_next in scabgr/measure.py). The second run must start from the first run's VREF, which shows that the sample was not redrawn. Points that did not rise with the code would make the search solve every code. The tc bench solves every code of mode 1 at 27 C, whose 15 steps it judges, and mode 0's code by the same search. The untrimmed bench had solved its first operating point twice.
+
+Each [[fault]] reruns its row at every corner with 8 // 4 = 2 cores, so in two waves. The code-0 fault ran the model bench (about 250 s a corner) and the curvature fault the tc bench (310 s), which took 881 and 583 s. Two rows on the nominal part's code-0 VREF on the untrimmed bench now catch them. vref_code0_nominal holds mode 0 at 27 C within half a trim step of the nominal (-0.011 to 0.017 % at the three corners, 0.39 to 0.42 % with the fault), and curv_vref_code0_nominal holds mode 1 within half a step at -40, 27 and 125 C (-0.053 to 0.023 %, 1.08 to 1.23 % at 125 C with the fault). The faults' own rows still hold them too (model_vref_code0 and curv_tc_box). Each was caught in 22 and 35 s by a run of its row alone on four cores.
+
+The faster benches give the same figures as before, every printed digit, on the same samples. Runs of `signoff sim` at tt, ss_cold and ff_hot, each with 30 samples, against the run folders of S1: 90 of 90 trim runs (both modes' error, code and trimmed VREF), 90 of 90 untrimmed runs, and the tc bench's 27 figures and the model bench's 17 at each of the three corners.
+
+The five blocks still to be drawn each add a configuration of kind analog with DRC, LVS, extraction and one row at three corners. In S1 scabgr_buffer took 8 s, scabgr_bias 8 s and scabgr_core 16 s. The branch bench solves 32 operating points of the core, the string and the buffer's input a corner, which at the 0.5 s a point of the model bench's deck of the core and the branch is about 16 s a corner. The others are small decks, so the five add about 2 minutes. Once every block is extracted in signoff/scabgr.toml, each operating point of the macro carries the string's parasitics as well, which may add a fifth to the spec check. With both the run stays near 20 minutes, under 25. If it does not, the next to cut is the tc bench, whose temperature sweeps at code 0 and the trimmed code (136 operating points at most) set the spec check's longest run.
