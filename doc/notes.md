@@ -244,4 +244,33 @@ Each [[fault]] reruns its row at every corner with 8 // 4 = 2 cores, so in two w
 
 The faster benches give the same figures as before, every printed digit, on the same samples. Runs of `signoff sim` at tt, ss_cold and ff_hot, each with 30 samples, against the run folders of S1: 90 of 90 trim runs (both modes' error, code and trimmed VREF), 90 of 90 untrimmed runs, and the tc bench's 27 figures and the model bench's 17 at each of the three corners.
 
-The five blocks still to be drawn each add a configuration of kind analog with DRC, LVS, extraction and one row at three corners. In S1 scabgr_buffer took 8 s, scabgr_bias 8 s and scabgr_core 16 s. The branch bench solves 32 operating points of the core, the string and the buffer's input a corner, which at the 0.5 s a point of the model bench's deck of the core and the branch is about 16 s a corner. The others are small decks, so the five add about 2 minutes. Once every block is extracted in signoff/scabgr.toml, each operating point of the macro carries the string's parasitics as well, which may add a fifth to the spec check. With both the run stays near 20 minutes, under 25. If it does not, the next to cut is the tc bench, whose temperature sweeps at code 0 and the trimmed code (136 operating points at most) set the spec check's longest run.
+CPU time of each bench from the run folders of one sign-off run, the last file written less the first, in minutes over all its runs. S1 is .ci/run on a clean clone of 41cfabc, and S2 on a clean clone of 4087247 with an empty HOME. A run is one ngspice thread, and the same run varies by about a fifth with the machine's load.
+
+| Bench | Runs | S1 (min) | S2 (min) |
+|---|---|---|---|
+| trim | 90 | 146.8 | 25.4 |
+| tc | 3 | 15.6 | 12.4 |
+| untrimmed | 90, then 99 | 12.5 | 9.6 |
+| model | 3 | 12.3 | 13.5 |
+| line | 3 | 5.2 | 5.4 |
+| release_order | 33 | 5.2 | 5.7 |
+| startup | 12 | 3.7 | 3.6 |
+| ctrl_path | 3 | 3.6 | 4.4 |
+| testmode | 3 | 2.1 | 2.6 |
+| noise | 3 | 1.2 | 1.1 |
+| ctrl_flow | 1 | 1.1 | 1.2 |
+| testswitch | 3 | 0.7 | 0.7 |
+| top | 3 | 0.6 | 0.6 |
+| loop, psrr, core_loop, ctrl_sim | 13 | 0.7 | 0.7 |
+| Spec check, all benches | | 211.3 | 86.9 |
+
+| Part of .ci/run | S1 (s) | S2 (s) |
+|---|---|---|
+| scabgr, spec check | 1627 | 676 |
+| scabgr, faults | 882 | 150 |
+| scabgr_bias, scabgr_buffer and scabgr_core | 35 | 30 |
+| Whole .ci/run | 2561 | 871 |
+
+In S2 the longest fault is rstn_force_tied_high on the ctrl_path bench (149 s in two waves), then the curvature fault (40 s) and the code-0 fault (22 s). The spec check's longest runs are the model and tc benches, 279 and 265 s. The model bench's runs start only once the trim samples are done, in the order of the rows, and they end the spec check. Every row, sample, corner and fault of S1 is in S2, and S2's values.csv holds every figure of S1's unchanged, besides the two new rows.
+
+The five blocks still to be drawn each add a configuration of kind analog with DRC, LVS, extraction and one row at three corners. In S1 scabgr_buffer took 8 s, scabgr_bias 8 s and scabgr_core 16 s. The branch bench solves 32 operating points of the core, the string and the buffer's input a corner, which at the 0.5 s a point of the model bench's deck of the core and the branch is about 16 s a corner. The others are small decks, so the five add about 2 minutes. Once every block is extracted in signoff/scabgr.toml, each operating point of the macro carries the string's parasitics as well, which may add a fifth to the spec check. With both the run stays near 20 minutes, under 25. If it does not, the next to cut are the model and tc benches, whose temperature sweeps of the whole macro (up to 136 operating points each) are the spec check's longest runs.
