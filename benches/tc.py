@@ -52,8 +52,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     points = trim_at_27c(vdd)
-    trimmed = {mode: best_trim(sorted(points[mode]), [points[mode][code] for code in sorted(points[mode])], deck.nominal(mode))
-               for mode in MODES}
+    trimmed = {mode: best_trim(list(points[mode]), list(points[mode].values()), deck.nominal(mode)) for mode in MODES}
     curves = sweeps({mode: sorted({trimmed[mode][0], 0}) for mode in MODES}, vdd, folder)
 
     for mode in MODES:

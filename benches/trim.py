@@ -22,9 +22,7 @@ def main():
     points, _ = deck.search_trim(BENCH, {0: {0: start}, 1: {0: curv_code0}}, vdd, "op", "trim", start)
 
     for mode in (0, 1):
-        codes = sorted(points[mode])
-        volts = [points[mode][code] for code in codes]
-        code, error = best_trim(codes, volts, deck.nominal(mode))
+        code, error = best_trim(list(points[mode]), list(points[mode].values()), deck.nominal(mode))
         print(f"{PREFIX[mode]}vref_err_pct = {error:.5f}")
         print(f"{PREFIX[mode]}trim_code = {code}")
         print(f"{PREFIX[mode]}vref_trimmed_v = {points[mode][code]:.6f}")
