@@ -22,7 +22,7 @@ btemp temp_c 0 v = temper
 rtemp temp_c 0 1meg
 
 .control
-save vdd vddl vref ibias0 ibias1 ibias2 ibias3 temp_c i(vvdd) i(vvddl) i(vib0) i(vib1) i(vib2) i(vib3)
+save vdd vddl vref ibias0 ibias1 ibias2 ibias3 temp_c i(vvdd) i(vvddl) i(vib0) i(vib1) i(vib2) i(vib3) i(vcurv)
 save xdut.xbranch.u94 xdut.xbranch.u95
 tran 10n 185u 0 200n
 
@@ -41,7 +41,8 @@ meas tran vref_override avg v(vref) from=155u to=160u
 meas tran unit_low avg v(xdut.xbranch.u94) from=155u to=160u
 meas tran unit_high avg v(xdut.xbranch.u95) from=155u to=160u
 
-* supply current just before and well after CURV goes high at 162 us
+* supply current just before and well after CURV goes high at 162 us, the pin's pull-down
+* counted as supply current, since a pin tied high takes it from VDD
 meas tran idd_before avg i(vvdd) from=152u to=160u
 meas tran iddl_before avg i(vvddl) from=152u to=160u
 meas tran ib0_before avg i(vib0) from=152u to=160u
@@ -50,6 +51,7 @@ meas tran ib2_before avg i(vib2) from=152u to=160u
 meas tran ib3_before avg i(vib3) from=152u to=160u
 meas tran idd_curv avg i(vvdd) from=177u to=185u
 meas tran iddl_curv avg i(vvddl) from=177u to=185u
+meas tran icurv_curv avg i(vcurv) from=177u to=185u
 meas tran ib0_curv avg i(vib0) from=177u to=185u
 meas tran ib1_curv avg i(vib1) from=177u to=185u
 meas tran ib2_curv avg i(vib2) from=177u to=185u
@@ -74,7 +76,7 @@ let trim_span_codes = (vref_override - vref_pins) / (unit_high - unit_low)
 print vref_v iq_ua trim_span_codes vref_override
 
 let iq_before_ua = -(idd_before + iddl_before) * 1e6 - (ib0_before + ib1_before + ib2_before + ib3_before) * 1e6
-let curv_iq_ua = -(idd_curv + iddl_curv) * 1e6 - (ib0_curv + ib1_curv + ib2_curv + ib3_curv) * 1e6
+let curv_iq_ua = -(idd_curv + iddl_curv + icurv_curv) * 1e6 - (ib0_curv + ib1_curv + ib2_curv + ib3_curv) * 1e6
 let curv_iq_extra_ua = curv_iq_ua - iq_before_ua
 print curv_iq_ua curv_iq_extra_ua
 .endc

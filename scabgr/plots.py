@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from scabgr.measure import box_tc_ppm, phase_margin
+from scabgr.measure import box_tc_ppm, phase_margin, settle_time
 from scabgr.post import release_window
 from scabgr.wrdata import read_wrdata
 
@@ -34,7 +34,11 @@ PLOT_BENCHES = {
     "plot_supply": "benches/plots/plot_supply.sp",
     "plot_startup": "benches/plots/plot_startup.sp",
     "plot_release": "benches/plots/plot_release.sp",
+    "plot_curv": "benches/plots/plot_curv.sp",
 }
+
+# CURV edges of benches/plots/plot_curv.sp, high then low
+CURV_EDGES = (20e-6, 80e-6)
 
 PLOT_CONFIG_TEXT = "\n".join(
     ["# Written by scabgr/plots.py: the sign-off configuration with the plot decks added",
@@ -76,6 +80,7 @@ RUNS = {
     "supply": Run("supply", PLOT_CONFIG, "plot_supply"),
     "startup": Run("startup", PLOT_CONFIG, "plot_startup", at="ramp=10u,1m"),
     "release": Run("release", PLOT_CONFIG, "plot_release"),
+    "curv": Run("curv", PLOT_CONFIG, "plot_curv"),
     "loop": Run("loop", CONFIG, "loop"),
     "untrimmed": Run("untrimmed", CONFIG, "untrimmed", ("tt",)),
     "trim": Run("trim", CONFIG, "trim", ("tt",)),
@@ -174,6 +179,24 @@ def release_waveform(folder, stimulus=STIMULUS, before=10e-6):
     _spans(table, "time", time_s, start - before, end)
     inside = (time_s >= start - before) & (time_s <= end)
     return time_s[inside] - start, vref[inside], ibias[inside]
+
+
+def curv_waveform(folder):
+    """Time, VREF and the CURV pin while the pin is switched, over the whole run."""
+    table = Path(folder) / "curv_plot.txt"
+    time_s, vref, pin = read_wrdata(table, ["v(vref)", "v(curv)"])
+    _spans(table, "time", time_s, 0, CURV_EDGES[-1] + 40e-6)
+    return time_s, vref, pin
+
+
+def curv_settling(time_s, vref, edges=CURV_EDGES, tol=1e-3):
+    """Time after each CURV edge until VREF stays within tol of the level it reaches before the next edge."""
+    ends = (*edges[1:], time_s[-1])
+    settled = []
+    for edge, end in zip(edges, ends):
+        inside = (time_s >= edge) & (time_s <= end)
+        settled.append(settle_time(time_s[inside], vref[inside], time_s[inside][0], tol))
+    return settled
 
 
 def loop_response(folder):
@@ -314,6 +337,23 @@ def draw_release(corners):
                       "plot_release.png", f"{SOURCE}, testmode sequence, TRIM pins at -5")
 
 
+def draw_curv(corners):
+    figure, axes = _figure(2, 1)
+    top, bottom = axes[0][0], axes[1][0]
+    for corner in CORNERS:
+        time_s, vref, pin = curv_waveform(RUNS["curv"].folder(corner))
+        rise, fall = curv_settling(time_s, vref)
+        label = f"{corner_label(corner, corners)}, within 0.1 % {1e6 * rise:.1f} us and {1e6 * fall:.1f} us after the edges"
+        top.plot(1e6 * time_s, vref, color=COLOURS[corner], label=label)
+        bottom.plot(1e6 * time_s, pin, color=COLOURS[corner])
+    top.set(title="CURV switched with the macro running", ylabel="VREF (V)")
+    bottom.set(xlabel="Time (us)", ylabel="CURV pin (V)")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    top.legend(loc="upper right")
+    _save(figure, "plot_curv_switch.png", f"{SOURCE}, TRIM pins at 0000, pin driven through 10 kohm")
+
+
 def draw_loop(corners):
     figure, axes = _figure(2, 1)
     gain_axis, phase_axis = axes[0][0], axes[1][0]
@@ -368,6 +408,9 @@ PLOTS = [
     Plot("plot_startup_1ms.png", ("startup",), "VREF and IBIAS0 through a 1 ms supply ramp."),
     Plot("plot_release.png", ("release",),
          "VREF and IBIAS0 after su_off is cleared through the serial port, in the testmode sequence."),
+    Plot("plot_curv_switch.png", ("curv",),
+         "VREF at code 0 while the CURV pin is switched high and back low with the macro running, and the time "
+         "after each edge until VREF stays within 0.1 % of its new level."),
     Plot("plot_loop.png", ("loop",), "Gain and phase of the buffer's loop, broken at its feedback input."),
     Plot("plot_vref_mismatch.png", ("untrimmed", "trim"),
          "VREF error at tt over the configuration's mismatch samples, before trim and after the best code at 27 C."),
@@ -422,6 +465,7 @@ def main(arguments):
     draw_supply(corners)
     draw_startup(corners)
     draw_release(corners)
+    draw_curv(corners)
     draw_loop(corners)
     draw_mismatch(corners, rows)
     write_document(corners)

@@ -17,6 +17,8 @@ SHIFT_W = 28.8  # um of the VGS diode, at the sinks' current density near the fi
 SINK_BODIES = 10
 SINK_BODY = "sky130_fd_pr__res_high_po w=0.69 l=163.5"
 RECTIFIER_W = 10
+PULL_DOWN_UNITS = 10  # w = 0.42, l = 8 in series, 0.5 to 2.4 uA with the gate at vdd
+BASE_DRIVE_W = 40  # um of the NMOS that sinks Q5's base current in mode 1
 
 BUDGET = """* Mode 1 (CURV high), worked before simulation
 * VBE of Q3 at a PTAT current bows by -(eta - 1) VT ln(T/T0), with eta - 1 near 4 for
@@ -47,6 +49,12 @@ def gate(name, node, out, select, chosen_high):
     return [f"xn{name} {node} {on} {out} vss {NMOS}", f"xp{name} {node} {off} {out} vdd {PMOS}"]
 
 
+def pull_down():
+    """The CURV pin's pull-down, a chain of long NMOS devices from curv to vss."""
+    nodes = ["curv", *[f"pd{k}" for k in range(1, PULL_DOWN_UNITS)], "vss"]
+    return [f"xmpd{k + 1} {nodes[k]} vdd {nodes[k + 1]} vss {mos('n', 0.42, 8)}" for k in range(PULL_DOWN_UNITS)]
+
+
 def curvature(node):
     """Devices of mode 1, all off or out of the string's path while CURV is low."""
     resistor = [f"xrv{k + 1} {'s' if k == 0 else f'v{k}'} {'vss' if k == SINK_BODIES - 1 else f'v{k + 1}'} vss {SINK_BODY}"
@@ -75,16 +83,34 @@ def curvature(node):
         "",
         BUDGET,
         "",
-        "* mode lines from the CURV pin, in the VDD domain like the TRIM pins",
-        f"xmcb1 cmb curv vss vss {NMOS}",
-        f"xmcb2 cmb curv vdd vdd {PMOS}",
-        f"xmc1 cm cmb vss vss {NMOS}",
-        f"xmc2 cm cmb vdd vdd {PMOS}",
+        "* CURV pin, in the VDD domain like the TRIM pins",
+        "* An open pin must read as mode 0, so a long NMOS chain with its gates at vdd pulls it down.",
+        *pull_down(),
         "cw_curv curv vss 40f",
+        "",
+        "* Schmitt trigger on the pin: one switching point at 0.51 to 0.58 VDD rising and 0.37 to",
+        "* 0.45 VDD falling over the corners, so 0.3 and 0.7 VDD leave cs at a rail. The input",
+        "* stacks are L = 4 to hold the current at a level near VDD/2 to a few uA.",
+        f"xmsn1 cs curv sn vss {mos('n', 1, 4)}",
+        f"xmsn2 sn curv vss vss {mos('n', 1, 4)}",
+        f"xmsn3 vdd cs sn vss {mos('n', 0.5, 8)}",
+        f"xmsp1 cs curv sp vdd {mos('p', 2, 4)}",
+        f"xmsp2 sp curv vdd vdd {mos('p', 2, 4)}",
+        f"xmsp3 vss cs sp vdd {mos('p', 1, 8)}",
+        "",
+        "* mode lines, cm high and cmb low in mode 1, both full swing",
+        f"xmc1 cm cs vss vss {NMOS}",
+        f"xmc2 cm cs vdd vdd {PMOS}",
+        f"xmcb1 cmb cm vss vss {NMOS}",
+        f"xmcb2 cmb cm vdd vdd {PMOS}",
         "",
         "* Q5 beside Q3 cuts the pnp's current density by 3, which takes VT ln 3 of PTAT off the",
         "* tap. In mode 0 their bases sit at VDD, so they carry nothing and need no DC switch.",
-        *[f"xq5{'abcdefgh'[k]} vss cmb vbe sky130_fd_pr__pnp_05v5_W3p40L3p40" for k in range(PARALLEL_UNITS)],
+        "* Their bases have an inverter of their own, since their base current through its",
+        "* NMOS lifts Q5 against Q3; at 40 um that moves VREF by well under 0.1 mV.",
+        f"xmq1 qb cm vss vss {mos('n', BASE_DRIVE_W, 0.5)}",
+        f"xmq2 qb cm vdd vdd {PMOS}",
+        *[f"xq5{'abcdefgh'[k]} vss qb vbe sky130_fd_pr__pnp_05v5_W3p40L3p40" for k in range(PARALLEL_UNITS)],
         "",
         "* VGS diode on Q3's emitter, fed by a copy of I0 that also raises Q3's current",
         "* Neither role needs a close match, so the copy is L = 8 to keep its gate area off pg.",

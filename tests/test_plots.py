@@ -210,3 +210,28 @@ def test_document_lists_every_plot(tmp_path):
         assert f"| [{plot.png}]({plot.png}) |" in text
         for run in plot.runs:
             assert plots.RUNS[run].text() in text
+
+
+# CURV switched while running
+
+def test_curv_settling_exponential_edges():
+    # VREF falls 20 mV after the first edge with a 2 us time constant and rises back with 4 us,
+    # so it stays within 0.1 % (1.2 mV) after 2 ln(20/1.2) and 4 ln(20/1.2) us
+    time_s = np.linspace(0, 140e-6, 140001)
+    high, low = 1.2287, 1.2087
+    vref = np.full_like(time_s, high)
+    falling = (time_s >= 20e-6) & (time_s < 80e-6)
+    vref[falling] = low + (high - low) * np.exp(-(time_s[falling] - 20e-6) / 2e-6)
+    rising = time_s >= 80e-6
+    start = vref[rising.argmax() - 1]
+    vref[rising] = high - (high - start) * np.exp(-(time_s[rising] - 80e-6) / 4e-6)
+    fall, rise = plots.curv_settling(time_s, vref)
+    assert 1e6 * fall == pytest.approx(2 * np.log(0.02 / (1e-3 * low)), rel=1e-3)
+    assert 1e6 * rise == pytest.approx(4 * np.log(0.02 / (1e-3 * high)), rel=1e-3)
+
+
+def test_curv_waveform_short_table():
+    with pytest.raises(ValueError, match="time runs from"):
+        plots.curv_waveform(CASES / "curv_short")
+    with pytest.raises(ValueError, match="cannot read"):
+        plots.curv_waveform(CASES / "missing")
