@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from scabgr import deck  # noqa: E402
-from scabgr.noise import DENSITY_POINTS, GROUPS, grouped, vref_figures  # noqa: E402
+from scabgr.noise import DENSITY_POINTS, GROUPS, grouped, mode_ratios, vref_figures  # noqa: E402
 
 # modes of the output branch, CURV low and high, and the suffix of their figures
 MODES = {"": 0, "_curv": 1}
@@ -41,12 +41,14 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     netlist = deck.environment_path("SIGNOFF_NETLIST").read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    figures = {}
     for suffix, mode in MODES.items():
         devices_file = f"devices{suffix}.txt"
         log = deck.run(deck.build("benches/macro_static.spice", control(mode, vdd, devices_file), f"noise{suffix}"),
                        f"noise{suffix}")
         names = ["band_power", "flicker_power"] + [f"{kind}_{point}" for point in DENSITY_POINTS for kind in ("frequency", "density")]
         printed = {name: deck.printed(log, name)[-1] for name in names}
+        figures.update(vref_figures(printed, suffix))
         for name, value in vref_figures(printed, suffix).items():
             print(f"{name} = {value:.4g}")
 
@@ -57,6 +59,12 @@ def main():
         for group in GROUPS:
             print(f"noise_share_{group}_pct{suffix} = {100 * powers[group] / total:.3g}")
         print(f"noise_negative_devices{suffix} = {len(negative)}")
+
+    # the curvature mode against mode 0 on the same part
+    for suffix in MODES:
+        if suffix:
+            for name, value in mode_ratios(figures, suffix).items():
+                print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ GROUPS = {
     "q3": "Q3",
     "branch_copy": "branch copy of I0",
     "trim_tree": "trim tree",
-    "curvature": "curvature mode (hinges, sink, Q5, VGS diode)",
+    "curvature": "curvature mode (hinges, sink, Q5, VGS diode, CURV input)",
     "buffer": "buffer",
     "startup": "start-up",
     "bias_out": "bias outputs",
@@ -49,6 +49,7 @@ BLOCK_RULES = [
     (r"xbranch\.xmoc?$", "branch_copy"),
     (r"xbranch\.x[np]t\w+$", "trim_tree"),
     (r"xbranch\.", "curvature"),
+    (r"xcurv\.", "curvature"),
     (r"xbuffer\.", "buffer"),
     (r"xstartup\.", "startup"),
     (r"xbias\.", "bias_out"),
@@ -204,6 +205,19 @@ def vref_figures(printed, suffix=""):
     figures["vref_noise_rms_uv"] = 1e6 * math.sqrt(power("band_power"))
     figures["vref_noise_pp_uv"] = 1e6 * PEAK_TO_PEAK * math.sqrt(power("flicker_power"))
     return {f"{name}{suffix}": value for name, value in figures.items()}
+
+
+def mode_ratios(figures, suffix, names=("vref_noise_rms_uv", "vref_noise_1khz_nv")):
+    """Each named figure of the mode with suffix over mode 0's, as NAME_ratio{suffix}."""
+    ratios = {}
+    for name in names:
+        base, other = figures.get(name), figures.get(f"{name}{suffix}")
+        if base is None or other is None:
+            raise ValueError(f"{name} is missing in {'mode 0' if base is None else 'mode ' + suffix}")
+        if not base > 0:
+            raise ValueError(f"{name} of mode 0 is {base}, so no ratio can be taken")
+        ratios[f"{name.rsplit('_', 1)[0]}_ratio{suffix}"] = other / base
+    return ratios
 
 
 def table(powers, total):

@@ -9,6 +9,7 @@
 .include level_shift.spice
 .include vddl_detect.spice
 .include trim_select.spice
+.include curv_input.spice
 
 .subckt scabgr vdd vss vddl vref ibias0 ibias1 ibias2 ibias3 atest trim0 trim1 trim2 trim3 curv
 + sel0_l sel1_l ovr_l tv0_l tv1_l tv2_l tv3_l suoff_l rstn_l
@@ -16,7 +17,7 @@
 * reference
 xcore vdd vss pg pcas ng ncas ncas ptat_core
 xstartup vdd vss pg ng stop vref su_off su_offb startup
-xbranch vdd vss pg pcas t0 t1 t2 t3 t0b t1b t2b t3b stop tap vbe curv out_branch
+xbranch vdd vss pg pcas t0 t1 t2 t3 t0b t1b t2b t3b stop tap vbe cb qb out_branch
 xbuffer vdd vss pg pcas tap vref vref su_off su_offb vref_buffer
 
 * bias outputs and test port
@@ -39,6 +40,9 @@ xls_rstn vddl vdd vss rstn_l vss vddl_low rstn_s rstn_sb level_shift_rstn
 
 * trim lines: the VDD-domain pins unless the test word overrides them
 xtrim vdd vss trim0 trim1 trim2 trim3 tv0 tv1 tv2 tv3 ovr ovrb t0 t1 t2 t3 t0b t1b t2b t3b trim_select
+
+* CURV pin receiver, placed last so that its devices draw their mismatch after every other block's
+xcurv vdd vss curv cb qb curv_input
 
 * wire loads of the lines that cross the macro
 cw_pg pg vss 150f

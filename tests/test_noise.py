@@ -135,3 +135,23 @@ def test_branch_devices_by_name():
     assert noise.group_of("xdut.xbranch.xq5a", {}) == "curvature"
     with pytest.raises(ValueError):
         noise.group_of("xdut.xnewblock.xm1", {})
+
+
+def test_mode_ratios():
+    # mode 1 at 1.02 and 0.95 times mode 0, read back in both orders of the names
+    figures = {"vref_noise_rms_uv": 116.2, "vref_noise_rms_uv_curv": 118.524, "vref_noise_1khz_nv": 900.0,
+               "vref_noise_1khz_nv_curv": 855.0}
+    ratios = noise.mode_ratios(figures, "_curv")
+    assert ratios == {"vref_noise_rms_ratio_curv": pytest.approx(1.02, rel=1e-12),
+                      "vref_noise_1khz_ratio_curv": pytest.approx(0.95, rel=1e-12)}
+    swapped = noise.mode_ratios(figures, "_curv", ("vref_noise_1khz_nv", "vref_noise_rms_uv"))
+    assert swapped == ratios
+
+
+def test_mode_ratios_refuse_missing_or_zero():
+    with pytest.raises(ValueError, match="missing"):
+        noise.mode_ratios({"vref_noise_rms_uv": 116.2}, "_curv", ("vref_noise_rms_uv",))
+    with pytest.raises(ValueError, match="missing"):
+        noise.mode_ratios({"vref_noise_rms_uv_curv": 116.2}, "_curv", ("vref_noise_rms_uv",))
+    with pytest.raises(ValueError, match="no ratio"):
+        noise.mode_ratios({"vref_noise_rms_uv": 0.0, "vref_noise_rms_uv_curv": 1.0}, "_curv", ("vref_noise_rms_uv",))
