@@ -42,12 +42,12 @@ With CURV high, two hinge currents, each a PTAT copy of I0 less VBE over a resis
 | IBIAS[3:0] | output | VDD | 5 uA at 27 C, PTAT, sourced into the load; compliance 0.3 V to VDD - 0.7 V |
 | ATEST | analog | VDD | Test channel, released while sel = 00 |
 | TRIM[3:0] | input | VDD | Trim code, two's complement, 0000 is the untrimmed centre; static |
-| CURV | input | VDD | High for the curvature-corrected mode; static |
+| CURV | input | VDD | High for the curvature-corrected mode; static, with a weak pull-down, so an open pin is mode 0 |
 | SCK, SDI, SLATCH | input | VDDL | Serial port |
 | RST_N | input | VDDL | Asynchronous reset, low while VDDL rises and for at least 1 us after |
 | SDO | output | VDDL | MSB of the shift register, for a chain check |
 
-The TRIM pins and CURV are in the VDD domain, so the trim and the mode hold while VDDL is down. The TRIM pins are meant to be strapped or fused on the die once the production trim has found the code. CURV must be tied to VDD or VSS. It has no pull-down, and a level short of the rails splits the mode's current between its two paths, which moves VREF by several millivolts.
+The TRIM pins and CURV are in the VDD domain, so the trim and the mode hold while VDDL is down. The TRIM pins are meant to be strapped or fused on the die once the production trim has found the code. CURV is meant to be tied, and it is read by a Schmitt trigger whose output drives every node of the mode at full swing, so a pin at 0.3 VDD or below is mode 0 and a pin at 0.7 VDD or above is mode 1, with VREF the same as with the pin at the rail. A pin held at a fixed level stays in its mode while VDD moves, for example 2.7 V while VDD rises to 3.6 V. An open pin is held low by a pull-down of about 1 uA, which a pin tied to VDD draws from the supply.
 
 ## Serial port and register map
 
@@ -122,6 +122,21 @@ A settling time of 0 means that VREF was within 1 % of its final value before th
 | Supply current added | 3.3 V, 27 C | | 2.4 | | uA | extracted cells | A |
 
 Over 30 fixed-seed samples a corner, each trimmed at 27 C to its own code (run B, doc/tc_mismatch.md), the box TC in mode 0 averages 26.9 to 28.2 ppm/C at the three corners with a sigma of 4.8 to 5.4, so mean + 3 sigma is 41.2 to 44.4 ppm/C and the worst sample reaches 37.1. With CURV high the mean falls to 15.0 to 16.3 ppm/C, but the sigma grows to 8.1 to 8.9, so mean + 3 sigma is 40.0 to 41.7 ppm/C and the worst sample reaches 33.9. Every sample is inside the specification's 60 ppm/C. Two errors of a real part survive a trim at one temperature. A constant error at 27 C is cancelled by a PTAT step, and each code adds a slope of about 13.5 ppm/C (2.7 mV from -40 to 125 C). The spread of delta-VBE's slope, from the pnp units' own temperature exponents, cannot be seen at 27 C at all. The curvature mode flattens the nominal part's bow, which is smaller than either, so on real parts it gains little at mean + 3 sigma. doc/notes.md splits this error into the parts of VREF that cause it.
+
+### CURV input
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Switching point, pin rising | corners | 52.4 | 53.3 | 56.3 | % of VDD | extracted cells | A |
+| Switching point, pin falling | corners | 38.0 | 41.2 | 42.9 | % of VDD | extracted cells | A |
+| Pull-down current | pin at VDD | 0.80 | 1.21 | 1.21 | uA | extracted cells | A |
+| Supply current added with the pin at VDD/2 | corners | 2.3 | 6.1 | 8.9 | uA | extracted cells | A |
+| VREF with the pin at 0.3 VDD against the pin at VSS | corners | | | 0.1 | mV | extracted cells | A |
+| VREF with the pin at 0.7 VDD against the pin at VDD | corners | | | 0.1 | mV | extracted cells | A |
+| VREF with the pin at 2.7 V and VDD at 3.6 V against the pin at 3.6 V | corners | | | 0.1 | mV | extracted cells | A |
+| VREF with the pin open against the pin at VSS | 100 Mohm from the pin to VDD | | | 0.1 | mV | extracted cells | A |
+
+The curv_pin bench gives these figures. Each VREF difference reads below 0.00001 mV at the three corners, and the maximum is the row's limit. The pin is static. It may be switched with the macro running, but VREF then moves between the two modes' levels, about 20 mV apart, and overshoots on the way (see the plot of CURV switched in Curves).
 
 ### Noise
 
