@@ -2,6 +2,7 @@
 """Each block's shortest bench once at the crossings of the specification's ranges, written to doc/crossings.md."""
 
 import datetime
+import os
 import re
 import subprocess
 import sys
@@ -15,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 OUTPUT = ROOT / "doc/crossings.md"
 BUILD = "build/crossings"
-WORKERS = 2
+WORKERS = int(os.environ.get("JOBS", "2"))
 
 CROSSINGS = {
     "ss_cold_3v6": "Slow and cold at the top of the supply. The ss PMOS models draw their impact-ionisation current at high "
@@ -65,6 +66,13 @@ BENCHES = [
           "The trim range: the code search at 27 C as in its row, nominal, so the row is not judged. Temperature is "
           "pinned, so one crossing of each pair is run, and none that differs from a CI corner only in supply.",
           ["--samples", "0", "--at", "temp=27"], ["ss_rlow_cold", "ff_rhigh_cold", "fs_cold", "sf_cold"]),
+    Bench("tc", "out_branch, both modes",
+          "Box TC from -40 to 125 C after the trim at 27 C, and the trim code, with CURV low and high. The bench sweeps "
+          "the temperature itself, so one crossing of each pair that differs only in temperature is run.",
+          crossings=["ss_cold_3v6", "ss_hot_2v7", "ff_hot_2v7", "ff_cold_3v6", "ss_rlow_cold", "ff_rhigh_cold",
+                     "fs_cold", "sf_cold"]),
+    Bench("curv_pin", "curv_input", "VREF with the CURV pin open, at 0.3 and 0.7 VDD and held at 2.7 V under a 3.6 V "
+          "supply, and the pin's switching points."),
     Bench("loop", "vref_buffer", "Loop gain into 10 pF, biased by the core."),
     Bench("top", "bias_out, and the whole macro",
           "The only bench that holds the bias outputs to their rows, about ten seconds a run."),
@@ -193,14 +201,13 @@ The crossings below pull them apart to the other ends of the specification's ran
 to 1.98 V, -40 to 125 C, resistors and capacitors low or high against the transistors). `make crossings` runs each
 block's shortest bench once at each of them, outside CI, through `signoff sim` on {config}, which includes
 signoff/scabgr.toml and adds the crossings as corners. Every figure is from one nominal run without mismatch, with
-the drawn core (ptat_core, startup) extracted from its layout and the rest of the macro as schematic, and signoff
-judges each row at the crossing as it would at a corner.
+{blocks}, and signoff judges each row at the crossing as it would at a corner.
 
 The kit's pnp has no corner section of its own, but its card reads the diffusion and well switches of the corner
 files, so its saturation current follows the resistor corner and its beta the transistor corner. One unit at 5 uA and
 27 C moves by about 4 mV between typical and either resistor corner. These runs have no mismatch.
 
-This run was made on {date} with `make crossings` ({runs} runs, two at a time, {minutes:.1f} min).
+This run was made on {date} with `make crossings` ({runs} runs, {workers} at a time, {minutes:.1f} min).
 """
 
 CROSSING_NOTE = """\
@@ -287,6 +294,43 @@ def misses(cases, rows_by_bench):
     return binding, stretch, failed
 
 
+def simulated_blocks():
+    """Which cells signoff simulates extracted and which from their schematics."""
+    config = tomllib.loads((ROOT / "signoff/scabgr.toml").read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    schematic = [cell for cell in config["library"]["cells"] if cell not in drawn]
+    return f"{', '.join(drawn)} extracted from their layouts and {', '.join(schematic)} from their schematics"
+
+
+MODE_FIGURES = [("tc", "trim_code", "code"), ("tc", "tc_ppm", "box TC (ppm/C)"), ("line", "vref_change_mv", "line (mV)")]
+
+
+# crossings that differ from another only in temperature, which the tc bench sweeps itself
+TEMPERATURE_PAIRS = {"ss_rlow_hot": "ss_rlow_cold", "ff_rhigh_hot": "ff_rhigh_cold", "fs_hot": "fs_cold", "sf_hot": "sf_cold"}
+
+
+def modes_table(cases):
+    """Both modes side by side at each crossing: the trim code and box TC from the tc bench and the line change."""
+    found = {(case.bench.name, case.crossing): case.figures for case in cases if not case.failure}
+    failed = {(case.bench.name, case.crossing) for case in cases if case.failure}
+    lines = []
+    for crossing in CROSSINGS:
+        cells = [crossing]
+        for prefix in ("", "curv_"):
+            for bench, name, _ in MODE_FIGURES:
+                figures = found.get((bench, crossing))
+                if figures is None and bench == "tc":
+                    figures = found.get((bench, TEMPERATURE_PAIRS.get(crossing)))
+                value = None if figures is None else figures.get(prefix + name)
+                if value is None:
+                    cells.append("run failed" if (bench, crossing) in failed else "not run")
+                else:
+                    cells.append(number(value))
+        lines.append(cells)
+    header = ["Crossing", *[f"CURV {level}, {label}" for level in ("low", "high") for _, _, label in MODE_FIGURES]]
+    return table(header, lines)
+
+
 def document(cases, corners, rows_by_bench, minutes):
     crossing_lines = []
     for name, why in CROSSINGS.items():
@@ -300,13 +344,20 @@ def document(cases, corners, rows_by_bench, minutes):
     parts = [
         "<!-- Generated by benches/crossings.py (make crossings); edit the script, not this file. -->",
         "# Crossings",
-        INTRODUCTION.format(config=CONFIG, date=datetime.date.today().isoformat(), runs=len(cases), minutes=minutes).strip(),
+        INTRODUCTION.format(config=CONFIG, blocks=simulated_blocks(), date=datetime.date.today().isoformat(),
+                            runs=len(cases), minutes=minutes, workers=WORKERS).strip(),
         "## Crossings run",
         table(["Crossing", "Process", "VDD (V)", "Temperature (C)", "Passives", "VDDL (V)", "Why"], crossing_lines),
         CROSSING_NOTE.strip(),
         "## Benches",
         table(["Bench", "Blocks", "Crossings"], bench_lines),
         RESULTS_NOTE.strip(),
+        "## Both modes",
+        "The trim code at 27 C and the box TC from -40 to 125 C at that code come from the tc bench, and the line "
+        "change from 2.7 to 3.6 V from the line bench, with the CURV pin held at the crossing's VDD. The tc bench "
+        "sweeps the temperature itself, so the hot crossing of each pair that differs only in temperature shows the "
+        "cold one's tc figures.",
+        modes_table(cases),
         "## Missed rows and failed runs",
         "Binding rows missed at a crossing:\n\n" + ("\n".join(binding) or "None."),
         "Stretch rows missed:\n\n" + ("\n".join(stretch) or "None."),

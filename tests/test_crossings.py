@@ -99,3 +99,15 @@ def test_shortened_figure_line():
     assert figures == {"vref_pins": 1.2053, "trim_span_codes": 7.9984, "dropout_vref_mv": 13.456}
     assert verdicts["release_overshoot"] == {"met": False, "value": 9.494, "limit": "at most 5"}
     assert verdicts["release_settle"]["met"]
+
+
+def test_modes_table_takes_the_pair_for_tc():
+    tc = crossings.Bench("tc", "out_branch", "")
+    line = crossings.Bench("line", "ptat_core", "")
+    cases = [crossings.Case(tc, "sf_cold", [], figures={"trim_code": 1, "tc_ppm": 26.4, "curv_trim_code": 0, "curv_tc_ppm": 3.7}),
+             crossings.Case(line, "sf_hot", [], figures={"vref_change_mv": 0.2, "curv_vref_change_mv": 6.2}),
+             crossings.Case(line, "sf_cold", [], failure="no figures printed (exit 1)")]
+    rows = {line.split(" | ")[0].lstrip("| "): line for line in crossings.modes_table(cases).splitlines()}
+    assert rows["sf_hot"] == "| sf_hot | 1 | 26.4 | 0.2 | 0 | 3.7 | 6.2 |"
+    assert rows["sf_cold"] == "| sf_cold | 1 | 26.4 | run failed | 0 | 3.7 | run failed |"
+    assert rows["fs_cold"].count("not run") == 6
