@@ -2,7 +2,7 @@
 
 ## Circuits
 
-Every block is one hand-written subcircuit under spice/, with kit devices only and the reason for each size beside the device. The one exception is level_shift_rstn, the RST_N shifter, which sits beside level_shift in spice/level_shift.spice so that the two stay equal apart from the devices that make it flip last. signoff/scabgr.toml names that file as its schematic. The string of out_branch is typed out by spice/gen_out_branch.py: edit the script and run `make netlists`. Give every MOS its junction areas, keep estimated wire loads on the long nets of a block until it is drawn, and never put m= on a subcircuit of our own.
+Every block is one hand-written subcircuit under spice/, with kit devices only and the reason for each size beside the device. The one exception is level_shift_rstn, the RST_N shifter, which sits beside level_shift in spice/level_shift.spice so that the two stay equal apart from the devices that make it flip last. signoff/scabgr.toml names that file as its schematic. The string of out_branch is typed out by spice/gen_out_branch.py: edit the script and run `make netlists`. Give every MOS its junction areas, keep estimated wire loads on the long nets of a block until it is drawn, and never put m= on a subcircuit of our own. Every kit device draws its mismatch in the order in which the macro is expanded, so a device added to a block changes the samples of every block after it. curv_input, the CURV pin's receiver, is therefore the last instance of spice/scabgr.spice, and a new block should go after it.
 
 PMOS devices that see more than about 1 V of VSD must stay out of the 2 to 4 um length bin, whose ss model draws percent-level impact-ionisation current (see doc/notes.md).
 
@@ -33,6 +33,8 @@ signoff/scabgr_core.toml judges DRC, LVS and extraction of the core's two cells 
 ## Benches
 
 Decks in benches/ include macro_static.spice (VDDL down, TRIM pins and the CURV pin from parameters) or macro_loads.spice with the controller in ctrl_cosim.spice. The untrimmed, trim, tc, line and top benches give the curvature mode's figures from the same run, with the CURV source moved by alter, under names that start with curv_. The tester sequences of top, testmode and ctrl_path are typed out by their *_stim.py scripts into *_stim.inc, which are committed; `make netlists` remakes them and compiles the controller for d_cosim. Run one bench at one corner while designing: `make sim BENCH=startup CORNER=ss_cold`.
+
+The curv_pin bench solves VREF with the CURV pin open (100 Mohm to VDD), at 0.3 and 0.7 VDD and held at 2.7 V under a 3.6 V supply, each against the pin at a rail, and finds the pin's switching points on a slow triangle, where the receiver's output cb crosses VDD/2.
 
 The release_order bench ramps VDDL under a held reset and reads each shifter's latch nodes x and xb, since the hold keeps the outputs low until the release. The drawn shifters must keep those two nets labelled.
 
