@@ -111,22 +111,23 @@ def expected_rows(rows, bench):
 
 def parse(text, returncode, bench, crossing, rows):
     """Figures and row verdicts of one run of signoff sim; raises RunFailed on anything but a whole run."""
-    heading = re.compile(rf"^{re.escape(bench)} {re.escape(crossing)}(?: [^:]*)?: (.*)$")
-    figures, verdicts = None, {}
+    heading = re.compile(rf"^{re.escape(bench)} {re.escape(crossing)}(?: ([^:]*))?: (.*)$")
+    runs, verdicts = {}, {}
     for line in text.splitlines():
         match = heading.match(line)
         if match:
-            if figures is not None:
-                raise RunFailed(f"two figure lines: {line}")
+            variant = match[1] or ""
+            if variant in runs:
+                raise RunFailed(f"two figure lines for {variant or 'the run'}: {line}")
             # signoff shortens a long figure line, and the rows below still carry their values
-            listed = re.sub(r" and \d+ more$", "", match[1])
-            figures = {}
+            listed = re.sub(r" and \d+ more$", "", match[2])
+            runs[variant] = {}
             for item in listed.split(", "):
                 pair = FIGURE_ITEM.match(item)
                 if not pair:
-                    raise RunFailed(match[1])
+                    raise RunFailed(match[2])
                 try:
-                    figures[pair[1]] = float(pair[2])
+                    runs[variant][pair[1]] = float(pair[2])
                 except ValueError:
                     raise RunFailed(f"unreadable figure {item}") from None
         elif line.startswith("row "):
@@ -137,10 +138,11 @@ def parse(text, returncode, bench, crossing, rows):
                 raise RunFailed(f"row judged at {verdict[7]}, not {crossing}: {line}")
             verdicts[verdict[1]] = {"met": verdict[2] == "met", "value": float(verdict[4]), "limit": verdict[6]}
 
-    if figures is None:
+    if not runs:
         raise RunFailed(f"no figures printed (exit {returncode})")
-    if not figures:
+    if not all(runs.values()):
         raise RunFailed("an empty figure line")
+    figures = variant_figures(runs)
     names = [row["name"] for row in rows]
     if set(verdicts) != set(names):
         raise RunFailed(f"rows judged {sorted(verdicts)}, expected {sorted(names)}")
@@ -150,6 +152,19 @@ def parse(text, returncode, bench, crossing, rows):
     if returncode != int(binding_missed):
         raise RunFailed(f"exit {returncode} with {'a' if binding_missed else 'no'} missed row")
     return figures, verdicts
+
+
+def variant_figures(runs):
+    """One run's figures as they are, or each of several --at variants' figures tagged with what sets it apart."""
+    if len(runs) == 1:
+        return next(iter(runs.values()))
+    settings = {variant: set(variant.split()) for variant in runs}
+    shared = set.intersection(*settings.values())
+    figures = {}
+    for variant, found in runs.items():
+        tag = " ".join(item for item in variant.split() if item not in shared)
+        figures.update({f"{name} ({tag})" if tag else name: value for name, value in found.items()})
+    return figures
 
 
 @dataclass

@@ -111,3 +111,17 @@ def test_modes_table_takes_the_pair_for_tc():
     assert rows["sf_hot"] == "| sf_hot | 1 | 26.4 | 0.2 | 0 | 3.7 | 6.2 |"
     assert rows["sf_cold"] == "| sf_cold | 1 | 26.4 | run failed | 0 | 3.7 | run failed |"
     assert rows["fs_cold"].count("not run") == 6
+
+
+def test_parse_takes_each_variant_of_a_run():
+    lines = ["startup sf_cold ramp=10u: settle_us=19.3, vref_final_v=1.2062",
+             "startup sf_cold curv_b=1 ramp=10u: settle_us=19.2, vref_final_v=1.1888",
+             "row startup, met on the schematic: 19.3 us (at most 50) at sf_cold ramp=10u",
+             "row curv_startup, met on the schematic: 19.2 us (at most 50) at sf_cold curv_b=1 ramp=10u"]
+    rows = [{"name": "startup", "figure": "startup.settle_us"}, {"name": "curv_startup", "figure": "startup.settle_us"}]
+    figures, verdicts = crossings.parse("\n".join(lines), 0, "startup", "sf_cold", rows)
+    assert figures == {"settle_us": 19.3, "vref_final_v": 1.2062, "settle_us (curv_b=1)": 19.2,
+                       "vref_final_v (curv_b=1)": 1.1888}
+    assert verdicts["curv_startup"]["value"] == 19.2
+    with pytest.raises(crossings.RunFailed, match="two figure lines"):
+        crossings.parse("\n".join(lines[:1] * 2 + lines[2:]), 0, "startup", "sf_cold", rows)
