@@ -289,3 +289,18 @@ def trim_search_next(points, target, step):
     guess = math.floor(position)
     wanted = sorted({min(max(code, low + 1), high - 1) for code in (guess, guess + 1)})
     return [code for code in wanted if code in missing]
+
+
+def window_mean(t, v, start, stop):
+    """Mean of v from start to stop, as a tester averages a reading, with the window's ends interpolated."""
+    t, v = _waveform(t, v, "v")
+    start, stop = _scalar("start", start), _scalar("stop", stop)
+    if stop <= start:
+        raise ValueError(f"window {start} to {stop} is empty")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"window {start} to {stop} is outside the data ({t[0]} to {t[-1]})")
+
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))

@@ -16,6 +16,7 @@ from scabgr.measure import (
     trim_search_next,
     trim_steps_pct,
     vref_settle_time,
+    window_mean,
     wrap_degrees,
 )
 
@@ -596,3 +597,46 @@ def test_trim_steps_bad_input():
         trim_steps_pct([0], [1.236])
     with pytest.raises(ValueError, match="duplicate"):
         trim_steps_pct([0, 0], [1.236, 1.24])
+
+
+# tester's reading over a window
+
+def test_window_mean_of_a_ramp_is_its_midpoint():
+    t = np.linspace(0, 10e-6, 101)
+    v = 1.2 + 1e3 * t
+    assert window_mean(t, v, 2e-6, 6e-6) == pytest.approx(1.2 + 1e3 * 4e-6, abs=1e-12)
+
+
+def test_window_mean_interpolates_the_ends():
+    # samples at 0, 1 and 2 us; the window from 0.5 to 1.5 us holds one sample
+    t = [0.0, 1e-6, 2e-6]
+    v = [1.0, 2.0, 4.0]
+    expected = (0.5 * (1.5 + 2.0) / 2 + 0.5 * (2.0 + 3.0) / 2) / 1.0
+    assert window_mean(t, v, 0.5e-6, 1.5e-6) == pytest.approx(expected, rel=1e-12)
+
+
+def test_window_mean_sees_only_its_window():
+    # a step from 1.20 to 1.25 V at 5 us: before, after and across it
+    t = [0.0, 5e-6, 5.001e-6, 10e-6]
+    v = [1.20, 1.20, 1.25, 1.25]
+    assert window_mean(t, v, 1e-6, 4e-6) == pytest.approx(1.20, abs=1e-12)
+    assert window_mean(t, v, 6e-6, 9e-6) == pytest.approx(1.25, abs=1e-12)
+    assert window_mean(t, v, 3e-6, 7e-6) == pytest.approx(1.225, abs=1e-5)
+
+
+@pytest.mark.parametrize(
+    "t, v, start, stop, message",
+    [
+        ([0, 1e-6, 2e-6], [1, 1, 1], 1e-6, 1e-6, "empty"),
+        ([0, 1e-6, 2e-6], [1, 1, 1], 1.5e-6, 0.5e-6, "empty"),
+        ([0, 1e-6, 2e-6], [1, 1, 1], 0.5e-6, 3e-6, "outside"),
+        ([0, 1e-6, 2e-6], [1, 1, 1], -1e-6, 1e-6, "outside"),
+        ([0, 1e-6, 2e-6], [1, math.nan, 1], 0.5e-6, 1.5e-6, "non-finite"),
+        ([0, 2e-6, 1e-6], [1, 1, 1], 0.5e-6, 1.5e-6, "increasing"),
+        ([0, 1e-6], [1, 1, 1], 0.2e-6, 0.5e-6, "points but"),
+        ([0, 1e-6, 2e-6], [1, 1, 1], "soon", 1.5e-6, "not a number"),
+    ],
+)
+def test_window_mean_bad_input(t, v, start, stop, message):
+    with pytest.raises(ValueError, match=message):
+        window_mean(t, v, start, stop)
