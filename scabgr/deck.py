@@ -39,12 +39,15 @@ def flatten(path, skip):
     return "\n".join(lines)
 
 
-def build(bench_file, control, title):
-    """A whole deck: header, netlist of the cells, the bench file and a control block."""
+def build(bench_file, control, title, lines=()):
+    """A whole deck: header, netlist of the cells, the bench file, further netlist lines and a control block."""
     header, netlist = environment_path("SIGNOFF_HEADER"), environment_path("SIGNOFF_NETLIST")
     skip = defined_subcircuits(netlist.read_text())
-    body = flatten(ROOT / bench_file, skip)
-    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', body, ".control", control, ".endc", ".end", ""])
+
+    # signoff fills in $ROOT only in the decks it runs itself, and the controller's d_cosim needs it
+    body = flatten(ROOT / bench_file, skip).replace("$ROOT", str(ROOT))
+    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', body, *lines,
+                      ".control", control, ".endc", ".end", ""])
 
 
 def run(deck_text, name, folder=None):

@@ -51,6 +51,22 @@ def test_build_needs_signoff_files(monkeypatch):
         deck.build("benches/macro_static.spice", "op", "title")
 
 
+def test_build_adds_netlist_lines_and_fills_in_root(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "cells.spice").write_text(".subckt core a b\n.ends core\n")
+    (tmp_path / "bench.spice").write_text('* bench\n.model ctrl d_cosim sim_args=["$ROOT/build/ctrl.vvp"]\n')
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(deck, "ROOT", tmp_path)
+    lines = deck.build("bench.spice", "tran 1n 1u", "title", [".param curv_b=1", "vsck sck 0 0"]).split("\n")
+    model = f'.model ctrl d_cosim sim_args=["{tmp_path}/build/ctrl.vvp"]'
+    assert not any("$ROOT" in line for line in lines)
+
+    # the bench, then the added lines, then the control block
+    order = [lines.index(line) for line in (model, ".param curv_b=1", "vsck sck 0 0", ".control", "tran 1n 1u")]
+    assert order == sorted(order)
+
+
 def test_nominal_is_near_the_bandgap():
     assert 1.15 < deck.nominal() < 1.30
 

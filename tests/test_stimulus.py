@@ -14,6 +14,12 @@ def test_word_fields():
     assert word(sel=1) != word(sel=2)
 
 
+def test_override_words_of_the_trim_search():
+    # 04h + 8 (c mod 16), as the datasheet's step 6 lists them
+    assert [word(trim_ovr=1, trim_val=code) for code in (-8, -1, 0, 7)] == [0x44, 0x7C, 0x04, 0x3C]
+    assert word(sel=1) == 0x01
+
+
 @pytest.mark.parametrize("fields", [{"sel": 4}, {"trim_val": 8}, {"trim_val": -9}, {"su_off": 2}])
 def test_word_out_of_range(fields):
     with pytest.raises(ValueError):
