@@ -34,7 +34,7 @@ signoff/scabgr_core.toml judges DRC, LVS and extraction of the core's two cells 
 
 Decks in benches/ include macro_static.spice (VDDL down, TRIM pins and the CURV pin from parameters) or macro_loads.spice with the controller in ctrl_cosim.spice. The untrimmed, trim, tc, line and top benches give the curvature mode's figures from the same run, with the CURV source moved by alter, under names that start with curv_. The tester sequences of top, testmode and ctrl_path are typed out by their *_stim.py scripts into *_stim.inc, which are committed; `make netlists` remakes them and compiles the controller for d_cosim. Run one bench at one corner while designing: `make sim BENCH=startup CORNER=ss_cold`.
 
-The production bench (benches/production.py) runs the datasheet's production test through the serial port, one transient a mode on benches/macro_tester.spice, which straps the TRIM pins to 0000 and CURV to the rail that curv_b names from power-up. The script types out its own tester waveforms with scabgr/stimulus.py and hands them to deck.build as extra netlist lines. Each mode needs an ngspice run of its own, because d_cosim loses Icarus on a reset. It then finds each mode's code again with the trim bench's search on macro_static.spice, so test_code_diff compares the two on the same part. A transient of 331 us costs about a minute, nearly all of it in the seventeen serial words, since every SCK edge and every event of the controller restarts the time step. The dwell after a word costs little.
+The production bench (benches/production.py) runs the datasheet's production test through the serial port, one transient a mode on benches/macro_tester.spice, which straps the TRIM pins to 0000 and CURV to the rail that curv_b names from power-up. The script types out its own tester waveforms with scabgr/stimulus.py and hands them to deck.build as extra netlist lines. Each mode needs an ngspice run of its own, because d_cosim loses Icarus on a reset. It then finds each mode's code again with the trim bench's search on macro_static.spice, so test_code_diff compares the two on the same part. A transient of 331 us costs a little over a minute, nearly all of it in the seventeen serial words, since every SCK edge and every event of the controller restarts the time step. The dwell after a word costs little.
 
 The release_order bench ramps VDDL under a held reset and reads each shifter's latch nodes x and xb, since the hold keeps the outputs low until the release. The drawn shifters must keep those two nets labelled.
 
