@@ -42,7 +42,7 @@ With CURV high, two hinge currents, each a PTAT copy of I0 less VBE over a resis
 | IBIAS[3:0] | output | VDD | 5 uA at 27 C, PTAT, sourced into the load; compliance 0.3 V to VDD - 0.7 V |
 | ATEST | analog | VDD | Test channel, released while sel = 00 |
 | TRIM[3:0] | input | VDD | Trim code, two's complement, 0000 is the untrimmed centre; static |
-| CURV | input | VDD | High for the curvature-corrected mode; static |
+| CURV | input | VDD | High for the curvature-corrected mode; static, and at its final level from power-up through the production test |
 | SCK, SDI, SLATCH | input | VDDL | Serial port |
 | RST_N | input | VDDL | Asynchronous reset, low while VDDL rises and for at least 1 us after |
 | SDO | output | VDDL | MSB of the shift register, for a chain check |
@@ -82,6 +82,7 @@ The three corners are tt (typical, 3.3 V, 27 C), ss_cold (slow, 2.7 V, -40 C, hi
 
 - A: `signoff sim signoff/scabgr.toml` of every bench at its rows' own corners (`-j 8 --out build/sim/datasheet`, 2026-12-26), the same decks, corners and seeds as the sign-off run of .ci/run. Its model bench fits and checks the Verilog-A model, and its ctrl_flow bench routes and times the controller.
 - B: `make tc-mismatch`, the tc bench over 30 fixed-seed samples a corner, each trimmed at 27 C to its own code, outside CI (doc/tc_mismatch.md, 2026-12-26).
+- C: `signoff sim signoff/scabgr.toml production --corner C --at temp=27 -j 1` at tt, ss_cold and ff_hot (2026-12-26), the production test below through the controller in both modes, with the corners' own supplies.
 
 The kit's pnp has no corner section of its own, but its card reads two of the corners' switches, so VBE of a unit moves by a few millivolts between corners, mostly with the resistor corner (doc/notes.md). The untrimmed figures hold no wafer-to-wafer spread of the pnp's saturation current beyond that, which only silicon can give.
 
@@ -210,20 +211,44 @@ The four drawn cells are placed as their matching needs. The core keeps its 3x3 
 
 ## Production test
 
-The procedure below is for a part that runs with CURV low, which is held low through the whole test. Its windows and target do not fit a part that runs with CURV high. The procedure runs at 27 C with VDD at 3.3 V and VDDL at 1.8 V, VREF loaded by the tester's 10 pF, ATEST on a tester channel that can read a voltage at high impedance or force 1 V and read the current, and the TRIM pins at 0000. Every serial word below is shifted MSB first and latched with the ninth clock, and every reading is taken at least 100 us after the latch.
+The procedure below trims and screens a part at 27 C in the mode that it will run in. CURV is strapped to its final level before VDD comes up and stays there through the whole test, because the mode moves VREF, the VBE reading and the trim target. A part tested in the other mode would be trimmed to the wrong VREF. The test runs with VDD at 3.3 V and VDDL at 1.8 V, VREF loaded by the tester's 10 pF, ATEST on a tester channel that can read a voltage at high impedance or force 1 V and read the current, and the TRIM pins at 0000. Every serial word below is shifted MSB first and latched with the ninth clock, and every reading is taken at least 100 us after the latch.
 
-1. Power up. Bring up VDD, then VDDL, with RST_N low, and release RST_N at least 1 us after VDDL is up. The controller is in normal mode (test register 00h).
-2. Untrimmed reference. Read VREF. It must lie within ±2.5 % of 1.2287 V (1.198 to 1.259 V). A part outside is rejected, since the trim cannot reach it.
-3. VBE. Shift 01h and read ATEST, which carries the emitter of Q3 within 2 mV. The model bench's fits give 721.6 to 723.2 mV at 27 C over the process corners. Since the pnp has no process corner in the kit, the window for production has to come from silicon. Until then a window of 722 ± 10 mV screens gross faults.
+The targets and windows that depend on the mode are these. The nominals are those of benches/nominal.spice, the tc bench's VREF at code 0 at tt.
+
+| Step | Reading | CURV low | CURV high |
+|---|---|---|---|
+| 2 | Untrimmed VREF, within 2.5 % of the nominal | 1.198 to 1.259 V | 1.178 to 1.238 V |
+| 3 | VBE on ATEST, within 10 mV of the typical reading | 712 to 732 mV | 690 to 710 mV |
+| 6 | Target of the trim search, the nominal | 1.2287 V | 1.2080 V |
+| 7 | Trimmed VREF, within 0.6 % of the nominal | 1.2213 to 1.2360 V | 1.2008 to 1.2152 V |
+
+1. Power up. With CURV at its level, bring up VDD, then VDDL, with RST_N low, and release RST_N at least 1 us after VDDL is up. The controller is in normal mode (test register 00h).
+2. Untrimmed reference. Read VREF. It must lie inside the mode's window of step 2. A part outside is rejected, since the trim cannot reach it.
+3. VBE. Shift 01h and read ATEST, which carries the emitter of Q3 within 2 mV. It must lie inside the mode's window of step 3. With CURV high two more pnp units join Q3, and the reading is about 22 mV lower. Each window is 10 mV either side of a whole millivolt in the middle of the readings at 27 C over tt, ss_cold and ff_hot, to screen gross faults. With CURV low the model bench's fits give 721.6 to 723.2 mV (run A), and with CURV high the production bench reads 699.8 to 701.2 mV (run C). The kit's pnp moves only a few millivolts between the corners and has no spread from wafer to wafer, so the window for production has to come from silicon.
 4. PTAT node. Shift 02h and read ATEST, which is the test copy across 4R, four times the core's I0 R. It is 218.4 mV at 27 C (tt), that is, 4 VT ln(8) and the 1.5 % that the kit's pnp adds to the ideal delta-VBE. The untrimmed spread (sigma 0.51 % of VREF, or 1.24 % of the PTAT drop if it all lies there) sets a window of 218.4 mV ± 4 % (209.7 to 227.1 mV).
 5. Bias copy. Shift 00h, force ATEST to 1 V, then shift 03h and read the ATEST current, which equals an IBIAS output within 0.01 %. It must lie within ±20 % of 5 uA at 27 C (4.0 to 6.0 uA). The model bench's fits give 4.48 to 5.94 uA over the process corners. Shift 00h before ATEST is released. The bias channel steers the test copy into ATEST, so the pin must be held at 1 V for as long as the channel is selected. Into an open pin the copy falls out of saturation and upsets the bias outputs.
-6. Trim search. For each code c from -8 to +7, shift the word with trim_ovr = 1 and trim_val = c, which is 04h + 8 (c mod 16), and read VREF. Take the code whose VREF is nearest 1.2287 V. Each code moves VREF by 0.40 %, so the best code leaves at most ±0.20 % plus the noise of the reading. Shift 00h to return the trim to the pins.
-7. Program the trim. Set TRIM[3:0] to the code found (for example, -2 is 1110), read VREF again with the test register at 00h, and check that it lies within ±0.6 % of 1.2287 V (1.2213 to 1.2361 V).
+6. Trim search. For each code c from -8 to +7, shift the word with trim_ovr = 1 and trim_val = c, which is 04h + 8 (c mod 16), and read VREF. Take the code whose VREF is nearest the mode's target. Each code moves VREF by 0.40 %, so the best code leaves at most ±0.20 % plus the noise of the reading. Shift 00h to return the trim to the pins.
+7. Program the trim. Set TRIM[3:0] to the code found (for example, -2 is 1110), read VREF again with the test register at 00h, and check that it lies inside the mode's window of step 7.
 8. Zero-current state. Force ATEST to 1 V, then shift 83h (su_off with the bias channel) and read VREF and the ATEST current. VREF must be below 10 mV and the current below 10 nA. This is the state that the start-up must leave on every power-up.
 9. Release. Shift 00h and time VREF from the latching edge. It must be within 1 % of its final value after at most 50 us and must not overshoot its final value by more than 5 %. ATEST can be released once 00h is latched.
 10. Reset. Shift 1Ch (an override of +3), then pull RST_N low for 1 us and release it. VREF must return to the value of step 7 within 0.2 %, since the reset clears the override.
 
-In step 6, code -8 is 44h, -1 is 7Ch, 0 is 04h and +7 is 3Ch. The model's trim record (doc/trim_record.md, `make trim-record`) runs this search on 1000 virtual parts a corner and mode, whose constant and PTAT errors are drawn from the split of run B. It gives codes from -5 to +5 and at most 0.21 % of error after trim. Its box TC has a mean + 3 sigma of 46.8 to 47.9 ppm/C in mode 0 and 43.3 to 45.8 ppm/C in mode 1, and 8 of its 6000 parts, at codes of +2 to +5 and -3, end between 60.3 and 75.7 ppm/C, because a code adds a PTAT slope along with its step. The model holds no spread of delta-VBE's slope, so these figures differ from run B's.
+Steps 4, 5 and 8 to 10 have the same windows in both modes, since CURV switches only devices of the output branch and leaves the core, the test copy and the bias outputs alone. The testmode bench runs those steps with CURV low only. In step 6, code -8 is 44h, -1 is 7Ch, 0 is 04h and +7 is 3Ch.
+
+The production bench (benches/production.py) runs steps 1, 2, 3 and 6 through the controller in both modes, with CURV strapped from power-up, and then finds each mode's code for the same part with the trim bench's search on the static macro. Its figures come from the four drawn cells extracted from their layouts and the rest of the macro from its schematics, as `signoff sim` reports. It reads each word 10 us after its latch instead of 100 us. The first override word moves VREF by eight codes at once, and its reading lies within 1.6 uV of its value 50 us after the latch, which is 0.03 % of a trim step. At 27 C (run C):
+
+| Corner | Mode | Step 2 VREF (V) | Step 3 VBE (mV) | Step 6 code | Error at that code (%) | Trim bench's code |
+|---|---|---|---|---|---|---|
+| tt | 0 | 1.228667 | 722.26 | 0 | -0.0007 | 0 |
+| ss_cold | 0 | 1.228888 | 723.07 | 0 | 0.0173 | 0 |
+| ff_hot | 0 | 1.228535 | 721.52 | 0 | -0.0115 | 0 |
+| tt | 1 | 1.208004 | 700.43 | 0 | 0.0000 | 0 |
+| ss_cold | 1 | 1.208082 | 701.18 | 0 | 0.0065 | 0 |
+| ff_hot | 1 | 1.208019 | 699.77 | 0 | 0.0012 | 0 |
+
+The code that step 6 picks is the trim bench's at every corner in both modes, which the rows production_trim_code and curv_production_trim_code hold. A part with CURV high that was tested against the figures of CURV low would fail step 3 (700.4 mV against 712 to 732 mV at tt), and step 6 would pick code +4 against 1.2287 V at every corner. That would leave VREF at the level of mode 0 with four codes' PTAT slope added to the mode's flat curve.
+
+The model's trim record (doc/trim_record.md, `make trim-record`) runs this search on 1000 virtual parts a corner and mode, whose constant and PTAT errors are drawn from the split of run B. It gives codes from -5 to +5 and at most 0.21 % of error after trim. Its box TC has a mean + 3 sigma of 46.8 to 47.9 ppm/C in mode 0 and 43.3 to 45.8 ppm/C in mode 1, and 8 of its 6000 parts, at codes of +2 to +5 and -3, end between 60.3 and 75.7 ppm/C, because a code adds a PTAT slope along with its step. The model holds no spread of delta-VBE's slope, so these figures differ from run B's.
 
 ## Curves
 
