@@ -308,7 +308,8 @@ Review of the curvature mode
 ----------------------------
 
 The curvature mode, the noise bench and the drawn buffer and bias outputs were read, and a clean
-clone's sign-off was timed. Of this review's findings only the sign-off time is repaired so far.
+clone's sign-off was timed. Findings 34 and 35 need the core's second version, which comes after
+the remaining blocks are drawn; until then their rows point at the records that give both modes.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +320,48 @@ clone's sign-off was timed. Of this review's findings only the sign-off time is 
      - Severity
      - Fix as built
      - Covered by
+   * - 28
+     - The production test trimmed and screened every part against mode 0's figures. With CURV
+       high at tt, VBE on ATEST read 700.5 mV against the 722 ± 10 mV window of step 3, and the
+       trim search picked code +4 against mode 1's nominal.
+     - high
+     - CURV is in the pin table and held at its final level from power-up through the test, and
+       each step's target and window is given for each mode (VBE 700 ± 10 mV with CURV high). A
+       ``production`` bench runs steps 1, 2, 3 and 6 through the serial port in both modes and
+       finds the same part's code again with the trim bench's search.
+     - Rows ``production_trim_code``, ``curv_production_trim_code`` (the test's code less the
+       trim bench's, 0 at every corner), ``production_vbe`` and ``curv_production_vbe``, all at
+       27 C (*project*).
+   * - 29
+     - CURV had no defined level short of the rails and none when open. Q5's bases ran from
+       the first inverter, so a pin at 2.2 V moved VREF by 12.3 mV at tt.
+     - medium
+     - ``curv_input``: a pull-down of ten long NMOS devices (0.80 to 1.21 uA), a Schmitt
+       trigger that switches at 52 to 56 % of VDD rising and 38 to 43 % falling at the CI
+       corners, and an inverter of its own for Q5's bases, whose drop is 13 to 21 uV. The block
+       is the macro's last instance, so every other block keeps its mismatch draws.
+     - ``curv_pin`` bench, rows ``curv_pin_open``, ``curv_pin_low_level``,
+       ``curv_pin_high_level``, ``curv_pin_held`` (at most 0.1 mV),
+       ``curv_pin_threshold_rise`` and ``curv_pin_threshold_fall`` (*project*); fault
+       ``curv_pulldown_missing``; ``doc/crossings.md``.
+   * - 30
+     - The TC record over mismatch was not committed, and the model's trim record could not show
+       the spread of the hinge knees.
+     - medium
+     - ``doc/tc_mismatch.md`` holds both modes at three corners. KNEE_FIX
+     - ``doc/tc_mismatch.md`` and ``doc/trim_record.md``.
+   * - 31
+     - The crossings had not been rerun with the mode.
+     - low
+     - ``make crossings`` runs the ``tc`` bench at eight crossings and the ``line`` and
+       ``curv_pin`` benches at their crossings, and gives both modes and each trim code side by
+       side.
+     - ``doc/crossings.md``.
+   * - 32
+     - The mode-1 noise rows capped mode 1 from mode 0's worst corner, which at tt allowed 15 %.
+     - low
+     - The noise bench prints the ratio of mode 1 to mode 0 on the same part at each corner.
+     - Rows ``curv_vref_noise_rms`` and ``curv_vref_noise_1khz``, at most 1.10 (*project*).
    * - 33
      - Sign-off took 48 minutes on 8 cores. The trim bench solved 34 operating points from
        scratch for each of its 90 samples, and the code-0 and curvature faults reran the
@@ -330,3 +373,24 @@ clone's sign-off was timed. Of this review's findings only the sign-off time is 
        fault is kept.
      - The time of ``.ci/run`` on a clean clone; ``doc/notes.md`` has the times of each bench
        before and after.
+   * - 34
+     - On real parts the mode gains nothing at mean + 3 sigma (40.0 to 41.7 ppm/C against 41.2
+       to 44.4 in mode 0), since a trim at 27 C turns a constant error into a slope.
+     - high
+     - Not repaired yet. The core's second version, with a fine trim that scales VREF as a
+       whole, comes after the remaining blocks are drawn.
+     - ``doc/tc_mismatch.md``, both modes at three corners; the second core's record later.
+   * - 35
+     - A process shift of VBE at the sf crossings is trimmed with a PTAT step, which takes the
+       nominal part's mode-1 TC to about 15 ppm/C there.
+     - high
+     - Not repaired yet, as finding 34.
+     - ``doc/crossings.md``, which gives both modes' code and TC at every crossing; the second
+       core's rows later.
+   * - 36
+     - Mode 1's line failed at the hot 2.7 V crossings, where the pin held at 2.7 V ends at
+       0.75 VDD.
+     - high
+     - The receiver of finding 29 holds the mode at any fixed level above its switching point.
+     - Row ``curv_line`` at every corner and at the crossings (``doc/crossings.md``); row
+       ``curv_pin_held``.

@@ -138,7 +138,7 @@ Either command builds what it reads first, the generated netlists and the GDS of
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and the analog top scabgr.spice; out_branch.spice is typed out by gen_out_branch.py |
+| spice/ | one subcircuit a block, and the analog top scabgr.spice; out_branch.spice is typed out by gen_out_branch.py, and curv_input.spice, the CURV receiver, is the top's last instance so that it draws its mismatch after every other block |
 | rtl/ | scabgr_ctrl.sv, the serial test controller |
 | model/ | scabgr_model.va, the Verilog-A model |
 | flow/ | flow/ctrl: config.mk, SDC and timing script of the controller in the stock OpenROAD flow |
@@ -159,12 +159,12 @@ Either command builds what it reads first, the generated netlists and the GDS of
 | IBIAS[3:0] | output | VDD | 5 uA at 27 C, PTAT, sourced; compliance 0.3 V to VDD - 0.7 V |
 | ATEST | analog | VDD | Test channel, released in normal mode |
 | TRIM[3:0] | input | VDD | Trim code, two's complement, 0000 is the untrimmed centre; static |
-| CURV | input | VDD | High for the curvature-corrected mode; static, tied to VDD or VSS |
+| CURV | input | VDD | High for the curvature-corrected mode; static, with a pull-down of about 1 uA, so an open pin is mode 0 |
 | SCK, SDI, SLATCH | input | VDDL | Serial port, SDI shifted in MSB first on the rising edge of SCK |
 | RST_N | input | VDDL | Reset, low while VDDL rises and for at least 1 us after |
 | SDO | output | VDDL | MSB of the shift register |
 
-The TRIM pins and CURV are in the VDD domain, so the trim and the mode hold while VDDL is down. The test word, shifted in MSB first and latched by a rising SCK edge with SLATCH high, is:
+The TRIM pins and CURV are in the VDD domain, so the trim and the mode hold while VDDL is down. CURV is read by a Schmitt trigger (curv_input) that switches near half of VDD, so the usual CMOS levels (0.7 VDD and above high, 0.3 VDD and below low) give the same VREF as the rails. The test word, shifted in MSB first and latched by a rising SCK edge with SLATCH high, is:
 
 | Bits | Field | Meaning |
 |---|---|---|
