@@ -5,6 +5,7 @@
 .include ../spice/ptat_core.spice
 .include ../spice/startup.spice
 .include ../spice/out_branch.spice
+.include ../spice/curv_input.spice
 .include ../spice/bias_out.spice
 
 .include buffer_loop.spice

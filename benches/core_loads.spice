@@ -8,7 +8,7 @@ rsupply vsrc vdd 10
 xstartup vdd 0 pg ng stop vref 0 vdd startup
 
 * reference string at trim code 0, so the buffer sees the tree's own source impedance
-xbranch vdd 0 pg pcas 0 0 0 0 vdd vdd vdd vdd stop tap vbe curv out_branch
+xbranch vdd 0 pg pcas 0 0 0 0 vdd vdd vdd vdd stop tap vbe cb qb out_branch
 cload vref 0 10p
 
 * CURV through 10 kohm, low unless curv_b = 1
@@ -23,3 +23,6 @@ rl1 ibias1 0 240k
 rl2 ibias2 0 240k
 rl3 ibias3 0 240k
 rlt tcopy 0 240k
+
+* CURV receiver, last so that it draws its mismatch after the other blocks
+xcurv vdd 0 curv cb qb curv_input

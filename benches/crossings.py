@@ -126,10 +126,7 @@ def parse(text, returncode, bench, crossing, rows):
                 pair = FIGURE_ITEM.match(item)
                 if not pair:
                     raise RunFailed(match[2])
-                try:
-                    runs[variant][pair[1]] = float(pair[2])
-                except ValueError:
-                    raise RunFailed(f"unreadable figure {item}") from None
+                runs[variant][pair[1]] = figure_value(pair[2], item)
         elif line.startswith("row "):
             verdict = ROW_LINE.match(line)
             if not verdict:
@@ -152,6 +149,19 @@ def parse(text, returncode, bench, crossing, rows):
     if returncode != int(binding_missed):
         raise RunFailed(f"exit {returncode} with {'a' if binding_missed else 'no'} missed row")
     return figures, verdicts
+
+
+def figure_value(text, item):
+    """A printed figure, or the range low..high that signoff prints for a figure with several values."""
+    try:
+        parts = [float(part) for part in text.split("..")]
+    except ValueError:
+        raise RunFailed(f"unreadable figure {item}") from None
+    if len(parts) == 1:
+        return parts[0]
+    if len(parts) != 2 or parts[0] > parts[1]:
+        raise RunFailed(f"unreadable figure {item}")
+    return tuple(parts)
 
 
 def variant_figures(runs):
@@ -185,6 +195,9 @@ def simulate(case, rows):
     except OSError as error:
         case.failure = str(error)
     else:
+        log = ROOT / BUILD / case.bench.name / f"{case.crossing}.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text(done.stdout + done.stderr)
         try:
             case.figures, case.verdicts = parse(done.stdout, done.returncode, case.bench.name, case.crossing, rows)
         except RunFailed as error:
@@ -201,6 +214,8 @@ def command(bench, crossing):
 
 
 def number(value):
+    if isinstance(value, tuple):
+        return " to ".join(f"{part:.5g}" for part in value)
     return f"{value:.5g}"
 
 

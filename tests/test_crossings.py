@@ -125,3 +125,15 @@ def test_parse_takes_each_variant_of_a_run():
     assert verdicts["curv_startup"]["value"] == 19.2
     with pytest.raises(crossings.RunFailed, match="two figure lines"):
         crossings.parse("\n".join(lines[:1] * 2 + lines[2:]), 0, "startup", "sf_cold", rows)
+
+
+def test_parse_reads_a_ranged_figure():
+    lines = ["tc sf_cold: tc_ppm=26.4, curv_step_pct=0.4006..0.4244",
+             "row tc_box, met on the schematic: 26.4 ppm/C (at most 60) at sf_cold"]
+    figures, _ = crossings.parse("\n".join(lines), 0, "tc", "sf_cold", [{"name": "tc_box", "figure": "tc.tc_ppm"}])
+    assert figures == {"tc_ppm": 26.4, "curv_step_pct": (0.4006, 0.4244)}
+    assert crossings.number(figures["curv_step_pct"]) == "0.4006 to 0.4244"
+    for bad in ("0.4244..0.4006", "0.1..0.2..0.3", "0.4..x"):
+        with pytest.raises(crossings.RunFailed, match="unreadable"):
+            crossings.parse(f"tc sf_cold: curv_step_pct={bad}\n" + lines[1], 0, "tc", "sf_cold",
+                            [{"name": "tc_box", "figure": "tc.tc_ppm"}])

@@ -6,11 +6,12 @@ rsrc src vdd 10
 xcore vdd 0 pg pcas ng ncas ncas ptat_core
 xstartup vdd 0 pg ng stop vstartup 0 vdd startup
 vstartup vstartup 0 1.2
-xbranch vdd 0 pg pcas t0 t1 t2 t3 t0b t1b t2b t3b stop tap vbe curv out_branch
+xbranch vdd 0 pg pcas t0 t1 t2 t3 t0b t1b t2b t3b stop tap vbe cb qb out_branch
 
 * CURV through 10 kohm, moved to the mode by the bench
 vcurv curvsrc 0 0
 rcurv curvsrc curv 10k
+xcurv vdd 0 curv cb qb curv_input
 
 * trim lines at code 0
 vt0 t0 0 0
