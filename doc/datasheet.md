@@ -137,7 +137,7 @@ Over 30 fixed-seed samples a corner, each trimmed at 27 C to its own code (run B
 | VREF with the pin at 2.7 V and VDD at 3.6 V against the pin at 3.6 V | corners | | | 0.1 | mV | extracted cells | A |
 | VREF with the pin open against the pin at VSS | 100 Mohm from the pin to VDD | | | 0.1 | mV | extracted cells | A |
 
-The curv_pin bench gives these figures. Each VREF difference reads below 0.00001 mV at the three corners, and the maximum is the row's limit. The pin is static. It may be switched with the macro running, but VREF then moves between the two modes' levels, about 20 mV apart, and overshoots on the way (see the plot of CURV switched in Curves).
+The curv_pin bench gives these figures. Each VREF difference reads below 0.00001 mV at the three corners, and the maximum is the row's limit. The pin is static. It may be switched with the macro running, but VREF then moves by the step between the two modes, about 20 mV at code 0, and on a rising pin it first jumps up by 4.5 to 16.1 mV before it falls. It is within 0.1 % of the new level 3.2 to 4.0 us after either edge at the three corners (`make plots`, plot in Curves).
 
 ### Noise
 
@@ -284,6 +284,10 @@ Start-up on the 10 us and 1 ms supply ramps, and after su_off is cleared through
 ![Start-up on a 1 ms ramp](plot_startup_1ms.png)
 
 ![Release of su_off](plot_release.png)
+
+VREF at code 0 while CURV is switched high and back low with the macro running, the pin driven through 10 kohm:
+
+![CURV switched](plot_curv_switch.png)
 
 The buffer's loop gain and phase into 10 pF:
 

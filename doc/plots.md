@@ -18,5 +18,6 @@ tens of millivolts of supply.
 | [plot_startup_10us.png](plot_startup_10us.png) | `signoff sim build/plots/plots.toml plot_startup --corner tt,ss_cold,ff_hot --at ramp=10u,1m -j 2 --out build/plots/startup` | VREF and IBIAS0 through a 10 us supply ramp. |
 | [plot_startup_1ms.png](plot_startup_1ms.png) | `signoff sim build/plots/plots.toml plot_startup --corner tt,ss_cold,ff_hot --at ramp=10u,1m -j 2 --out build/plots/startup` | VREF and IBIAS0 through a 1 ms supply ramp. |
 | [plot_release.png](plot_release.png) | `signoff sim build/plots/plots.toml plot_release --corner tt,ss_cold,ff_hot -j 2 --out build/plots/release` | VREF and IBIAS0 after su_off is cleared through the serial port, in the testmode sequence. |
+| [plot_curv_switch.png](plot_curv_switch.png) | `signoff sim build/plots/plots.toml plot_curv --corner tt,ss_cold,ff_hot -j 2 --out build/plots/curv` | VREF at code 0 while the CURV pin is switched high and back low with the macro running, and the time after each edge until VREF stays within 0.1 % of its new level. |
 | [plot_loop.png](plot_loop.png) | `signoff sim signoff/scabgr.toml loop --corner tt,ss_cold,ff_hot -j 2 --out build/plots/loop` | Gain and phase of the buffer's loop, broken at its feedback input. |
 | [plot_vref_mismatch.png](plot_vref_mismatch.png) | `signoff sim signoff/scabgr.toml untrimmed --corner tt -j 2 --out build/plots/untrimmed`<br>`signoff sim signoff/scabgr.toml trim --corner tt -j 2 --out build/plots/trim` | VREF error at tt over the configuration's mismatch samples, before trim and after the best code at 27 C. |
