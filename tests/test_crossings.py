@@ -137,3 +137,10 @@ def test_parse_reads_a_ranged_figure():
         with pytest.raises(crossings.RunFailed, match="unreadable"):
             crossings.parse(f"tc sf_cold: curv_step_pct={bad}\n" + lines[1], 0, "tc", "sf_cold",
                             [{"name": "tc_box", "figure": "tc.tc_ppm"}])
+
+
+def test_parse_reads_a_row_with_several_values():
+    lines = ["tc ss_hot_2v7: tc_ppm=19.64, curv_step_pct=0.4006..0.4244",
+             "row curv_trim_step, met on the schematic: 0.4244 % (at least 0.36, at most 0.44) at ss_hot_2v7; 15 values from 0.4006 to 0.4244"]
+    _, verdicts = crossings.parse("\n".join(lines), None, "tc", "ss_hot_2v7", [{"name": "curv_trim_step", "figure": "tc.curv_step_pct"}])
+    assert verdicts["curv_trim_step"] == {"met": True, "value": 0.4244, "limit": "at least 0.36, at most 0.44"}
