@@ -98,7 +98,7 @@ The box TC rows above are for the nominal part. `make tc-mismatch` (run B, doc/t
 
 The noise bench (`.noise` with the sparse solver, run A) gives VREF 8.3 to 8.7 uV/rtHz at 10 Hz, 905 to 917 nV/rtHz at 1 kHz, 111 to 122 uV rms from 10 Hz to 100 kHz and 369 to 387 uV peak to peak from 0.1 to 10 Hz (6.6 sigma) in mode 0 at the three corners. Q1, the eight Q2 units, the core's PMOS mirror and its NMOS pair make about 80 % of the power, each multiplied by about Rcor/R on its way to VREF. Mode 1 adds 0 to 3.4 % of rms. The datasheet has the table by device group.
 
-The Verilog-A model (model/scabgr_model.va) is fitted to the blocks at each corner by the model bench and agrees with the macro's transistors within 0.11 mV from -40 to 125 C in both modes. `make trim-record` runs the trim search on it over 1000 virtual parts a corner and mode (doc/trim_record.md). The controller passes its own self-checking bench in Icarus (ctrl_sim) and goes through the stock OpenROAD flow on sky130hd (ctrl_flow, flow/ctrl/). The sign-off run plants five faults, which it must catch: a slip in the control wiring, one in the layout of the core, one in the output branch that moves the nominal part's code-0 VREF, one in the wiring of the curvature mode, and one in the logic. doc/datasheet.md describes the macro for an integrator, with its area, noise and production test.
+The Verilog-A model (model/scabgr_model.va) is fitted to the blocks at each corner by the model bench and agrees with the macro's transistors within 0.11 mV from -40 to 125 C in both modes. `make trim-record` runs the trim search on it over 1000 virtual parts a corner and mode (doc/trim_record.md). The controller passes its own self-checking bench in Icarus (ctrl_sim) and goes through the stock OpenROAD flow on sky130hd (ctrl_flow, flow/ctrl/). The sign-off run plants six faults, which it must catch: a slip in the control wiring, one in the layout of the core, one in the output branch that moves the nominal part's code-0 VREF, one in the wiring of the curvature mode, a CURV receiver without its pull-down, and one in the logic. doc/datasheet.md describes the macro for an integrator, with its area, noise and production test.
 
 ## Drawn cells
 
@@ -143,7 +143,7 @@ Either command builds what it reads first, the generated netlists and the GDS of
 | model/ | scabgr_model.va, the Verilog-A model |
 | flow/ | flow/ctrl: config.mk, SDC and timing script of the controller in the stock OpenROAD flow |
 | layout/ | Magic scripts of the drawn cells (ptat_core.tcl, startup.tcl, vref_buffer.tcl, bias_out.tcl), their shared drawing helpers (draw.tcl), and png.py, which draws their pictures |
-| benches/ | ngspice decks, the command benches (trim.py, tc.py, noise.py, model.py with its block decks in benches/model), the records outside CI (tc_mismatch.py, trim_record.py), the controller's bench (ctrl_sim) and flow runner (ctrl_flow.sh), the stimulus generators with their generated .inc files, and the crossings (crossings.toml, crossings.py) |
+| benches/ | ngspice decks, the command benches (trim.py, tc.py, noise.py, production.py, which runs the production test through the serial port, and model.py with its block decks in benches/model), the records outside CI (tc_mismatch.py, trim_record.py), the controller's bench (ctrl_sim) and flow runner (ctrl_flow.sh), the stimulus generators with their generated .inc files, and the crossings (crossings.toml, crossings.py) |
 | scabgr/ | measurements (box TC, settling, overshoot, phase margin, trim search), the figures of the benches' waveforms (post.py), the model's fits (modelfit.py), the flow's figures (ctrl_flow.py), the area estimate (area.py), the wrdata reader and the deck builder of the command benches |
 | tests/ | pytest tests of the measurements and of the crossings script; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff/ | scabgr.toml (the whole macro), scabgr_core.toml, scabgr_buffer.toml and scabgr_bias.toml (the drawn cells alone), the locked limits of these and of the blocks still to be drawn, and the pending list |
