@@ -55,10 +55,10 @@ class Bench:
 BENCHES = [
     Bench("startup", "ptat_core, startup",
           "The 10 us ramp, the harder of the row's two, from VDDL at 0.", ["--at", "ramp=10u"]),
-    Bench("line", "ptat_core",
-          "Line change and the core's saturation margin at 2.7 V. The bench sets the supply itself, so the two "
-          "crossings that differ from ss_cold and ff_hot only in supply are left out.",
-          crossings=[name for name in CROSSINGS if name not in ("ss_cold_3v6", "ff_hot_2v7")]),
+    Bench("line", "ptat_core, curv_input",
+          "Line change and the core's saturation margin at 2.7 V. The bench sets the supply itself, but it holds the "
+          "CURV pin at the crossing's VDD, so the crossings that differ from ss_cold and ff_hot only in supply are run "
+          "for the pin at 3.6 V and 2.7 V."),
     Bench("untrimmed", "out_branch",
           "VREF at code 0 against the nominal. Its row is 3 sigma over mismatch samples, which a nominal run cannot "
           "judge, so the figure is the shift that mismatch adds to.", ["--samples", "0"]),

@@ -15,8 +15,8 @@ xmpd8 pd7 vdd pd8 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 
 xmpd9 pd8 vdd pd9 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpd10 pd9 vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Schmitt trigger: the mode switches at 0.51 to 0.58 VDD on a rising pin and 0.37 to 0.45 VDD
-* on a falling one over the corners, so 0.3 and 0.7 VDD leave cb at a rail. The input stacks
+* Schmitt trigger: the mode switches at 52 to 56 % of VDD on a rising pin and 36 to 45 % on a
+* falling one over the crossings, so 0.3 and 0.7 VDD leave cb at a rail. The input stacks
 * are L = 4 to hold the current with the pin near VDD/2 to a few uA.
 xmsn1 cb curv sn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn2 sn curv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

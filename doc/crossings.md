@@ -7,14 +7,13 @@ The crossings below pull them apart to the other ends of the specification's ran
 to 1.98 V, -40 to 125 C, resistors and capacitors low or high against the transistors). `make crossings` runs each
 block's shortest bench once at each of them, outside CI, through `signoff sim` on benches/crossings.toml, which includes
 signoff/scabgr.toml and adds the crossings as corners. Every figure is from one nominal run without mismatch, with
-the drawn core (ptat_core, startup) extracted from its layout and the rest of the macro as schematic, and signoff
-judges each row at the crossing as it would at a corner.
+ptat_core, startup, vref_buffer, bias_out extracted from their layouts and out_branch, test_mux, level_shift, level_shift_rstn, vddl_detect, trim_select, curv_input from their schematics, and signoff judges each row at the crossing as it would at a corner.
 
-The kit's pnp has no process corner. Its parameters sit in the device's own subcircuit and no corner section moves
-them, so the spread of VBE comes only from temperature and mismatch. These runs have no mismatch, so VBE moves here
-only with temperature and with the current that the core gives it.
+The kit's pnp has no corner section of its own, but its card reads the diffusion and well switches of the corner
+files, so its saturation current follows the resistor corner and its beta the transistor corner. One unit at 5 uA and
+27 C moves by about 4 mV between typical and either resistor corner. These runs have no mismatch.
 
-This run was made on 2026-12-25 with `make crossings` (98 runs, two at a time, 17.2 min).
+This run was made on 2026-12-26 with `make crossings` (120 runs, 3 at a time, 54.4 min). The document was written from the runs' saved output (`python3 benches/crossings.py --from-logs`), so the time is that from the first run's end to the last one's.
 
 ## Crossings run
 
@@ -44,9 +43,11 @@ drive at fs and 20 % less at sf.
 | Bench | Blocks | Crossings |
 |---|---|---|
 | startup | ptat_core, startup | all |
-| line | ptat_core | ss_hot_2v7, ff_cold_3v6, ss_rlow_cold, ss_rlow_hot, ff_rhigh_cold, ff_rhigh_hot, fs_cold, fs_hot, sf_cold, sf_hot |
+| line | ptat_core, curv_input | all |
 | untrimmed | out_branch | all |
 | trim | out_branch | ss_rlow_cold, ff_rhigh_cold, fs_cold, sf_cold |
+| tc | out_branch, both modes | ss_cold_3v6, ss_hot_2v7, ff_hot_2v7, ff_cold_3v6, ss_rlow_cold, ff_rhigh_cold, fs_cold, sf_cold |
+| curv_pin | curv_input | all |
 | loop | vref_buffer | all |
 | top | bias_out, and the whole macro | all |
 | ctrl_path | level_shift, vddl_detect, trim_select | all |
@@ -58,27 +59,53 @@ crossing too, and their figures are shown, but they are not counted. Stretch row
 their figure. The untrimmed and trim rows are 3 sigma over mismatch samples, so a nominal run leaves them out and
 only their figures are shown.
 
+## Both modes
+
+The trim code at 27 C and the box TC from -40 to 125 C at that code come from the tc bench, and the line change from 2.7 to 3.6 V from the line bench, with the CURV pin held at the crossing's VDD. The tc bench sweeps the temperature itself, so the hot crossing of each pair that differs only in temperature shows the cold one's tc figures.
+
+| Crossing | CURV low, code | CURV low, box TC (ppm/C) | CURV low, line (mV) | CURV high, code | CURV high, box TC (ppm/C) | CURV high, line (mV) |
+|---|---|---|---|---|---|---|
+| ss_cold_3v6 | 0 | 19.729 | 0.2001 | 0 | 4.333 | 0.19953 |
+| ss_hot_2v7 | 0 | 19.64 | 0.14269 | 0 | 4.187 | 0.15358 |
+| ff_hot_2v7 | 0 | 20.099 | 0.12548 | 0 | 5.372 | 0.1353 |
+| ff_cold_3v6 | 0 | 19.963 | 0.1633 | 0 | 5.243 | 0.16172 |
+| ss_rlow_cold | 0 | 19.949 | 0.19144 | 0 | 3.081 | 0.19048 |
+| ss_rlow_hot | 0 | 19.949 | 0.13643 | 0 | 3.081 | 0.1488 |
+| ff_rhigh_cold | 0 | 20.2 | 0.1778 | 0 | 2.51 | 0.17682 |
+| ff_rhigh_hot | 0 | 20.2 | 0.13495 | 0 | 2.51 | 0.14437 |
+| fs_cold | 0 | 18.5 | 0.18398 | 0 | 3.1 | 0.18343 |
+| fs_hot | 0 | 18.5 | 0.1377 | 0 | 3.1 | 0.15128 |
+| sf_cold | 1 | 26.588 | 0.18273 | 1 | 15.152 | 0.18059 |
+| sf_hot | 1 | 26.588 | 0.13017 | 1 | 15.152 | 0.1369 |
+
 ## Missed rows and failed runs
 
 Binding rows missed at a crossing:
 
-- ibias_ptat (top) at ff_cold_3v6: 21.482 %, against at least -20, at most 20.
-- ibias_ptat (top) at ss_rlow_cold: 22.127 %, against at least -20, at most 20.
+- vref_code0_nominal (untrimmed) at sf_cold: -0.28791 %, against at least -0.2, at most 0.2.
+- curv_vref_code0_nominal (untrimmed) at sf_cold: -0.33316 %, against at least -0.2, at most 0.2.
+- vref_code0_nominal (untrimmed) at sf_hot: -0.28791 %, against at least -0.2, at most 0.2.
+- curv_vref_code0_nominal (untrimmed) at sf_hot: -0.33316 %, against at least -0.2, at most 0.2.
+- curv_tc_box (tc) at sf_cold: 15.152 ppm/C, against at most 10.
+- ibias_ptat (top) at ff_cold_3v6: 21.371 %, against at least -20, at most 20.
+- ibias_ptat (top) at ss_rlow_cold: 22.243 %, against at least -20, at most 20.
+- vddl_threshold (ctrl_path) at ss_cold_3v6: 1.2137 V, against at least 0.5, at most 1.2.
+- vddl_threshold (ctrl_path) at fs_cold: 1.2537 V, against at least 0.5, at most 1.2.
 
 Stretch rows missed:
 
-- psrr_10k (psrr) at ss_cold_3v6: 38.222 dB, against at least 60.
-- psrr_10k (psrr) at ss_hot_2v7: 37.381 dB, against at least 60.
-- psrr_10k (psrr) at ff_hot_2v7: 39.81 dB, against at least 60.
-- psrr_10k (psrr) at ff_cold_3v6: 40.684 dB, against at least 60.
-- psrr_10k (psrr) at ss_rlow_cold: 38.679 dB, against at least 60.
-- psrr_10k (psrr) at ss_rlow_hot: 39.606 dB, against at least 60.
-- psrr_10k (psrr) at ff_rhigh_cold: 38.223 dB, against at least 60.
-- psrr_10k (psrr) at ff_rhigh_hot: 37.714 dB, against at least 60.
-- psrr_10k (psrr) at fs_cold: 39.311 dB, against at least 60.
-- psrr_10k (psrr) at fs_hot: 38.741 dB, against at least 60.
-- psrr_10k (psrr) at sf_cold: 37.336 dB, against at least 60.
-- psrr_10k (psrr) at sf_hot: 38.446 dB, against at least 60.
+- psrr_10k (psrr) at ss_cold_3v6: 37.052 dB, against at least 60.
+- psrr_10k (psrr) at ss_hot_2v7: 36.218 dB, against at least 60.
+- psrr_10k (psrr) at ff_hot_2v7: 38.623 dB, against at least 60.
+- psrr_10k (psrr) at ff_cold_3v6: 39.492 dB, against at least 60.
+- psrr_10k (psrr) at ss_rlow_cold: 37.69 dB, against at least 60.
+- psrr_10k (psrr) at ss_rlow_hot: 38.446 dB, against at least 60.
+- psrr_10k (psrr) at ff_rhigh_cold: 37.045 dB, against at least 60.
+- psrr_10k (psrr) at ff_rhigh_hot: 36.507 dB, against at least 60.
+- psrr_10k (psrr) at fs_cold: 38.132 dB, against at least 60.
+- psrr_10k (psrr) at fs_hot: 37.539 dB, against at least 60.
+- psrr_10k (psrr) at sf_cold: 36.356 dB, against at least 60.
+- psrr_10k (psrr) at sf_hot: 37.273 dB, against at least 60.
 
 Runs that failed:
 
@@ -92,37 +119,39 @@ Each case: `signoff sim benches/crossings.toml startup --corner CROSSING --at ra
 
 | Crossing | startup (us) | startup_overshoot (%) | dnw_above_pwell_startup (mV) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|---|---|
-| ss_cold_3v6 | 16.968 | 0.343 | 13.802 | supply_live = 2.7778e-07, dnw_gap_least = 0.013802, supply_start_us = 7.5, vref_final_v = 1.2062 | 3 of 3 | none |
-| ss_hot_2v7 | 32.645 | 0 | 15.058 | supply_live = 3.7037e-07, dnw_gap_least = 0.015058, supply_start_us = 10, vref_final_v = 1.1919 | 3 of 3 | none |
-| ff_hot_2v7 | 25.178 | 0 | 10.286 | supply_live = 3.7037e-07, dnw_gap_least = 0.010286, supply_start_us = 10, vref_final_v = 1.1919 | 3 of 3 | none |
-| ff_cold_3v6 | 14.585 | 0 | 14.385 | supply_live = 2.7778e-07, dnw_gap_least = 0.014385, supply_start_us = 7.5, vref_final_v = 1.2053 | 3 of 3 | none |
-| ss_rlow_cold | 29.363 | 0 | 11.103 | supply_live = 3.7037e-07, dnw_gap_least = 0.011103, supply_start_us = 10, vref_final_v = 1.2057 | 3 of 3 | none |
-| ss_rlow_hot | 31.643 | 0 | 15.195 | supply_live = 3.7037e-07, dnw_gap_least = 0.015195, supply_start_us = 10, vref_final_v = 1.1925 | 3 of 3 | none |
-| ff_rhigh_cold | 14.479 | 1.744 | 13.345 | supply_live = 2.7778e-07, dnw_gap_least = 0.013345, supply_start_us = 7.5, vref_final_v = 1.2058 | 3 of 3 | none |
-| ff_rhigh_hot | 18.887 | 0 | 13.363 | supply_live = 2.7778e-07, dnw_gap_least = 0.013363, supply_start_us = 7.5, vref_final_v = 1.1916 | 3 of 3 | none |
-| fs_cold | 14.976 | 0.372 | 14.023 | supply_live = 2.7778e-07, dnw_gap_least = 0.014023, supply_start_us = 7.5, vref_final_v = 1.2077 | 3 of 3 | none |
-| fs_hot | 19.112 | 0 | 13.238 | supply_live = 2.7778e-07, dnw_gap_least = 0.013238, supply_start_us = 7.5, vref_final_v = 1.1938 | 3 of 3 | none |
-| sf_cold | 28.205 | 0 | 10.673 | supply_live = 3.7037e-07, dnw_gap_least = 0.010673, supply_start_us = 10, vref_final_v = 1.2021 | 3 of 3 | none |
-| sf_hot | 30.13 | 0 | 15.116 | supply_live = 3.7037e-07, dnw_gap_least = 0.015116, supply_start_us = 10, vref_final_v = 1.1883 | 3 of 3 | none |
+| ss_cold_3v6 | 19.255 | 0 | 13.776 | supply_live = 2.7778e-07, dnw_gap_least = 0.013776, supply_start_us = 7.5, vref_final_v = 1.2062, supply_live (curv_b=1) = 2.7778e-07, dnw_gap_least (curv_b=1) = 0.013777, dnw_margin_mv (curv_b=1) = 13.777, supply_start_us (curv_b=1) = 7.5, settle_us (curv_b=1) = 19.17, vref_final_v (curv_b=1) = 1.1888, vref_overshoot_pct (curv_b=1) = 0.013 | 4 of 4 | none |
+| ss_hot_2v7 | 33.88 | 0 | 16.169 | supply_live = 3.7037e-07, dnw_gap_least = 0.016169, supply_start_us = 10, vref_final_v = 1.1919, supply_live (curv_b=1) = 3.7037e-07, dnw_gap_least (curv_b=1) = 0.01617, dnw_margin_mv (curv_b=1) = 16.17, supply_start_us (curv_b=1) = 10, settle_us (curv_b=1) = 33.895, vref_final_v (curv_b=1) = 1.1743, vref_overshoot_pct (curv_b=1) = 0 | 4 of 4 | none |
+| ff_hot_2v7 | 26.136 | 0 | 15.38 | supply_live = 3.7037e-07, dnw_gap_least = 0.01538, supply_start_us = 10, vref_final_v = 1.1919, supply_live (curv_b=1) = 3.7037e-07, dnw_gap_least (curv_b=1) = 0.015386, dnw_margin_mv (curv_b=1) = 15.386, supply_start_us (curv_b=1) = 10, settle_us (curv_b=1) = 26.166, vref_final_v (curv_b=1) = 1.1747, vref_overshoot_pct (curv_b=1) = 0 | 4 of 4 | none |
+| ff_cold_3v6 | 15.27 | 0 | 14.423 | supply_live = 2.7778e-07, dnw_gap_least = 0.014423, supply_start_us = 7.5, vref_final_v = 1.2053, supply_live (curv_b=1) = 2.7778e-07, dnw_gap_least (curv_b=1) = 0.014424, dnw_margin_mv (curv_b=1) = 14.424, supply_start_us (curv_b=1) = 7.5, settle_us (curv_b=1) = 15.248, vref_final_v (curv_b=1) = 1.1879, vref_overshoot_pct (curv_b=1) = 0 | 4 of 4 | none |
+| ss_rlow_cold | 30.518 | 0 | 11.122 | supply_live = 3.7037e-07, dnw_gap_least = 0.011122, supply_start_us = 10, vref_final_v = 1.2057, supply_live (curv_b=1) = 3.7037e-07, dnw_gap_least (curv_b=1) = 0.011123, dnw_margin_mv (curv_b=1) = 11.123, supply_start_us (curv_b=1) = 10, settle_us (curv_b=1) = 30.461, vref_final_v (curv_b=1) = 1.1882, vref_overshoot_pct (curv_b=1) = 0 | 4 of 4 | none |
+| ss_rlow_hot | 32.814 | 0 | 16.373 | supply_live = 3.7037e-07, dnw_gap_least = 0.016373, supply_start_us = 10, vref_final_v = 1.1925, supply_live (curv_b=1) = 3.7037e-07, dnw_gap_least (curv_b=1) = 0.016374, dnw_margin_mv (curv_b=1) = 16.374, supply_start_us (curv_b=1) = 10, settle_us (curv_b=1) = 32.824, vref_final_v (curv_b=1) = 1.1747, vref_overshoot_pct (curv_b=1) = 0 | 4 of 4 | none |
+| ff_rhigh_cold | 14.846 | 1.176 | 13.333 | supply_live = 2.7778e-07, dnw_gap_least = 0.013333, supply_start_us = 7.5, vref_final_v = 1.2058, supply_live (curv_b=1) = 2.7778e-07, dnw_gap_least (curv_b=1) = 0.013335, dnw_margin_mv (curv_b=1) = 13.335, supply_start_us (curv_b=1) = 7.5, settle_us (curv_b=1) = 14.843, vref_final_v (curv_b=1) = 1.1884, vref_overshoot_pct (curv_b=1) = 1.238 | 4 of 4 | none |
+| ff_rhigh_hot | 19.653 | 0 | 12.416 | supply_live = 2.7778e-07, dnw_gap_least = 0.012416, supply_start_us = 7.5, vref_final_v = 1.1916, supply_live (curv_b=1) = 2.7778e-07, dnw_gap_least (curv_b=1) = 0.012416, dnw_margin_mv (curv_b=1) = 12.416, supply_start_us (curv_b=1) = 7.5, settle_us (curv_b=1) = 19.665, vref_final_v (curv_b=1) = 1.1746, vref_overshoot_pct (curv_b=1) = 0 | 4 of 4 | none |
+| fs_cold | 15.71 | 0 | 14.01 | supply_live = 2.7778e-07, dnw_gap_least = 0.01401, supply_start_us = 7.5, vref_final_v = 1.2077, supply_live (curv_b=1) = 2.7778e-07, dnw_gap_least (curv_b=1) = 0.014011, dnw_margin_mv (curv_b=1) = 14.011, supply_start_us (curv_b=1) = 7.5, settle_us (curv_b=1) = 15.751, vref_final_v (curv_b=1) = 1.1902, vref_overshoot_pct (curv_b=1) = 0 | 4 of 4 | none |
+| fs_hot | 19.813 | 0 | 12.942 | supply_live = 2.7778e-07, dnw_gap_least = 0.012942, supply_start_us = 7.5, vref_final_v = 1.1938, supply_live (curv_b=1) = 2.7778e-07, dnw_gap_least (curv_b=1) = 0.013323, dnw_margin_mv (curv_b=1) = 13.323, supply_start_us (curv_b=1) = 7.5, settle_us (curv_b=1) = 19.839, vref_final_v (curv_b=1) = 1.1763, vref_overshoot_pct (curv_b=1) = 0 | 4 of 4 | none |
+| sf_cold | 30.148 | 0 | 10.629 | supply_live = 3.7037e-07, dnw_gap_least = 0.010629, supply_start_us = 10, vref_final_v = 1.2021, supply_live (curv_b=1) = 3.7037e-07, dnw_gap_least (curv_b=1) = 0.010631, dnw_margin_mv (curv_b=1) = 10.631, supply_start_us (curv_b=1) = 10, settle_us (curv_b=1) = 30.193, vref_final_v (curv_b=1) = 1.1846, vref_overshoot_pct (curv_b=1) = 0 | 4 of 4 | none |
+| sf_hot | 31.289 | 0 | 16.478 | supply_live = 3.7037e-07, dnw_gap_least = 0.016478, supply_start_us = 10, vref_final_v = 1.1883, supply_live (curv_b=1) = 3.7037e-07, dnw_gap_least (curv_b=1) = 0.016479, dnw_margin_mv (curv_b=1) = 16.479, supply_start_us (curv_b=1) = 10, settle_us (curv_b=1) = 31.291, vref_final_v (curv_b=1) = 1.171, vref_overshoot_pct (curv_b=1) = 0 | 4 of 4 | none |
 
 ## line
 
-Blocks: ptat_core. Line change and the core's saturation margin at 2.7 V. The bench sets the supply itself, so the two crossings that differ from ss_cold and ff_hot only in supply are left out.
+Blocks: ptat_core, curv_input. Line change and the core's saturation margin at 2.7 V. The bench sets the supply itself, but it holds the CURV pin at the crossing's VDD, so the crossings that differ from ss_cold and ff_hot only in supply are run for the pin at 3.6 V and 2.7 V.
 
 Each case: `signoff sim benches/crossings.toml line --corner CROSSING -j 1 --out build/crossings/line/CROSSING`
 
-| Crossing | line (mV) | core_saturation (mV) | Other figures | Rows met | Rows missed |
-|---|---|---|---|---|---|
-| ss_hot_2v7 | 0.14268 | 174.25 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 2 of 2 | none |
-| ff_cold_3v6 | 0.16329 | 116.41 | vref_low_v = 1.2244, vref_high_v = 1.2246 | 2 of 2 | none |
-| ss_rlow_cold | 0.19143 | 105.16 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 2 of 2 | none |
-| ss_rlow_hot | 0.13642 | 166.35 | vref_low_v = 1.2256, vref_high_v = 1.2257 | 2 of 2 | none |
-| ff_rhigh_cold | 0.1778 | 120.83 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 2 of 2 | none |
-| ff_rhigh_hot | 0.13494 | 187.12 | vref_low_v = 1.2245, vref_high_v = 1.2247 | 2 of 2 | none |
-| fs_cold | 0.18398 | 104.01 | vref_low_v = 1.2268, vref_high_v = 1.227 | 2 of 2 | none |
-| fs_hot | 0.1377 | 167.72 | vref_low_v = 1.2268, vref_high_v = 1.2269 | 2 of 2 | none |
-| sf_cold | 0.18272 | 122.64 | vref_low_v = 1.2212, vref_high_v = 1.2214 | 2 of 2 | none |
-| sf_hot | 0.13015 | 186.88 | vref_low_v = 1.2213, vref_high_v = 1.2214 | 2 of 2 | none |
+| Crossing | line (mV) | core_saturation (mV) | curv_line (mV) | Other figures | Rows met | Rows missed |
+|---|---|---|---|---|---|---|
+| ss_cold_3v6 | 0.2001 | 109.66 | 0.19953 | vref_low_v = 1.2253, vref_high_v = 1.2255 | 3 of 3 | none |
+| ss_hot_2v7 | 0.14269 | 174.25 | 0.15358 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 3 of 3 | none |
+| ff_hot_2v7 | 0.12548 | 179.35 | 0.1353 | vref_low_v = 1.225, vref_high_v = 1.2252 | 3 of 3 | none |
+| ff_cold_3v6 | 0.1633 | 116.41 | 0.16172 | vref_low_v = 1.2244, vref_high_v = 1.2246 | 3 of 3 | none |
+| ss_rlow_cold | 0.19144 | 105.16 | 0.19048 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 3 of 3 | none |
+| ss_rlow_hot | 0.13643 | 166.35 | 0.1488 | vref_low_v = 1.2256, vref_high_v = 1.2257 | 3 of 3 | none |
+| ff_rhigh_cold | 0.1778 | 120.83 | 0.17682 | vref_low_v = 1.2249, vref_high_v = 1.2251 | 3 of 3 | none |
+| ff_rhigh_hot | 0.13495 | 187.12 | 0.14437 | vref_low_v = 1.2245, vref_high_v = 1.2247 | 3 of 3 | none |
+| fs_cold | 0.18398 | 104.01 | 0.18343 | vref_low_v = 1.2268, vref_high_v = 1.227 | 3 of 3 | none |
+| fs_hot | 0.1377 | 167.72 | 0.15128 | vref_low_v = 1.2268, vref_high_v = 1.2269 | 3 of 3 | none |
+| sf_cold | 0.18273 | 122.64 | 0.18059 | vref_low_v = 1.2212, vref_high_v = 1.2214 | 3 of 3 | none |
+| sf_hot | 0.13017 | 186.88 | 0.1369 | vref_low_v = 1.2213, vref_high_v = 1.2214 | 3 of 3 | none |
 
 ## untrimmed
 
@@ -130,20 +159,20 @@ Blocks: out_branch. VREF at code 0 against the nominal. Its row is 3 sigma over 
 
 Each case: `signoff sim benches/crossings.toml untrimmed --corner CROSSING --samples 0 -j 1 --out build/crossings/untrimmed/CROSSING`
 
-| Crossing | Figures | Rows met | Rows missed |
-|---|---|---|---|
-| ss_cold_3v6 | vref_err_pct = -0.26232, vref_v = 1.2255 | left out (nominal) | none |
-| ss_hot_2v7 | vref_err_pct = -0.30359, vref_v = 1.2249 | left out (nominal) | none |
-| ff_hot_2v7 | vref_err_pct = -0.29523, vref_v = 1.225 | left out (nominal) | none |
-| ff_cold_3v6 | vref_err_pct = -0.33279, vref_v = 1.2246 | left out (nominal) | none |
-| ss_rlow_cold | vref_err_pct = -0.30837, vref_v = 1.2249 | left out (nominal) | none |
-| ss_rlow_hot | vref_err_pct = -0.25096, vref_v = 1.2256 | left out (nominal) | none |
-| ff_rhigh_cold | vref_err_pct = -0.29438, vref_v = 1.2251 | left out (nominal) | none |
-| ff_rhigh_hot | vref_err_pct = -0.32573, vref_v = 1.2247 | left out (nominal) | none |
-| fs_cold | vref_err_pct = -0.13856, vref_v = 1.227 | left out (nominal) | none |
-| fs_hot | vref_err_pct = -0.1407, vref_v = 1.2269 | left out (nominal) | none |
-| sf_cold | vref_err_pct = -0.60622, vref_v = 1.2212 | left out (nominal) | none |
-| sf_hot | vref_err_pct = -0.6016, vref_v = 1.2213 | left out (nominal) | none |
+| Crossing | vref_code0_nominal (%) | curv_vref_code0_nominal (%) | Other figures | Rows met | Rows missed |
+|---|---|---|---|---|---|
+| ss_cold_3v6 | 0.030692 | -0.027863 | vref_err_pct (temp=27) = 0.030692, vref_v (temp=27) = 1.2291, curv_vref_err_pct (temp=27) = 0.022277, curv_vref_v (temp=27) = 1.2081, vref_err_pct (temp=-40) = -0.26228, vref_v (temp=-40) = 1.2255, curv_vref_err_pct (temp=-40) = 0.014446, curv_vref_v (temp=-40) = 1.208, vref_err_pct (temp=125) = -0.29204, vref_v (temp=125) = 1.2251, curv_vref_err_pct (temp=125) = -0.027863, curv_vref_v (temp=125) = 1.2075 | 2 of 2 | none |
+| ss_hot_2v7 | 0.017319 | -0.040578 | vref_err_pct (temp=27) = 0.017319, vref_v (temp=27) = 1.2289, curv_vref_err_pct (temp=27) = 0.0082739, curv_vref_v (temp=27) = 1.2079, vref_err_pct (temp=-40) = -0.27857, vref_v (temp=-40) = 1.2253, curv_vref_err_pct (temp=-40) = -0.002074, curv_vref_v (temp=-40) = 1.2078, vref_err_pct (temp=125) = -0.30366, vref_v (temp=125) = 1.2249, curv_vref_err_pct (temp=125) = -0.040578, curv_vref_v (temp=125) = 1.2073 | 2 of 2 | none |
+| ff_hot_2v7 | -0.022777 | -0.069559 | vref_err_pct (temp=27) = -0.022777, vref_v (temp=27) = 1.2284, curv_vref_err_pct (temp=27) = -0.014678, curv_vref_v (temp=27) = 1.2076, vref_err_pct (temp=-40) = -0.34603, vref_v (temp=-40) = 1.2244, curv_vref_err_pct (temp=-40) = -0.069559, curv_vref_v (temp=-40) = 1.207, vref_err_pct (temp=125) = -0.29523, vref_v (temp=125) = 1.225, curv_vref_err_pct (temp=125) = 0.0057562, curv_vref_v (temp=125) = 1.2079 | 2 of 2 | none |
+| ff_cold_3v6 | -0.011449 | -0.05617 | vref_err_pct (temp=27) = -0.011449, vref_v (temp=27) = 1.2285, curv_vref_err_pct (temp=27) = -0.0028981, curv_vref_v (temp=27) = 1.2078, vref_err_pct (temp=-40) = -0.33274, vref_v (temp=-40) = 1.2246, curv_vref_err_pct (temp=-40) = -0.05617, curv_vref_v (temp=-40) = 1.2071, vref_err_pct (temp=125) = -0.28502, vref_v (temp=125) = 1.2252, curv_vref_err_pct (temp=125) = 0.016958, curv_vref_v (temp=125) = 1.208 | 2 of 2 | none |
+| ss_rlow_cold | 0.012587 | -0.034206 | vref_err_pct (temp=27) = 0.012587, vref_v (temp=27) = 1.2288, curv_vref_err_pct (temp=27) = -0.0036076, curv_vref_v (temp=27) = 1.2078, vref_err_pct (temp=-40) = -0.30833, vref_v (temp=-40) = 1.2249, curv_vref_err_pct (temp=-40) = -0.034206, curv_vref_v (temp=-40) = 1.2074, vref_err_pct (temp=125) = -0.251, vref_v (temp=125) = 1.2256, curv_vref_err_pct (temp=125) = -0.00054031, curv_vref_v (temp=125) = 1.2078 | 2 of 2 | none |
+| ss_rlow_hot | 0.012587 | -0.034206 | vref_err_pct (temp=27) = 0.012587, vref_v (temp=27) = 1.2288, curv_vref_err_pct (temp=27) = -0.0036076, curv_vref_v (temp=27) = 1.2078, vref_err_pct (temp=-40) = -0.30833, vref_v (temp=-40) = 1.2249, curv_vref_err_pct (temp=-40) = -0.034206, curv_vref_v (temp=-40) = 1.2074, vref_err_pct (temp=125) = -0.251, vref_v (temp=125) = 1.2256, curv_vref_err_pct (temp=125) = -0.00054031, curv_vref_v (temp=125) = 1.2078 | 2 of 2 | none |
+| ff_rhigh_cold | 0.0043029 | 0.01971 | vref_err_pct (temp=27) = 0.0043029, vref_v (temp=27) = 1.2287, curv_vref_err_pct (temp=27) = 0.01971, curv_vref_v (temp=27) = 1.2081, vref_err_pct (temp=-40) = -0.29432, vref_v (temp=-40) = 1.2251, curv_vref_err_pct (temp=-40) = -0.015242, curv_vref_v (temp=-40) = 1.2076, vref_err_pct (temp=125) = -0.32575, vref_v (temp=125) = 1.2247, curv_vref_err_pct (temp=125) = -0.012846, curv_vref_v (temp=125) = 1.2077 | 2 of 2 | none |
+| ff_rhigh_hot | 0.0043029 | 0.01971 | vref_err_pct (temp=27) = 0.0043029, vref_v (temp=27) = 1.2287, curv_vref_err_pct (temp=27) = 0.01971, curv_vref_v (temp=27) = 1.2081, vref_err_pct (temp=-40) = -0.29432, vref_v (temp=-40) = 1.2251, curv_vref_err_pct (temp=-40) = -0.015242, curv_vref_v (temp=-40) = 1.2076, vref_err_pct (temp=125) = -0.32575, vref_v (temp=125) = 1.2247, curv_vref_err_pct (temp=125) = -0.012846, curv_vref_v (temp=125) = 1.2077 | 2 of 2 | none |
+| fs_cold | 0.16085 | 0.16152 | vref_err_pct (temp=27) = 0.16085, vref_v (temp=27) = 1.2307, curv_vref_err_pct (temp=27) = 0.16152, curv_vref_v (temp=27) = 1.2098, vref_err_pct (temp=-40) = -0.13852, vref_v (temp=-40) = 1.227, curv_vref_err_pct (temp=-40) = 0.14085, curv_vref_v (temp=-40) = 1.2095, vref_err_pct (temp=125) = -0.14074, vref_v (temp=125) = 1.2269, curv_vref_err_pct (temp=125) = 0.1363, curv_vref_v (temp=125) = 1.2095 | 2 of 2 | none |
+| fs_hot | 0.16085 | 0.16152 | vref_err_pct (temp=27) = 0.16085, vref_v (temp=27) = 1.2307, curv_vref_err_pct (temp=27) = 0.16152, curv_vref_v (temp=27) = 1.2098, vref_err_pct (temp=-40) = -0.13852, vref_v (temp=-40) = 1.227, curv_vref_err_pct (temp=-40) = 0.14085, curv_vref_v (temp=-40) = 1.2095, vref_err_pct (temp=125) = -0.14074, vref_v (temp=125) = 1.2269, curv_vref_err_pct (temp=125) = 0.1363, curv_vref_v (temp=125) = 1.2095 | 2 of 2 | none |
+| sf_cold | -0.28791 | -0.33316 | vref_err_pct (temp=27) = -0.28791, vref_v (temp=27) = 1.2251, curv_vref_err_pct (temp=27) = -0.28691, curv_vref_v (temp=27) = 1.2043, vref_err_pct (temp=-40) = -0.60617, vref_v (temp=-40) = 1.2212, curv_vref_err_pct (temp=-40) = -0.33316, curv_vref_v (temp=-40) = 1.2038, vref_err_pct (temp=125) = -0.60164, vref_v (temp=125) = 1.2213, curv_vref_err_pct (temp=125) = -0.31193, curv_vref_v (temp=125) = 1.204 | 0 of 2 | vref_code0_nominal -0.28791, curv_vref_code0_nominal -0.33316 |
+| sf_hot | -0.28791 | -0.33316 | vref_err_pct (temp=27) = -0.28791, vref_v (temp=27) = 1.2251, curv_vref_err_pct (temp=27) = -0.28691, curv_vref_v (temp=27) = 1.2043, vref_err_pct (temp=-40) = -0.60617, vref_v (temp=-40) = 1.2212, curv_vref_err_pct (temp=-40) = -0.33316, curv_vref_v (temp=-40) = 1.2038, vref_err_pct (temp=125) = -0.60164, vref_v (temp=125) = 1.2213, curv_vref_err_pct (temp=125) = -0.31193, curv_vref_v (temp=125) = 1.204 | 0 of 2 | vref_code0_nominal -0.28791, curv_vref_code0_nominal -0.33316 |
 
 ## trim
 
@@ -153,10 +182,48 @@ Each case: `signoff sim benches/crossings.toml trim --corner CROSSING --samples 
 
 | Crossing | Figures | Rows met | Rows missed |
 |---|---|---|---|
-| ss_rlow_cold | vref_err_pct = 0.01256, trim_code = 0, vref_trimmed_v = 1.2288 | left out (nominal) | none |
-| ff_rhigh_cold | vref_err_pct = 0.00425, trim_code = 0, vref_trimmed_v = 1.2287 | left out (nominal) | none |
-| fs_cold | vref_err_pct = 0.16081, trim_code = 0, vref_trimmed_v = 1.2307 | left out (nominal) | none |
-| sf_cold | vref_err_pct = 0.115, trim_code = 1, vref_trimmed_v = 1.2301 | left out (nominal) | none |
+| ss_rlow_cold | vref_err_pct = 0.01259, trim_code = 0, vref_trimmed_v = 1.2288, curv_vref_err_pct = -0.00361, curv_trim_code = 0, curv_vref_trimmed_v = 1.2078 | left out (nominal) | none |
+| ff_rhigh_cold | vref_err_pct = 0.0043, trim_code = 0, vref_trimmed_v = 1.2287, curv_vref_err_pct = 0.01971, curv_trim_code = 0, curv_vref_trimmed_v = 1.2081 | left out (nominal) | none |
+| fs_cold | vref_err_pct = 0.16085, trim_code = 0, vref_trimmed_v = 1.2307, curv_vref_err_pct = 0.16152, curv_trim_code = 0, curv_vref_trimmed_v = 1.2098 | left out (nominal) | none |
+| sf_cold | vref_err_pct = 0.11505, trim_code = 1, vref_trimmed_v = 1.2301, curv_vref_err_pct = 0.12301, curv_trim_code = 1, curv_vref_trimmed_v = 1.2093 | left out (nominal) | none |
+
+## tc
+
+Blocks: out_branch, both modes. Box TC from -40 to 125 C after the trim at 27 C, and the trim code, with CURV low and high. The bench sweeps the temperature itself, so one crossing of each pair that differs only in temperature is run.
+
+Each case: `signoff sim benches/crossings.toml tc --corner CROSSING -j 1 --out build/crossings/tc/CROSSING`
+
+| Crossing | tc_box (ppm/C) | curv_tc_box (ppm/C) | curv_trim_step (%) | Other figures | Rows met | Rows missed |
+|---|---|---|---|---|---|---|
+| ss_cold_3v6 | 19.729 | 4.333 | 0.4244 | trim_code = 0, trim_err_pct = 0.03069, tc_code0_ppm = 19.729, vref_code0_v = 1.2291, vref_spread_mv = 4.001, curv_trim_code = 0, curv_trim_err_pct = 0.02228, curv_tc_code0_ppm = 4.333, curv_vref_code0_v = 1.2081, curv_vref_spread_mv = 0.864 | 3 of 3 | none |
+| ss_hot_2v7 | 19.64 | 4.187 | 0.4244 | trim_code = 0, trim_err_pct = 0.01732, tc_code0_ppm = 19.64, vref_code0_v = 1.2289, vref_spread_mv = 3.982, curv_trim_code = 0, curv_trim_err_pct = 0.00827, curv_tc_code0_ppm = 4.187, curv_vref_code0_v = 1.2079, curv_vref_spread_mv = 0.834 | 3 of 3 | none |
+| ff_hot_2v7 | 20.099 | 5.372 | 0.4255 | trim_code = 0, trim_err_pct = -0.02278, tc_code0_ppm = 20.099, vref_code0_v = 1.2284, vref_spread_mv = 4.074, curv_trim_code = 0, curv_trim_err_pct = -0.01468, curv_tc_code0_ppm = 5.372, curv_vref_code0_v = 1.2076, curv_vref_spread_mv = 1.07 | 3 of 3 | none |
+| ff_cold_3v6 | 19.963 | 5.243 | 0.4256 | trim_code = 0, trim_err_pct = -0.01145, tc_code0_ppm = 19.963, vref_code0_v = 1.2285, vref_spread_mv = 4.047, curv_trim_code = 0, curv_trim_err_pct = -0.0029, curv_tc_code0_ppm = 5.243, curv_vref_code0_v = 1.2078, curv_vref_spread_mv = 1.045 | 3 of 3 | none |
+| ss_rlow_cold | 19.949 | 3.081 | 0.425 | trim_code = 0, trim_err_pct = 0.01259, tc_code0_ppm = 19.949, vref_code0_v = 1.2288, vref_spread_mv = 4.045, curv_trim_code = 0, curv_trim_err_pct = -0.00361, curv_tc_code0_ppm = 3.081, curv_vref_code0_v = 1.2078, curv_vref_spread_mv = 0.614 | 3 of 3 | none |
+| ff_rhigh_cold | 20.2 | 2.51 | 0.4251 | trim_code = 0, trim_err_pct = 0.0043, tc_code0_ppm = 20.2, vref_code0_v = 1.2287, vref_spread_mv = 4.095, curv_trim_code = 0, curv_trim_err_pct = 0.01971, curv_tc_code0_ppm = 2.51, curv_vref_code0_v = 1.2081, curv_vref_spread_mv = 0.5 | 3 of 3 | none |
+| fs_cold | 18.5 | 3.1 | 0.4252 | trim_code = 0, trim_err_pct = 0.16085, tc_code0_ppm = 18.5, vref_code0_v = 1.2307, vref_spread_mv = 3.757, curv_trim_code = 0, curv_trim_err_pct = 0.16152, curv_tc_code0_ppm = 3.1, curv_vref_code0_v = 1.2098, curv_vref_spread_mv = 0.619 | 3 of 3 | none |
+| sf_cold | 26.588 | 15.152 | 0.4251 | trim_code = 1, trim_err_pct = 0.11505, tc_code0_ppm = 19.689, vref_code0_v = 1.2251, vref_spread_mv = 5.396, curv_trim_code = 1, curv_trim_err_pct = 0.12301, curv_tc_code0_ppm = 3.376, curv_vref_code0_v = 1.2043, curv_vref_spread_mv = 3.023 | 2 of 3 | curv_tc_box 15.152 |
+
+## curv_pin
+
+Blocks: curv_input. VREF with the CURV pin open, at 0.3 and 0.7 VDD and held at 2.7 V under a 3.6 V supply, and the pin's switching points.
+
+Each case: `signoff sim benches/crossings.toml curv_pin --corner CROSSING -j 1 --out build/crossings/curv_pin/CROSSING`
+
+| Crossing | curv_pin_open (mV) | curv_pin_low_level (mV) | curv_pin_high_level (mV) | curv_pin_held (mV) | curv_pin_threshold_rise (%) | curv_pin_threshold_fall (%) | Other figures | Rows met | Rows missed |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_3v6 | 6.5762e-07 | 8.2429e-07 | 8.4439e-08 | 5.4497e-07 | 52.888 | 40.644 | curv_pin_open_v = 0.022333, curv_pin_mid_idd_ua = 48.3, curv_pin_mid_extra_ua = 6.4376, curv_pulldown_ua = 1.7529, curv_base_drive_mv = 0.010367, curv_mode_step_mv = 17.467, rise_v = 1.904, fall_v = 1.4632 | 6 of 6 | none |
+| ss_hot_2v7 | 1.4431e-07 | 4.6594e-08 | 5.7606e-07 | 7.5186e-07 | 53.868 | 41.438 | curv_pin_open_v = 0.046451, curv_pin_mid_idd_ua = 69.335, curv_pin_mid_extra_ua = 4.219, curv_pulldown_ua = 0.44996, curv_base_drive_mv = 0.014405, curv_mode_step_mv = 17.623, rise_v = 1.4544, fall_v = 1.1188 | 6 of 6 | none |
+| ff_hot_2v7 | 1.2595e-07 | 3.1825e-07 | 2.3978e-07 | 1.7337e-09 | 53.948 | 41.915 | curv_pin_open_v = 0.035712, curv_pin_mid_idd_ua = 89.39, curv_pin_mid_extra_ua = 3.3015, curv_pulldown_ua = 0.60266, curv_base_drive_mv = 0.026118, curv_mode_step_mv = 17.167, rise_v = 1.4566, fall_v = 1.1317 | 6 of 6 | none |
+| ff_cold_3v6 | 1.4942e-07 | 6.0493e-07 | 2.4045e-07 | 1.4292e-07 | 53.045 | 40.792 | curv_pin_open_v = 0.016893, curv_pin_mid_idd_ua = 63.635, curv_pin_mid_extra_ua = 8.5482, curv_pulldown_ua = 2.3756, curv_base_drive_mv = 0.018727, curv_mode_step_mv = 17.454, rise_v = 1.9096, fall_v = 1.4685 | 6 of 6 | none |
+| ss_rlow_cold | 1.3513e-07 | 1.4997e-07 | 5.9845e-07 | 3.2634e-07 | 56.309 | 37.923 | curv_pin_open_v = 0.023454, curv_pin_mid_idd_ua = 57.304, curv_pin_mid_extra_ua = 2.603, curv_pulldown_ua = 0.79547, curv_base_drive_mv = 0.016313, curv_mode_step_mv = 17.489, rise_v = 1.5203, fall_v = 1.0239 | 6 of 6 | none |
+| ss_rlow_hot | 5.2549e-08 | 1.8207e-07 | 1.8078e-08 | 2.378e-08 | 53.865 | 41.436 | curv_pin_open_v = 0.046452, curv_pin_mid_idd_ua = 91.761, curv_pin_mid_extra_ua = 5.1094, curv_pulldown_ua = 0.44986, curv_base_drive_mv = 0.018858, curv_mode_step_mv = 17.787, rise_v = 1.4543, fall_v = 1.1188 | 6 of 6 | none |
+| ff_rhigh_cold | 1.2951e-07 | 1.1406e-06 | 4.3384e-07 | 4.9857e-07 | 53.047 | 40.794 | curv_pin_open_v = 0.016893, curv_pin_mid_idd_ua = 49.701, curv_pin_mid_extra_ua = 7.9934, curv_pulldown_ua = 2.3758, curv_base_drive_mv = 0.014277, curv_mode_step_mv = 17.432, rise_v = 1.9097, fall_v = 1.4686 | 6 of 6 | none |
+| ff_rhigh_hot | 1.7994e-07 | 1.5004e-06 | 7.1745e-07 | 3.2651e-07 | 52.492 | 42.869 | curv_pin_open_v = 0.03521, curv_pin_mid_idd_ua = 73.09, curv_pin_mid_extra_ua = 8.0272, curv_pulldown_ua = 1.2057, curv_base_drive_mv = 0.016278, curv_mode_step_mv = 17.017, rise_v = 1.8897, fall_v = 1.5433 | 6 of 6 | none |
+| fs_cold | 6.1411e-08 | 7.9441e-07 | 5.3923e-07 | 1.9947e-08 | 54.363 | 42.507 | curv_pin_open_v = 0.020002, curv_pin_mid_idd_ua = 55.986, curv_pin_mid_extra_ua = 8.6497, curv_pulldown_ua = 1.9223, curv_base_drive_mv = 0.0086358, curv_mode_step_mv = 17.461, rise_v = 1.9571, fall_v = 1.5303 | 6 of 6 | none |
+| fs_hot | 2.3323e-07 | 1.3307e-06 | 7.3001e-07 | 6.5853e-08 | 54.077 | 44.781 | curv_pin_open_v = 0.041111, curv_pin_mid_idd_ua = 80.606, curv_pin_mid_extra_ua = 6.47, curv_pulldown_ua = 0.99296, curv_base_drive_mv = 0.0095065, curv_mode_step_mv = 17.488, rise_v = 1.9468, fall_v = 1.6121 | 6 of 6 | none |
+| sf_cold | 1.7046e-07 | 1.0194e-08 | 5.8215e-08 | 2.663e-07 | 54.699 | 36.237 | curv_pin_open_v = 0.019163, curv_pin_mid_idd_ua = 49.031, curv_pin_mid_extra_ua = 2.3505, curv_pulldown_ua = 1.0347, curv_base_drive_mv = 0.031151, curv_mode_step_mv = 17.44, rise_v = 1.4769, fall_v = 0.97841 | 6 of 6 | none |
+| sf_hot | 1.9745e-07 | 4.5103e-07 | 3.3882e-07 | 1.6352e-07 | 52.02 | 39.311 | curv_pin_open_v = 0.038674, curv_pin_mid_idd_ua = 78.162, curv_pin_mid_extra_ua = 4.3698, curv_pulldown_ua = 0.56977, curv_base_drive_mv = 0.038728, curv_mode_step_mv = 17.239, rise_v = 1.4046, fall_v = 1.0614 | 6 of 6 | none |
 
 ## loop
 
@@ -166,18 +233,18 @@ Each case: `signoff sim benches/crossings.toml loop --corner CROSSING -j 1 --out
 
 | Crossing | buffer_pm (deg) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|
-| ss_cold_3v6 | 79.37 | gbw_hz = 7.202e+05 | 1 of 1 | none |
-| ss_hot_2v7 | 77.2 | gbw_hz = 6.75e+05 | 1 of 1 | none |
-| ff_hot_2v7 | 68.83 | gbw_hz = 1.035e+06 | 1 of 1 | none |
-| ff_cold_3v6 | 70.9 | gbw_hz = 1.101e+06 | 1 of 1 | none |
-| ss_rlow_cold | 69.05 | gbw_hz = 1.051e+06 | 1 of 1 | none |
-| ss_rlow_hot | 67.58 | gbw_hz = 1.023e+06 | 1 of 1 | none |
-| ff_rhigh_cold | 79.78 | gbw_hz = 7.237e+05 | 1 of 1 | none |
-| ff_rhigh_hot | 78.71 | gbw_hz = 6.98e+05 | 1 of 1 | none |
-| fs_cold | 75.45 | gbw_hz = 8.838e+05 | 1 of 1 | none |
-| fs_hot | 74.12 | gbw_hz = 8.503e+05 | 1 of 1 | none |
-| sf_cold | 74.87 | gbw_hz = 8.435e+05 | 1 of 1 | none |
-| sf_hot | 73.42 | gbw_hz = 8.222e+05 | 1 of 1 | none |
+| ss_cold_3v6 | 78.43 | gbw_hz = 6.869e+05, pm_deg (curv_b=1) = 78.51, gbw_hz (curv_b=1) = 6.887e+05 | 2 of 2 | none |
+| ss_hot_2v7 | 76.3 | gbw_hz = 6.426e+05, pm_deg (curv_b=1) = 76.43, gbw_hz (curv_b=1) = 6.451e+05 | 2 of 2 | none |
+| ff_hot_2v7 | 68.11 | gbw_hz = 9.753e+05, pm_deg (curv_b=1) = 68.2, gbw_hz (curv_b=1) = 9.791e+05 | 2 of 2 | none |
+| ff_cold_3v6 | 70.11 | gbw_hz = 1.038e+06, pm_deg (curv_b=1) = 70.16, gbw_hz (curv_b=1) = 1.041e+06 | 2 of 2 | none |
+| ss_rlow_cold | 68.33 | gbw_hz = 9.91e+05, pm_deg (curv_b=1) = 68.51, gbw_hz (curv_b=1) = 9.958e+05 | 2 of 2 | none |
+| ss_rlow_hot | 66.89 | gbw_hz = 9.641e+05, pm_deg (curv_b=1) = 67, gbw_hz (curv_b=1) = 9.682e+05 | 2 of 2 | none |
+| ff_rhigh_cold | 78.82 | gbw_hz = 6.887e+05, pm_deg (curv_b=1) = 78.89, gbw_hz (curv_b=1) = 6.906e+05 | 2 of 2 | none |
+| ff_rhigh_hot | 77.78 | gbw_hz = 6.641e+05, pm_deg (curv_b=1) = 77.9, gbw_hz (curv_b=1) = 6.665e+05 | 2 of 2 | none |
+| fs_cold | 74.5 | gbw_hz = 8.366e+05, pm_deg (curv_b=1) = 74.57, gbw_hz (curv_b=1) = 8.39e+05 | 2 of 2 | none |
+| fs_hot | 73.22 | gbw_hz = 8.051e+05, pm_deg (curv_b=1) = 73.33, gbw_hz (curv_b=1) = 8.08e+05 | 2 of 2 | none |
+| sf_cold | 74.05 | gbw_hz = 8.016e+05, pm_deg (curv_b=1) = 74.14, gbw_hz (curv_b=1) = 8.042e+05 | 2 of 2 | none |
+| sf_hot | 72.62 | gbw_hz = 7.802e+05, pm_deg (curv_b=1) = 72.74, gbw_hz (curv_b=1) = 7.833e+05 | 2 of 2 | none |
 
 ## top
 
@@ -185,20 +252,20 @@ Blocks: bias_out, and the whole macro. The only bench that holds the bias output
 
 Each case: `signoff sim benches/crossings.toml top --corner CROSSING -j 1 --out build/crossings/top/CROSSING`
 
-| Crossing | vref_corners (V) | ibias_ptat (%) | trim_pins_span (codes) | supply_current, tt only (uA) | ibias_typical, tt only (uA) | Other figures | Rows met | Rows missed |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v6 | 1.2062 | -8.1642 | 7.999 | 27.724 | 3.5668 | vref_pins = 1.2062, ib0 = 3.5668e-06, ib1 = 3.5668e-06, ib2 = 3.5668e-06, ib3 = 3.5668e-06, idd = -4.1992e-05, iddl = -1.4588e-11, temp_run = -40, vref_override = 1.237, unit_low = 1.1947, unit_high = 1.1985 | 3 of 3 | none |
-| ss_hot_2v7 | 1.1919 | -14.522 | 7.9997 | 42.4 | 5.6693 | vref_pins = 1.1919, ib0 = 5.6693e-06, ib1 = 5.6693e-06, ib2 = 5.6693e-06, ib3 = 5.6693e-06, idd = -6.5077e-05, iddl = -1.0515e-09, temp_run = 125, vref_override = 1.2448, unit_low = 1.172, unit_high = 1.1786 | 3 of 3 | none |
-| ff_hot_2v7 | 1.1919 | 13.202 | 8.0003 | 56.084 | 7.5082 | vref_pins = 1.1919, ib0 = 7.5082e-06, ib1 = 7.5082e-06, ib2 = 7.5082e-06, ib3 = 7.5082e-06, idd = -8.6112e-05, iddl = -5.5076e-09, temp_run = 125, vref_override = 1.2449, unit_low = 1.1721, unit_high = 1.1787 | 3 of 3 | none |
-| ff_cold_3v6 | 1.2053 | 21.482 | 7.9984 | 36.49 | 4.7182 | vref_pins = 1.2053, ib0 = 4.7182e-06, ib1 = 4.7182e-06, ib2 = 4.7182e-06, ib3 = 4.7182e-06, idd = -5.5362e-05, iddl = -1.4916e-11, temp_run = -40, vref_override = 1.2361, unit_low = 1.1939, unit_high = 1.1977 | 2 of 3 | ibias_ptat 21.482 |
-| ss_rlow_cold | 1.2057 | 22.127 | 7.999 | 35.689 | 4.7433 | vref_pins = 1.2057, ib0 = 4.7433e-06, ib1 = 4.7433e-06, ib2 = 4.7433e-06, ib3 = 4.7433e-06, idd = -5.4662e-05, iddl = -1.4619e-11, temp_run = -40, vref_override = 1.2364, unit_low = 1.1941, unit_high = 1.1979 | 2 of 3 | ibias_ptat 22.127 |
-| ss_rlow_hot | 1.1925 | 13.952 | 8 | 56.386 | 7.5579 | vref_pins = 1.1925, ib0 = 7.5579e-06, ib1 = 7.5579e-06, ib2 = 7.5579e-06, ib3 = 7.5579e-06, idd = -8.6616e-05, iddl = -9.157e-10, temp_run = 125, vref_override = 1.2455, unit_low = 1.1725, unit_high = 1.1791 | 3 of 3 | none |
-| ff_rhigh_cold | 1.2058 | -8.6692 | 7.9987 | 27.653 | 3.5472 | vref_pins = 1.2058, ib0 = 3.5472e-06, ib1 = 3.5472e-06, ib2 = 3.5472e-06, ib3 = 3.5472e-06, idd = -4.1842e-05, iddl = -1.8218e-11, temp_run = -40, vref_override = 1.2366, unit_low = 1.1943, unit_high = 1.1982 | 3 of 3 | none |
-| ff_rhigh_hot | 1.1916 | -15.051 | 8.0008 | 42.644 | 5.6343 | vref_pins = 1.1916, ib0 = 5.6343e-06, ib1 = 5.6343e-06, ib2 = 5.6343e-06, ib3 = 5.6343e-06, idd = -6.5176e-05, iddl = -5.5076e-09, temp_run = 125, vref_override = 1.2445, unit_low = 1.1718, unit_high = 1.1784 | 3 of 3 | none |
-| fs_cold | 1.2077 | 4.3793 | 8.001 | 31.42 | 4.054 | vref_pins = 1.2077, ib0 = 4.054e-06, ib1 = 4.054e-06, ib2 = 4.054e-06, ib3 = 4.054e-06, idd = -4.7636e-05, iddl = -1.4593e-11, temp_run = -40, vref_override = 1.2385, unit_low = 1.196, unit_high = 1.1999 | 3 of 3 | none |
-| fs_hot | 1.1938 | -2.8576 | 7.9997 | 48.622 | 6.443 | vref_pins = 1.1938, ib0 = 6.443e-06, ib1 = 6.443e-06, ib2 = 6.443e-06, ib3 = 6.443e-06, idd = -7.4393e-05, iddl = -4.8485e-10, temp_run = 125, vref_override = 1.2468, unit_low = 1.1737, unit_high = 1.1804 | 3 of 3 | none |
-| sf_cold | 1.2021 | 3.7913 | 7.9995 | 30.483 | 4.0311 | vref_pins = 1.2021, ib0 = 4.0311e-06, ib1 = 4.0311e-06, ib2 = 4.0311e-06, ib3 = 4.0311e-06, idd = -4.6607e-05, iddl = -2.0646e-11, temp_run = -40, vref_override = 1.2327, unit_low = 1.1907, unit_high = 1.1945 | 3 of 3 | none |
-| sf_hot | 1.1883 | -3.2666 | 8.0009 | 48.025 | 6.4159 | vref_pins = 1.1883, ib0 = 6.4159e-06, ib1 = 6.4159e-06, ib2 = 6.4159e-06, ib3 = 6.4159e-06, idd = -7.3677e-05, iddl = -1.1841e-08, temp_run = 125, vref_override = 1.2411, unit_low = 1.1686, unit_high = 1.1752 | 3 of 3 | none |
+| Crossing | vref_corners (V) | ibias_ptat (%) | trim_pins_span (codes) | supply_current, tt only (uA) | ibias_typical, tt only (uA) | curv_supply_current, tt only (uA) | Other figures | Rows met | Rows missed |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_3v6 | 1.2062 | -8.0654 | 7.999 | 27.745 | 3.5706 | 3.4505 | vref_pins = 1.2062, ib0 = 3.5706e-06, ib1 = 3.5706e-06, ib2 = 3.5706e-06, ib3 = 3.5706e-06, idd = -4.2027e-05, iddl = -1.4596e-11, temp_run = -40, vref_override = 1.237, unit_low = 1.1947, unit_high = 1.1985, idd_before = -4.2025e-05, iddl_before = -1.4593e-11, ib0_before = 3.5706e-06, ib1_before = 3.5706e-06, ib2_before = 3.5706e-06, ib3_before = 3.5706e-06, idd_curv = -4.3723e-05, iddl_curv = -1.4599e-11, icurv_curv = -1.7529e-06, ib0_curv = 3.5706e-06, ib1_curv = 3.5706e-06, ib2_curv = 3.5706e-06, ib3_curv = 3.5706e-06, curv_iq_ua = 31.193 | 3 of 3 | none |
+| ss_hot_2v7 | 1.1919 | -14.464 | 7.9997 | 42.425 | 5.6732 | 3.1327 | vref_pins = 1.1919, ib0 = 5.6732e-06, ib1 = 5.6732e-06, ib2 = 5.6732e-06, ib3 = 5.6732e-06, idd = -6.5116e-05, iddl = -1.05e-09, temp_run = 125, vref_override = 1.2448, unit_low = 1.172, unit_high = 1.1786, idd_before = -6.5113e-05, iddl_before = -6.7207e-10, ib0_before = 5.6732e-06, ib1_before = 5.6732e-06, ib2_before = 5.6732e-06, ib3_before = 5.6732e-06, idd_curv = -6.7796e-05, iddl_curv = -6.7207e-10, icurv_curv = -4.4996e-07, ib0_curv = 5.6732e-06, ib1_curv = 5.6732e-06, ib2_curv = 5.6732e-06, ib3_curv = 5.6732e-06, curv_iq_ua = 45.553 | 3 of 3 | none |
+| ff_hot_2v7 | 1.1919 | 13.137 | 7.9991 | 56.073 | 7.5038 | 4.1597 | vref_pins = 1.1919, ib0 = 7.5038e-06, ib1 = 7.5038e-06, ib2 = 7.5038e-06, ib3 = 7.5038e-06, idd = -8.6083e-05, iddl = -5.4913e-09, temp_run = 125, vref_override = 1.2449, unit_low = 1.1721, unit_high = 1.1787, idd_before = -8.6079e-05, iddl_before = -3.4969e-09, ib0_before = 7.5038e-06, ib1_before = 7.5038e-06, ib2_before = 7.5038e-06, ib3_before = 7.5038e-06, idd_curv = -8.9636e-05, iddl_curv = -3.4969e-09, icurv_curv = -6.0267e-07, ib0_curv = 7.5038e-06, ib1_curv = 7.5038e-06, ib2_curv = 7.5038e-06, ib3_curv = 7.5038e-06, curv_iq_ua = 60.227 | 3 of 3 | none |
+| ff_cold_3v6 | 1.2053 | 21.371 | 7.9984 | 36.466 | 4.7139 | 4.626 | vref_pins = 1.2053, ib0 = 4.7139e-06, ib1 = 4.7139e-06, ib2 = 4.7139e-06, ib3 = 4.7139e-06, idd = -5.5322e-05, iddl = -1.4901e-11, temp_run = -40, vref_override = 1.2361, unit_low = 1.1939, unit_high = 1.1977, idd_before = -5.532e-05, iddl_before = -1.4786e-11, ib0_before = 4.7139e-06, ib1_before = 4.7139e-06, ib2_before = 4.7139e-06, ib3_before = 4.7139e-06, idd_curv = -5.757e-05, iddl_curv = -1.4787e-11, icurv_curv = -2.3756e-06, ib0_curv = 4.7139e-06, ib1_curv = 4.7139e-06, ib2_curv = 4.7139e-06, ib3_curv = 4.7139e-06, curv_iq_ua = 41.09 | 2 of 3 | ibias_ptat 21.371 |
+| ss_rlow_cold | 1.2057 | 22.243 | 7.999 | 35.713 | 4.7478 | 3.051 | vref_pins = 1.2057, ib0 = 4.7478e-06, ib1 = 4.7478e-06, ib2 = 4.7478e-06, ib3 = 4.7478e-06, idd = -5.4704e-05, iddl = -1.458e-11, temp_run = -40, vref_override = 1.2364, unit_low = 1.1941, unit_high = 1.1979, idd_before = -5.47e-05, iddl_before = -1.4594e-11, ib0_before = 4.7478e-06, ib1_before = 4.7478e-06, ib2_before = 4.7478e-06, ib3_before = 4.7478e-06, idd_curv = -5.6956e-05, iddl_curv = -1.4596e-11, icurv_curv = -7.9547e-07, ib0_curv = 4.7478e-06, ib1_curv = 4.7478e-06, ib2_curv = 4.7478e-06, ib3_curv = 4.7478e-06, curv_iq_ua = 38.76 | 2 of 3 | ibias_ptat 22.243 |
+| ss_rlow_hot | 1.1925 | 14.02 | 8 | 56.414 | 7.5624 | 4.0243 | vref_pins = 1.1925, ib0 = 7.5624e-06, ib1 = 7.5624e-06, ib2 = 7.5624e-06, ib3 = 7.5624e-06, idd = -8.6662e-05, iddl = -9.145e-10, temp_run = 125, vref_override = 1.2455, unit_low = 1.1725, unit_high = 1.1791, idd_before = -8.6658e-05, iddl_before = -5.8517e-10, ib0_before = 7.5624e-06, ib1_before = 7.5624e-06, ib2_before = 7.5624e-06, ib3_before = 7.5624e-06, idd_curv = -9.0232e-05, iddl_curv = -5.8517e-10, icurv_curv = -4.4986e-07, ib0_curv = 7.5624e-06, ib1_curv = 7.5624e-06, ib2_curv = 7.5624e-06, ib3_curv = 7.5624e-06, curv_iq_ua = 60.433 | 3 of 3 | none |
+| ff_rhigh_cold | 1.2058 | -8.7622 | 8.0008 | 27.634 | 3.5436 | 4.0693 | vref_pins = 1.2058, ib0 = 3.5436e-06, ib1 = 3.5436e-06, ib2 = 3.5436e-06, ib3 = 3.5436e-06, idd = -4.1808e-05, iddl = -1.8211e-11, temp_run = -40, vref_override = 1.2366, unit_low = 1.1943, unit_high = 1.1982, idd_before = -4.1806e-05, iddl_before = -1.8067e-11, ib0_before = 3.5436e-06, ib1_before = 3.5436e-06, ib2_before = 3.5436e-06, ib3_before = 3.5436e-06, idd_curv = -4.35e-05, iddl_curv = -1.8077e-11, icurv_curv = -2.3758e-06, ib0_curv = 3.5436e-06, ib1_curv = 3.5436e-06, ib2_curv = 3.5436e-06, ib3_curv = 3.5436e-06, curv_iq_ua = 31.701 | 3 of 3 | none |
+| ff_rhigh_hot | 1.1916 | -15.107 | 8.0008 | 42.64 | 5.6306 | 3.8712 | vref_pins = 1.1916, ib0 = 5.6306e-06, ib1 = 5.6306e-06, ib2 = 5.6306e-06, ib3 = 5.6306e-06, idd = -6.5157e-05, iddl = -5.4913e-09, temp_run = 125, vref_override = 1.2445, unit_low = 1.1718, unit_high = 1.1784, idd_before = -6.5154e-05, iddl_before = -3.4969e-09, ib0_before = 5.6306e-06, ib1_before = 5.6306e-06, ib2_before = 5.6306e-06, ib3_before = 5.6306e-06, idd_curv = -6.782e-05, iddl_curv = -3.4969e-09, icurv_curv = -1.2057e-06, ib0_curv = 5.6306e-06, ib1_curv = 5.6306e-06, ib2_curv = 5.6306e-06, ib3_curv = 5.6306e-06, curv_iq_ua = 46.507 | 3 of 3 | none |
+| fs_cold | 1.2077 | 4.1723 | 8.0008 | 31.377 | 4.0459 | 3.8508 | vref_pins = 1.2077, ib0 = 4.0459e-06, ib1 = 4.0459e-06, ib2 = 4.0459e-06, ib3 = 4.0459e-06, idd = -4.7561e-05, iddl = -1.4595e-11, temp_run = -40, vref_override = 1.2385, unit_low = 1.196, unit_high = 1.1999, idd_before = -4.7558e-05, iddl_before = -1.4583e-11, ib0_before = 4.0459e-06, ib1_before = 4.0459e-06, ib2_before = 4.0459e-06, ib3_before = 4.0459e-06, idd_curv = -4.9487e-05, iddl_curv = -1.4586e-11, icurv_curv = -1.9223e-06, ib0_curv = 4.0459e-06, ib1_curv = 4.0459e-06, ib2_curv = 4.0459e-06, ib3_curv = 4.0459e-06, curv_iq_ua = 35.226 | 3 of 3 | none |
+| fs_hot | 1.1938 | -2.9808 | 7.9997 | 48.581 | 6.4348 | 4.0447 | vref_pins = 1.1938, ib0 = 6.4348e-06, ib1 = 6.4348e-06, ib2 = 6.4348e-06, ib3 = 6.4348e-06, idd = -7.432e-05, iddl = -4.5481e-10, temp_run = 125, vref_override = 1.2468, unit_low = 1.1737, unit_high = 1.1804, idd_before = -7.4316e-05, iddl_before = -3.942e-10, ib0_before = 6.4348e-06, ib1_before = 6.4348e-06, ib2_before = 6.4348e-06, ib3_before = 6.4348e-06, idd_curv = -7.7368e-05, iddl_curv = -3.942e-10, icurv_curv = -9.9296e-07, ib0_curv = 6.4348e-06, ib1_curv = 6.4348e-06, ib2_curv = 6.4348e-06, ib3_curv = 6.4348e-06, curv_iq_ua = 52.622 | 3 of 3 | none |
+| sf_cold | 1.2021 | 4.0003 | 7.9995 | 30.526 | 4.0393 | 2.9592 | vref_pins = 1.2021, ib0 = 4.0393e-06, ib1 = 4.0393e-06, ib2 = 4.0393e-06, ib3 = 4.0393e-06, idd = -4.6683e-05, iddl = -2.0637e-11, temp_run = -40, vref_override = 1.2327, unit_low = 1.1907, unit_high = 1.1945, idd_before = -4.6679e-05, iddl_before = -1.9214e-11, ib0_before = 4.0393e-06, ib1_before = 4.0393e-06, ib2_before = 4.0393e-06, ib3_before = 4.0393e-06, idd_curv = -4.8603e-05, iddl_curv = -1.9082e-11, icurv_curv = -1.0347e-06, ib0_curv = 4.0393e-06, ib1_curv = 4.0393e-06, ib2_curv = 4.0393e-06, ib3_curv = 4.0393e-06, curv_iq_ua = 33.481 | 3 of 3 | none |
+| sf_hot | 1.1883 | -3.143 | 8.0009 | 48.094 | 6.4241 | 3.5943 | vref_pins = 1.1883, ib0 = 6.4241e-06, ib1 = 6.4241e-06, ib2 = 6.4241e-06, ib3 = 6.4241e-06, idd = -7.3778e-05, iddl = -1.1841e-08, temp_run = 125, vref_override = 1.2411, unit_low = 1.1686, unit_high = 1.1752, idd_before = -7.3776e-05, iddl_before = -7.4125e-09, ib0_before = 6.4241e-06, ib1_before = 6.4241e-06, ib2_before = 6.4241e-06, ib3_before = 6.4241e-06, idd_curv = -7.68e-05, iddl_curv = -7.4125e-09, icurv_curv = -5.6978e-07, ib0_curv = 6.4241e-06, ib1_curv = 6.4241e-06, ib2_curv = 6.4241e-06, ib3_curv = 6.4241e-06, curv_iq_ua = 51.681 | 3 of 3 | none |
 
 ## ctrl_path
 
@@ -208,18 +275,18 @@ Each case: `signoff sim benches/crossings.toml ctrl_path --corner CROSSING -j 1 
 
 | Crossing | control_lines | vddl_threshold (V) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|---|
-| ss_cold_3v6 | 0 | 1.0293 | check_points = 18, line_low_worst_mv = 0.01268, line_high_worst_mv = 0.008, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.454e-05, vddl_fall_threshold_v = 0.99195, atest_vbe_mv = 833.3, atest_vbe_err_mv = 0.0178 | 2 of 2 | none |
-| ss_hot_2v7 | 0 | 0.7803 | check_points = 18, line_low_worst_mv = 0.099139, line_high_worst_mv = 0.01, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.0010632, vddl_fall_threshold_v = 0.70135, atest_vbe_mv = 550.51, atest_vbe_err_mv = 0.0324 | 2 of 2 | none |
-| ff_hot_2v7 | 0 | 0.72922 | check_points = 18, line_low_worst_mv = 0.017529, line_high_worst_mv = 0.017, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.0055079, vddl_fall_threshold_v = 0.66463, atest_vbe_mv = 548.96, atest_vbe_err_mv = 0.0283 | 2 of 2 | none |
-| ff_cold_3v6 | 0 | 0.97595 | check_points = 18, line_low_worst_mv = 0.025305, line_high_worst_mv = 0.011, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.4882e-05, vddl_fall_threshold_v = 0.94334, atest_vbe_mv = 831.79, atest_vbe_err_mv = 0.016 | 2 of 2 | none |
-| ss_rlow_cold | 0 | 0.96132 | check_points = 18, line_low_worst_mv = 0.047602, line_high_worst_mv = 0.063, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.5073e-05, vddl_fall_threshold_v = 0.89776, atest_vbe_mv = 832.73, atest_vbe_err_mv = 0.0364 | 2 of 2 | none |
-| ss_rlow_hot | 0 | 0.77568 | check_points = 18, line_low_worst_mv = 0.048206, line_high_worst_mv = 0.006, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.00091748, vddl_fall_threshold_v = 0.7062, atest_vbe_mv = 549.77, atest_vbe_err_mv = 0.0322 | 2 of 2 | none |
-| ff_rhigh_cold | 0 | 0.97809 | check_points = 18, line_low_worst_mv = 0.041556, line_high_worst_mv = 0.007, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.8209e-05, vddl_fall_threshold_v = 0.9412, atest_vbe_mv = 832.33, atest_vbe_err_mv = 0.016 | 2 of 2 | none |
-| ff_rhigh_hot | 0 | 0.80451 | check_points = 18, line_low_worst_mv = 0.064789, line_high_worst_mv = 0.038, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.0055076, vddl_fall_threshold_v = 0.75639, atest_vbe_mv = 549.78, atest_vbe_err_mv = 0.0185 | 2 of 2 | none |
-| fs_cold | 0 | 1.0755 | check_points = 18, line_low_worst_mv = 0.047016, line_high_worst_mv = 0.026, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.4619e-05, vddl_fall_threshold_v = 1.0409, atest_vbe_mv = 833.45, atest_vbe_err_mv = 0.0177 | 2 of 2 | none |
-| fs_hot | 0 | 0.90028 | check_points = 18, line_low_worst_mv = 0.062593, line_high_worst_mv = 0.017, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.00048481, vddl_fall_threshold_v = 0.8548, atest_vbe_mv = 550.39, atest_vbe_err_mv = 0.0203 | 2 of 2 | none |
-| sf_cold | 0 | 0.8659 | check_points = 18, line_low_worst_mv = 0.050366, line_high_worst_mv = 0.004, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 4.6028e-05, vddl_fall_threshold_v = 0.80279, atest_vbe_mv = 830.15, atest_vbe_err_mv = 0.0299 | 2 of 2 | none |
-| sf_hot | 0 | 0.68199 | check_points = 18, line_low_worst_mv = 0.025177, line_high_worst_mv = 0.043, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.011867, vddl_fall_threshold_v = 0.61116, atest_vbe_mv = 547.96, atest_vbe_err_mv = 0.0281 | 2 of 2 | none |
+| ss_cold_3v6 | 0 | 1.2137 | check_points = 18, line_low_worst_mv = 0.010311, line_high_worst_mv = 0.011, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.4548e-05, atest_vbe_mv = 833.3, atest_vbe_err_mv = 0.0178, vddl_fall_threshold_v = 1.0019 | 1 of 2 | vddl_threshold 1.2137 |
+| ss_hot_2v7 | 0 | 0.98535 | check_points = 18, line_low_worst_mv = 0.054055, line_high_worst_mv = 0.031, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.0010633, atest_vbe_mv = 550.41, atest_vbe_err_mv = 0.0323, vddl_fall_threshold_v = 0.70721 | 2 of 2 | none |
+| ff_hot_2v7 | 0 | 0.8814 | check_points = 18, line_low_worst_mv = 0.017626, line_high_worst_mv = 0.028, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.0054917, atest_vbe_mv = 548.95, atest_vbe_err_mv = 0.0283, vddl_fall_threshold_v = 0.6705 | 2 of 2 | none |
+| ff_cold_3v6 | 0 | 1.0919 | check_points = 18, line_low_worst_mv = 0.052847, line_high_worst_mv = 0.027, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.4859e-05, atest_vbe_mv = 831.78, atest_vbe_err_mv = 0.016, vddl_fall_threshold_v = 0.9542 | 2 of 2 | none |
+| ss_rlow_cold | 0 | 1.0998 | check_points = 18, line_low_worst_mv = 0.062722, line_high_worst_mv = 0.06, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.5356e-05, atest_vbe_mv = 832.72, atest_vbe_err_mv = 0.0365, vddl_fall_threshold_v = 0.90105 | 2 of 2 | none |
+| ss_rlow_hot | 0 | 0.9784 | check_points = 18, line_low_worst_mv = 0.093771, line_high_worst_mv = 0.023, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.00091696, atest_vbe_mv = 549.71, atest_vbe_err_mv = 0.0322, vddl_fall_threshold_v = 0.71836 | 2 of 2 | none |
+| ff_rhigh_cold | 0 | 1.0887 | check_points = 18, line_low_worst_mv = 0.047689, line_high_worst_mv = 0.03, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.8232e-05, atest_vbe_mv = 832.33, atest_vbe_err_mv = 0.0161, vddl_fall_threshold_v = 0.95136 | 2 of 2 | none |
+| ff_rhigh_hot | 0 | 0.93645 | check_points = 18, line_low_worst_mv = 0.058966, line_high_worst_mv = 0.042, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.0054913, atest_vbe_mv = 549.77, atest_vbe_err_mv = 0.0185, vddl_fall_threshold_v = 0.76396 | 2 of 2 | none |
+| fs_cold | 0 | 1.2537 | check_points = 18, line_low_worst_mv = 0.053968, line_high_worst_mv = 0.011, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 1.4588e-05, atest_vbe_mv = 833.44, atest_vbe_err_mv = 0.0177, vddl_fall_threshold_v = 1.0511 | 1 of 2 | vddl_threshold 1.2537 |
+| fs_hot | 0 | 1.093 | check_points = 18, line_low_worst_mv = 0.051148, line_high_worst_mv = 0.037, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.00045484, atest_vbe_mv = 550.38, atest_vbe_err_mv = 0.0203, vddl_fall_threshold_v = 0.86059 | 2 of 2 | none |
+| sf_cold | 0 | 1.1391 | check_points = 18, line_low_worst_mv = 0.038721, line_high_worst_mv = 0.006, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 4.6708e-05, atest_vbe_mv = 830.13, atest_vbe_err_mv = 0.0299, vddl_fall_threshold_v = 0.81217 | 2 of 2 | none |
+| sf_hot | 0 | 0.822 | check_points = 18, line_low_worst_mv = 0.025622, line_high_worst_mv = 0.043, hold_vdd_only = 1, hold_after_vddl_first = 0, hold_after_vddl_first_1ms = 0, hold_vddl_cycled = 1, hold_after_reset = 0, rstn_s_in_reset = 0, rstn_s_vddl_low = 1, hold_rst_during_vddl_low = 1, iq_vddl_ua = 0.011865, atest_vbe_mv = 547.92, atest_vbe_err_mv = 0.0282, vddl_fall_threshold_v = 0.62392 | 2 of 2 | none |
 
 ## testmode
 
@@ -229,18 +296,18 @@ Each case: `signoff sim benches/crossings.toml testmode --corner CROSSING -j 1 -
 
 | Crossing | testport_after_vddl_first (codes) | vref_clamped (mV) | bias_channel_clamped (nA) | release_settle (us) | atest_vbe (mV) | atest_ptat (%) | atest_bias (%) | vref_clamped_before_cycle (mV) | vddl_cycle_keeps_reset_state (%) | testport_after_reset (codes) | vdd_dropout (%) | release_overshoot (%) | dnw_above_pwell_release (mV) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_3v6 | 7.9992 | 2.2698e-05 | 0.030162 | 15.992 | 0.0178 | -0.12246 | -0.00011215 | 9.3534e-05 | 0 | 7.999 | 0 | 0 | 2764.2 | vref_pins = 1.2062, vref_override = 1.237, unit_low = 1.1947, unit_high = 1.1985, vref_clamped = 2.2698e-08, atest_clamped = 3.0162e-11, atest_vbe = 0.83331, vbe_node = 0.83332, atest_ptat = 0.16907, core_top = 0.8334, core_bottom = 0.79108, atest_bias = 3.5668e-06, bias_out = 3.5668e-06, vref_cycle_clamped = -9.3534e-08, vref_vddl_cycle = 1.2062, vref_word = 1.237, unit_low_word = 1.1947, unit_high_word = 1.1985, vref_in_dropout = 0.013576, vref_dropout = 1.237, dropout_vref_mv = 13.576 | 13 of 13 | none |
-| ss_hot_2v7 | 8.0026 | 0.00016439 | 0.13743 | 30.793 | 0.0323 | -0.078504 | -0.0042333 | 0.52241 | 0.0015941 | 7.9997 | 0 | 0 | 2148.6 | vref_pins = 1.1919, vref_override = 1.2448, unit_low = 1.172, unit_high = 1.1786, vref_clamped = 1.6439e-07, atest_clamped = -1.3743e-10, atest_vbe = 0.5506, vbe_node = 0.55063, atest_ptat = 0.29071, core_top = 0.5507, core_bottom = 0.47797, atest_bias = 5.6691e-06, bias_out = 5.6693e-06, vref_cycle_clamped = 0.00052241, vref_vddl_cycle = 1.1919, vref_word = 1.2448, unit_low_word = 1.172, unit_high_word = 1.1786, vref_in_dropout = 0.025025, vref_dropout = 1.2448, dropout_vref_mv = 25.025 | 13 of 13 | none |
-| ff_hot_2v7 | 8.0003 | 0.00014523 | 0.5846 | 24.329 | 0.0283 | 0.050991 | -0.0086573 | 0.16332 | 0 | 8.0003 | 0 | 0 | 2150.1 | vref_pins = 1.1919, vref_override = 1.2449, unit_low = 1.1721, unit_high = 1.1787, vref_clamped = 1.4523e-07, atest_clamped = -5.846e-10, atest_vbe = 0.54896, vbe_node = 0.54899, atest_ptat = 0.29157, core_top = 0.54901, core_bottom = 0.47615, atest_bias = 7.5075e-06, bias_out = 7.5082e-06, vref_cycle_clamped = 0.00016332, vref_vddl_cycle = 1.1919, vref_word = 1.2449, unit_low_word = 1.1721, unit_high_word = 1.1787, vref_in_dropout = 0.018805, vref_dropout = 1.2449, dropout_vref_mv = 18.805 | 13 of 13 | none |
-| ff_cold_3v6 | 7.9984 | 2.2226e-05 | 0.030655 | 12.791 | 0.016 | 0.081698 | -0.00044508 | 6.0913e-05 | 0 | 7.9984 | 0 | 0 | 2767.6 | vref_pins = 1.2053, vref_override = 1.2361, unit_low = 1.1939, unit_high = 1.1977, vref_clamped = 2.2226e-08, atest_clamped = 3.0655e-11, atest_vbe = 0.83179, vbe_node = 0.8318, atest_ptat = 0.16942, core_top = 0.83182, core_bottom = 0.7895, atest_bias = 4.7182e-06, bias_out = 4.7182e-06, vref_cycle_clamped = 6.0913e-08, vref_vddl_cycle = 1.2053, vref_word = 1.2361, unit_low_word = 1.1939, unit_high_word = 1.1977, vref_in_dropout = 0.013286, vref_dropout = 1.2361, dropout_vref_mv = 13.286 | 13 of 13 | none |
-| ss_rlow_cold | 7.9992 | 3.7448e-06 | 0.02542 | 26.811 | 0.0364 | -0.12158 | -0.00010541 | 0.39194 | 8.2941e-05 | 7.999 | 0 | 0 | 1866.6 | vref_pins = 1.2057, vref_override = 1.2364, unit_low = 1.1941, unit_high = 1.1979, vref_clamped = 3.7448e-09, atest_clamped = 2.542e-11, atest_vbe = 0.83274, vbe_node = 0.83277, atest_ptat = 0.16907, core_top = 0.83282, core_bottom = 0.7905, atest_bias = 4.7433e-06, bias_out = 4.7433e-06, vref_cycle_clamped = 0.00039194, vref_vddl_cycle = 1.2057, vref_word = 1.2364, unit_low_word = 1.1941, unit_high_word = 1.1979, vref_in_dropout = 0.013802, vref_dropout = 1.2364, dropout_vref_mv = 13.802 | 13 of 13 | none |
-| ss_rlow_hot | 8.0006 | 0.00015366 | 0.14242 | 29.678 | 0.0322 | -0.068355 | -0.0031358 | 0.42656 | 0.00033544 | 8 | 0 | 0 | 2149.2 | vref_pins = 1.1925, vref_override = 1.2455, unit_low = 1.1725, unit_high = 1.1791, vref_clamped = 1.5366e-07, atest_clamped = -1.4242e-10, atest_vbe = 0.5498, vbe_node = 0.54983, atest_ptat = 0.29137, core_top = 0.54989, core_bottom = 0.477, atest_bias = 7.5576e-06, bias_out = 7.5579e-06, vref_cycle_clamped = 0.00042656, vref_vddl_cycle = 1.1925, vref_word = 1.2455, unit_low_word = 1.1725, unit_high_word = 1.1791, vref_in_dropout = 0.018812, vref_dropout = 1.2455, dropout_vref_mv = 18.812 | 13 of 13 | none |
-| ff_rhigh_cold | 7.9987 | 2.4242e-05 | 0.0327 | 13.276 | 0.016 | 0.088761 | -0.00076117 | 7.1306e-05 | 0 | 7.9987 | 0 | 0.359 | 2762.5 | vref_pins = 1.2058, vref_override = 1.2366, unit_low = 1.1943, unit_high = 1.1982, vref_clamped = 2.4242e-08, atest_clamped = 3.27e-11, atest_vbe = 0.83233, vbe_node = 0.83235, atest_ptat = 0.16937, core_top = 0.83238, core_bottom = 0.79008, atest_bias = 3.5472e-06, bias_out = 3.5472e-06, vref_cycle_clamped = 7.1306e-08, vref_vddl_cycle = 1.2058, vref_word = 1.2366, unit_low_word = 1.1943, unit_high_word = 1.1982, vref_in_dropout = 0.017589, vref_dropout = 1.2366, dropout_vref_mv = 17.589 | 13 of 13 | none |
-| ff_rhigh_hot | 8.0008 | 0.00011476 | 0.57972 | 17.29 | 0.0184 | 0.064673 | -0.01127 | 0.025458 | 0 | 8.0008 | 0 | 0 | 3049.5 | vref_pins = 1.1916, vref_override = 1.2445, unit_low = 1.1718, unit_high = 1.1784, vref_clamped = 1.1476e-07, atest_clamped = -5.7972e-10, atest_vbe = 0.54979, vbe_node = 0.5498, atest_ptat = 0.29104, core_top = 0.54984, core_bottom = 0.47713, atest_bias = 5.6336e-06, bias_out = 5.6343e-06, vref_cycle_clamped = 2.5458e-05, vref_vddl_cycle = 1.1916, vref_word = 1.2445, unit_low_word = 1.1718, unit_high_word = 1.1784, vref_in_dropout = 0.02105, vref_dropout = 1.2445, dropout_vref_mv = 21.05 | 13 of 13 | none |
-| fs_cold | 8.001 | 2.5225e-05 | 0.031073 | 12.963 | 0.0177 | 0.18763 | 0.00029601 | 0.00052746 | 0 | 8.001 | 0 | 0.108 | 2764.2 | vref_pins = 1.2077, vref_override = 1.2385, unit_low = 1.196, unit_high = 1.1999, vref_clamped = 2.5225e-08, atest_clamped = 3.1073e-11, atest_vbe = 0.83345, vbe_node = 0.83346, atest_ptat = 0.16964, core_top = 0.83347, core_bottom = 0.79114, atest_bias = 4.054e-06, bias_out = 4.054e-06, vref_cycle_clamped = 5.2746e-07, vref_vddl_cycle = 1.2077, vref_word = 1.2385, unit_low_word = 1.196, unit_high_word = 1.1999, vref_in_dropout = 0.0060561, vref_dropout = 1.2385, dropout_vref_mv = 6.0561 | 13 of 13 | none |
-| fs_hot | 7.9997 | 0.0001281 | 0.065701 | 17.029 | 0.0202 | 0.12551 | -0.0024057 | 0.0070572 | 0 | 7.9997 | 0 | 0 | 3048.8 | vref_pins = 1.1938, vref_override = 1.2468, unit_low = 1.1737, unit_high = 1.1804, vref_clamped = 1.281e-07, atest_clamped = -6.5701e-11, atest_vbe = 0.55039, vbe_node = 0.55041, atest_ptat = 0.29165, core_top = 0.55042, core_bottom = 0.4776, atest_bias = 6.4428e-06, bias_out = 6.443e-06, vref_cycle_clamped = 7.0572e-06, vref_vddl_cycle = 1.1938, vref_word = 1.2468, unit_low_word = 1.1737, unit_high_word = 1.1804, vref_in_dropout = 0.013524, vref_dropout = 1.2468, dropout_vref_mv = 13.524 | 13 of 13 | none |
-| sf_cold | 7.9997 | 0.00022073 | 0.027068 | 27.175 | 0.0299 | -0.23145 | -0.0011411 | 0.36813 | 8.3191e-05 | 7.9995 | 0 | 0 | 1869.3 | vref_pins = 1.2021, vref_override = 1.2327, unit_low = 1.1907, unit_high = 1.1945, vref_clamped = -2.2073e-07, atest_clamped = 2.7068e-11, atest_vbe = 0.83016, vbe_node = 0.83019, atest_ptat = 0.16867, core_top = 0.83026, core_bottom = 0.788, atest_bias = 4.0311e-06, bias_out = 4.0311e-06, vref_cycle_clamped = 0.00036813, vref_vddl_cycle = 1.2021, vref_word = 1.2327, unit_low_word = 1.1907, unit_high_word = 1.1945, vref_in_dropout = 0.025018, vref_dropout = 1.2327, dropout_vref_mv = 25.018 | 13 of 13 | none |
-| sf_hot | 8.0018 | 0.00013503 | 1.2224 | 29.864 | 0.0281 | -0.13644 | -0.019187 | 0.36473 | 0.00050494 | 8.0009 | 0 | 0 | 2151.2 | vref_pins = 1.1883, vref_override = 1.2411, unit_low = 1.1686, unit_high = 1.1752, vref_clamped = 1.3503e-07, atest_clamped = -1.2224e-09, atest_vbe = 0.54797, vbe_node = 0.548, atest_ptat = 0.29042, core_top = 0.54809, core_bottom = 0.47538, atest_bias = 6.4146e-06, bias_out = 6.4159e-06, vref_cycle_clamped = 0.00036473, vref_vddl_cycle = 1.1883, vref_word = 1.2411, unit_low_word = 1.1686, unit_high_word = 1.1752, vref_in_dropout = 0.02892, vref_dropout = 1.2411, dropout_vref_mv = 28.92 | 13 of 13 | none |
+| ss_cold_3v6 | 7.999 | 4.6911e-05 | 0.051659 | 16.962 | 0.0178 | -0.014946 | -0.00011202 | 0.00089411 | 0 | 7.999 | 0 | 0 | 2764.7 | vref_pins = 1.2062, vref_override = 1.237, unit_low = 1.1947, unit_high = 1.1985, vref_clamped = 4.6911e-08, atest_clamped = 5.1659e-11, atest_vbe = 0.83331, vbe_node = 0.83332, atest_ptat = 0.16925, core_top = 0.8334, core_bottom = 0.79108, atest_bias = 3.5706e-06, bias_out = 3.5706e-06, vref_cycle_clamped = 8.9411e-07, vref_vddl_cycle = 1.2062, vref_word = 1.237, unit_low_word = 1.1947, unit_high_word = 1.1985, vref_in_dropout = 0.011494, vref_dropout = 1.237, dropout_vref_mv = 11.494 | 13 of 13 | none |
+| ss_hot_2v7 | 8.0059 | 0.00024049 | 0.10662 | 32.267 | 0.0323 | -0.010071 | -0.0042304 | 0.51246 | 0.00344 | 7.9997 | 0 | 0 | 2148.6 | vref_pins = 1.1919, vref_override = 1.2448, unit_low = 1.172, unit_high = 1.1786, vref_clamped = 2.4049e-07, atest_clamped = -1.0662e-10, atest_vbe = 0.55059, vbe_node = 0.55063, atest_ptat = 0.29091, core_top = 0.5507, core_bottom = 0.47797, atest_bias = 5.673e-06, bias_out = 5.6732e-06, vref_cycle_clamped = 0.00051246, vref_vddl_cycle = 1.1919, vref_word = 1.2448, unit_low_word = 1.172, unit_high_word = 1.1786, vref_in_dropout = 0.024541, vref_dropout = 1.2448, dropout_vref_mv = 24.541 | 13 of 13 | none |
+| ff_hot_2v7 | 7.9991 | 0.00020759 | 0.55797 | 25.488 | 0.0283 | -0.0069658 | -0.0086623 | 0.23357 | 0 | 7.9991 | 0 | 0 | 2150.1 | vref_pins = 1.1919, vref_override = 1.2449, unit_low = 1.1721, unit_high = 1.1787, vref_clamped = 2.0759e-07, atest_clamped = -5.5797e-10, atest_vbe = 0.54896, vbe_node = 0.54899, atest_ptat = 0.2914, core_top = 0.54901, core_bottom = 0.47615, atest_bias = 7.5031e-06, bias_out = 7.5038e-06, vref_cycle_clamped = 0.00023357, vref_vddl_cycle = 1.1919, vref_word = 1.2449, unit_low_word = 1.1721, unit_high_word = 1.1787, vref_in_dropout = 0.01853, vref_dropout = 1.2449, dropout_vref_mv = 18.53 | 13 of 13 | none |
+| ff_cold_3v6 | 7.9984 | 4.4607e-05 | 0.050024 | 13.665 | 0.016 | -0.0093336 | -0.00044549 | 0.00011909 | 0 | 7.9987 | -8.0897e-05 | 0 | 2767.6 | vref_pins = 1.2053, vref_override = 1.2361, unit_low = 1.1939, unit_high = 1.1977, vref_clamped = 4.4607e-08, atest_clamped = 5.0024e-11, atest_vbe = 0.83179, vbe_node = 0.8318, atest_ptat = 0.16927, core_top = 0.83182, core_bottom = 0.7895, atest_bias = 4.7139e-06, bias_out = 4.7139e-06, vref_cycle_clamped = 1.1909e-07, vref_vddl_cycle = 1.2053, vref_word = 1.2361, unit_low_word = 1.1939, unit_high_word = 1.1977, vref_in_dropout = 0.010955, vref_dropout = 1.2361, dropout_vref_mv = 10.955 | 13 of 13 | none |
+| ss_rlow_cold | 7.9992 | 1.3707e-05 | 0.043544 | 28.2 | 0.0364 | -0.026466 | -0.00012637 | 0.41306 | 8.2941e-05 | 7.999 | 0 | 0 | 1866.6 | vref_pins = 1.2057, vref_override = 1.2364, unit_low = 1.1941, unit_high = 1.1979, vref_clamped = 1.3707e-08, atest_clamped = 4.3544e-11, atest_vbe = 0.83274, vbe_node = 0.83277, atest_ptat = 0.16923, core_top = 0.83282, core_bottom = 0.7905, atest_bias = 4.7478e-06, bias_out = 4.7478e-06, vref_cycle_clamped = 0.00041306, vref_vddl_cycle = 1.2057, vref_word = 1.2364, unit_low_word = 1.1941, unit_high_word = 1.1979, vref_in_dropout = 0.013154, vref_dropout = 1.2364, dropout_vref_mv = 13.154 | 13 of 13 | none |
+| ss_rlow_hot | 8.0018 | 0.00022667 | 0.11563 | 31.088 | 0.0321 | -0.0084715 | -0.0031339 | 0.46419 | 0.0010063 | 8 | 0 | 0 | 2149.2 | vref_pins = 1.1925, vref_override = 1.2455, unit_low = 1.1725, unit_high = 1.1791, vref_clamped = 2.2667e-07, atest_clamped = -1.1563e-10, atest_vbe = 0.5498, vbe_node = 0.54983, atest_ptat = 0.29154, core_top = 0.54989, core_bottom = 0.477, atest_bias = 7.5622e-06, bias_out = 7.5624e-06, vref_cycle_clamped = 0.00046419, vref_vddl_cycle = 1.1925, vref_word = 1.2455, unit_low_word = 1.1725, unit_high_word = 1.1791, vref_in_dropout = 0.01855, vref_dropout = 1.2455, dropout_vref_mv = 18.55 | 13 of 13 | none |
+| ff_rhigh_cold | 8.0008 | 4.5929e-05 | 0.05437 | 14.141 | 0.016 | -0.013178 | -0.00079016 | 0.00012354 | 0 | 8.0008 | 0 | 0 | 2763 | vref_pins = 1.2058, vref_override = 1.2366, unit_low = 1.1943, unit_high = 1.1982, vref_clamped = 4.5929e-08, atest_clamped = 5.437e-11, atest_vbe = 0.83233, vbe_node = 0.83235, atest_ptat = 0.1692, core_top = 0.83238, core_bottom = 0.79008, atest_bias = 3.5435e-06, bias_out = 3.5436e-06, vref_cycle_clamped = 1.2354e-07, vref_vddl_cycle = 1.2058, vref_word = 1.2366, unit_low_word = 1.1943, unit_high_word = 1.1982, vref_in_dropout = 0.014138, vref_dropout = 1.2366, dropout_vref_mv = 14.138 | 13 of 13 | none |
+| ff_rhigh_hot | 8.0008 | 0.00017013 | 0.54752 | 18.181 | 0.0185 | -0.0009627 | -0.011295 | 0.050968 | 0 | 8.0008 | 0 | 0 | 3049.5 | vref_pins = 1.1916, vref_override = 1.2445, unit_low = 1.1718, unit_high = 1.1784, vref_clamped = 1.7013e-07, atest_clamped = -5.4752e-10, atest_vbe = 0.54979, vbe_node = 0.5498, atest_ptat = 0.29085, core_top = 0.54984, core_bottom = 0.47713, atest_bias = 5.6299e-06, bias_out = 5.6306e-06, vref_cycle_clamped = 5.0968e-05, vref_vddl_cycle = 1.1916, vref_word = 1.2445, unit_low_word = 1.1718, unit_high_word = 1.1784, vref_in_dropout = 0.020501, vref_dropout = 1.2445, dropout_vref_mv = 20.501 | 13 of 13 | none |
+| fs_cold | 8.0008 | 4.9868e-05 | 0.051835 | 13.945 | 0.0177 | -0.011044 | 0.00032131 | 0.0015285 | 0 | 8.0008 | 0 | 0 | 2764.7 | vref_pins = 1.2077, vref_override = 1.2385, unit_low = 1.196, unit_high = 1.1999, vref_clamped = 4.9868e-08, atest_clamped = 5.1835e-11, atest_vbe = 0.83345, vbe_node = 0.83346, atest_ptat = 0.16931, core_top = 0.83347, core_bottom = 0.79114, atest_bias = 4.0459e-06, bias_out = 4.0459e-06, vref_cycle_clamped = 1.5285e-06, vref_vddl_cycle = 1.2077, vref_word = 1.2385, unit_low_word = 1.196, unit_high_word = 1.1999, vref_in_dropout = 0.0057761, vref_dropout = 1.2385, dropout_vref_mv = 5.7761 | 13 of 13 | none |
+| fs_hot | 7.9997 | 0.0001896 | 0.038203 | 17.875 | 0.0202 | -0.0015449 | -0.0024088 | 0.015127 | 0 | 7.9997 | 0 | 0 | 3048.8 | vref_pins = 1.1938, vref_override = 1.2468, unit_low = 1.1737, unit_high = 1.1804, vref_clamped = 1.896e-07, atest_clamped = -3.8203e-11, atest_vbe = 0.55039, vbe_node = 0.55041, atest_ptat = 0.29128, core_top = 0.55042, core_bottom = 0.4776, atest_bias = 6.4347e-06, bias_out = 6.4348e-06, vref_cycle_clamped = 1.5127e-05, vref_vddl_cycle = 1.1938, vref_word = 1.2468, unit_low_word = 1.1737, unit_high_word = 1.1804, vref_in_dropout = 0.013333, vref_dropout = 1.2468, dropout_vref_mv = 13.333 | 13 of 13 | none |
+| sf_cold | 8 | 0.0002316 | 0.046494 | 28.648 | 0.0299 | -0.030639 | -0.0011388 | 0.39783 | 0.00016638 | 7.9995 | 0 | 0 | 1869.3 | vref_pins = 1.2021, vref_override = 1.2327, unit_low = 1.1907, unit_high = 1.1945, vref_clamped = -2.316e-07, atest_clamped = 4.6494e-11, atest_vbe = 0.83016, vbe_node = 0.83019, atest_ptat = 0.16901, core_top = 0.83026, core_bottom = 0.788, atest_bias = 4.0392e-06, bias_out = 4.0393e-06, vref_cycle_clamped = 0.00039783, vref_vddl_cycle = 1.2021, vref_word = 1.2327, unit_low_word = 1.1907, unit_high_word = 1.1945, vref_in_dropout = 0.021755, vref_dropout = 1.2327, dropout_vref_mv = 21.755 | 13 of 13 | none |
+| sf_hot | 8.0033 | 0.00019277 | 1.1858 | 31.313 | 0.0281 | -0.0088028 | -0.019162 | 0.39316 | 0.0013465 | 8.0009 | 0 | 0 | 2151.2 | vref_pins = 1.1883, vref_override = 1.2411, unit_low = 1.1686, unit_high = 1.1752, vref_clamped = 1.9277e-07, atest_clamped = -1.1858e-09, atest_vbe = 0.54797, vbe_node = 0.548, atest_ptat = 0.29079, core_top = 0.54809, core_bottom = 0.47538, atest_bias = 6.4228e-06, bias_out = 6.4241e-06, vref_cycle_clamped = 0.00039316, vref_vddl_cycle = 1.1883, vref_word = 1.2411, unit_low_word = 1.1686, unit_high_word = 1.1752, vref_in_dropout = 0.027527, vref_dropout = 1.2411, dropout_vref_mv = 27.527 | 13 of 13 | none |
 
 ## psrr
 
@@ -250,15 +317,15 @@ Each case: `signoff sim benches/crossings.toml psrr --corner CROSSING -j 1 --out
 
 | Crossing | psrr_10k, stretch (dB) | Other figures | Rows met | Rows missed |
 |---|---|---|---|---|
-| ss_cold_3v6 | 38.222 | tap_psrr_db = 38.216 | stretch only | psrr_10k 38.222 (stretch) |
-| ss_hot_2v7 | 37.381 | tap_psrr_db = 37.374 | stretch only | psrr_10k 37.381 (stretch) |
-| ff_hot_2v7 | 39.81 | tap_psrr_db = 39.804 | stretch only | psrr_10k 39.81 (stretch) |
-| ff_cold_3v6 | 40.684 | tap_psrr_db = 40.679 | stretch only | psrr_10k 40.684 (stretch) |
-| ss_rlow_cold | 38.679 | tap_psrr_db = 38.671 | stretch only | psrr_10k 38.679 (stretch) |
-| ss_rlow_hot | 39.606 | tap_psrr_db = 39.6 | stretch only | psrr_10k 39.606 (stretch) |
-| ff_rhigh_cold | 38.223 | tap_psrr_db = 38.217 | stretch only | psrr_10k 38.223 (stretch) |
-| ff_rhigh_hot | 37.714 | tap_psrr_db = 37.708 | stretch only | psrr_10k 37.714 (stretch) |
-| fs_cold | 39.311 | tap_psrr_db = 39.305 | stretch only | psrr_10k 39.311 (stretch) |
-| fs_hot | 38.741 | tap_psrr_db = 38.735 | stretch only | psrr_10k 38.741 (stretch) |
-| sf_cold | 37.336 | tap_psrr_db = 37.328 | stretch only | psrr_10k 37.336 (stretch) |
-| sf_hot | 38.446 | tap_psrr_db = 38.439 | stretch only | psrr_10k 38.446 (stretch) |
+| ss_cold_3v6 | 37.052 | tap_psrr_db = 37.023 | stretch only | psrr_10k 37.052 (stretch) |
+| ss_hot_2v7 | 36.218 | tap_psrr_db = 36.19 | stretch only | psrr_10k 36.218 (stretch) |
+| ff_hot_2v7 | 38.623 | tap_psrr_db = 38.596 | stretch only | psrr_10k 38.623 (stretch) |
+| ff_cold_3v6 | 39.492 | tap_psrr_db = 39.464 | stretch only | psrr_10k 39.492 (stretch) |
+| ss_rlow_cold | 37.69 | tap_psrr_db = 37.664 | stretch only | psrr_10k 37.69 (stretch) |
+| ss_rlow_hot | 38.446 | tap_psrr_db = 38.419 | stretch only | psrr_10k 38.446 (stretch) |
+| ff_rhigh_cold | 37.045 | tap_psrr_db = 37.016 | stretch only | psrr_10k 37.045 (stretch) |
+| ff_rhigh_hot | 36.507 | tap_psrr_db = 36.48 | stretch only | psrr_10k 36.507 (stretch) |
+| fs_cold | 38.132 | tap_psrr_db = 38.104 | stretch only | psrr_10k 38.132 (stretch) |
+| fs_hot | 37.539 | tap_psrr_db = 37.511 | stretch only | psrr_10k 37.539 (stretch) |
+| sf_cold | 36.356 | tap_psrr_db = 36.329 | stretch only | psrr_10k 36.356 (stretch) |
+| sf_hot | 37.273 | tap_psrr_db = 37.245 | stretch only | psrr_10k 37.273 (stretch) |

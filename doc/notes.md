@@ -236,7 +236,7 @@ A hand-made deck of the core, string and buffer at ss_cold, run by plain ngspice
 
 The first CURV input was two inverters in out_branch, the switches on the second (cm) and the bases of Q5 on the first (cmb). With the pin short of a rail the first inverter's output sits off its rail, and Q5's base follows it: at tt a pin at 2.2 V left cmb at 22 mV and moved VREF by 12.3 mV, and at 1.8 V by 28.3 mV. The line bench showed it at the hot 2.7 V crossings, where the pin held at 2.7 V ends at 0.75 VDD as the supply sweeps to 3.6 V. The pin had no pull-down either, so an open pin had no mode. Even at the rail the bases' current through the 2 um NMOS of that inverter held Q5 about 0.3 mV above Q3, which took 0.19 mV off VREF at tt.
 
-The receiver is now a block of its own, curv_input: a chain of ten w = 0.42, l = 8 NMOS devices with their gates at vdd as a pull-down (0.80 to 1.21 uA at the CI corners, 0.45 to 2.4 uA over every process, temperature and supply on a deck of the receiver alone), a Schmitt trigger with L = 4 input stacks, and an inverter of their own for Q5's bases at w = 40, which drops 13 to 21 uV. The switching points came out at 0.51 to 0.58 VDD rising and 0.37 to 0.45 VDD falling on that deck over the five process corners, -40, 27 and 125 C and 2.7 and 3.6 V. Short input stacks (L = 1) gave the same points but drew 11 to 107 uA with the pin at VDD/2; at L = 4 it is 2 to 13 uA. The block is placed last in scabgr.spice, since a block drawn before vref_buffer would move every later block's mismatch draw; with it last, the untrimmed bench's 3 sigma in mode 0 is the same to seven digits. Removing the old inverter's drop moved mode 1's VREF at code 0 and 27 C by -0.19 mV at tt, so the mode's nominal went from 1.208004 to 1.207812 V (tc bench at tt).
+The receiver is now a block of its own, curv_input: a chain of ten w = 0.42, l = 8 NMOS devices with their gates at vdd as a pull-down (0.80 to 1.21 uA at the CI corners and 0.45 to 2.38 uA at the crossings, curv_pin bench), a Schmitt trigger with L = 4 input stacks, and an inverter of their own for Q5's bases at w = 40, which drops 13 to 21 uV. The trigger was sized on a hand-made deck of the receiver alone (not kept), over the five process corners, -40, 27 and 125 C and 2.7 and 3.6 V, where it switched at 51 to 58 % of VDD rising and 37 to 45 % falling. Short input stacks (L = 1) gave the same points but drew 11 to 107 uA with the pin at VDD/2, and at L = 4 that deck gave 2 to 13 uA. Through the whole macro the curv_pin bench gives 52 to 56 % rising and 36 to 45 % falling at the twelve crossings (doc/crossings.md), and 2.3 to 8.9 uA more supply current with the pin at VDD/2 at the CI corners. The block is placed last in scabgr.spice, since a block drawn before vref_buffer would move every later block's mismatch draw; with it last, the untrimmed bench's 3 sigma in mode 0 is the same to seven digits. Removing the old inverter's drop moved mode 1's VREF at code 0 and 27 C by -0.19 mV at tt, so the mode's nominal went from 1.208004 to 1.207812 V (tc bench at tt).
 
 ## Sign-off time
 
