@@ -52,9 +52,12 @@ module scabgr_model(VDD, VSS, VREF, IBIAS0, IBIAS1, IBIAS2, IBIAS3, TRIM0, TRIM1
     parameter real copies = 7.85;
 
     // a part's own error, for trim records over many virtual parts: a constant
-    // offset at VREF, or a relative error of the PTAT drop
+    // offset at VREF, a relative error of the PTAT drop, and a shift of each
+    // hinge's knee in kelvin (mode 1 only)
     (*type="instance"*) parameter real part_offset = 0.0;
     (*type="instance"*) parameter real part_scale = 0.0;
+    (*type="instance"*) parameter real part_knee0 = 0.0;
+    (*type="instance"*) parameter real part_knee1 = 0.0;
 
     // pin behaviour
     parameter real vswitch = 0.05;
@@ -86,8 +89,8 @@ module scabgr_model(VDD, VSS, VREF, IBIAS0, IBIAS1, IBIAS2, IBIAS3, TRIM0, TRIM1
 
         // CURV read like the trim pins; mode 1 adds the fitted curvature term
         mode = 0.5 * (1 + tanh((V(CURV, VSS) - 0.5 * vdd) / vswitch));
-        excess0 = temp - curv_knee0;
-        excess1 = temp - curv_knee1;
+        excess0 = temp - curv_knee0 - part_knee0;
+        excess1 = temp - curv_knee1 - part_knee1;
         curv = curv0 + curv1 * dt
                + curv_slope0 * 0.5 * (excess0 + sqrt(excess0 * excess0 + curv_width * curv_width))
                + curv_slope1 * 0.5 * (excess1 + sqrt(excess1 * excess1 + curv_width * curv_width));

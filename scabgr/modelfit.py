@@ -1,5 +1,7 @@
 """Fits of the Verilog-A model's parameters to block runs over temperature, and its comparison with the transistors."""
 
+import re
+
 import numpy as np
 
 from scabgr.measure import _same_length, _vector
@@ -88,6 +90,28 @@ def model_card(name, module, parameters):
     lines = [f".model {name} {module}"]
     lines += [f"+ {key}={value:.10g}" for key, value in sorted(parameters.items())]
     return "\n".join(lines)
+
+
+def card_values(card):
+    """The parameters of a card that model_card wrote, {name: value}."""
+    lines = [line.strip() for line in card.splitlines() if line.strip()]
+    if not lines or not lines[0].startswith(".model "):
+        raise ValueError("the card does not begin with a .model line")
+    values = {}
+    for line in lines[1:]:
+        match = re.fullmatch(r"\+ (\w+)=(\S+)", line)
+        if not match:
+            raise ValueError(f"not a parameter line of the card: {line!r}")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise ValueError(f"{match[1]} of the card is not a number: {match[2]!r}") from None
+        if not np.isfinite(value):
+            raise ValueError(f"{match[1]} of the card is not finite")
+        values[match[1]] = value
+    if not values:
+        raise ValueError("the card has no parameters")
+    return values
 
 
 def model_deck(card, vdd, control, parts=("",)):

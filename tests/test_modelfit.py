@@ -98,6 +98,24 @@ def test_model_card():
         modelfit.model_card("fit", "scabgr_model", {})
 
 
+def test_card_values_round_trip():
+    card = modelfit.model_card("fit", "scabgr_model", {"vg0": 1.1, "curv_knee0": 273.15, "curv_slope1": -6.9e-5})
+    assert modelfit.card_values(card) == {"vg0": 1.1, "curv_knee0": 273.15, "curv_slope1": -6.9e-5}
+
+
+def test_card_values_refuse_a_garbled_card():
+    with pytest.raises(ValueError, match="model line"):
+        modelfit.card_values("+ vg0=1.1")
+    with pytest.raises(ValueError, match="not a parameter line"):
+        modelfit.card_values(".model fit scabgr_model\n+ vg0=1.1\nvg0 1.2")
+    with pytest.raises(ValueError, match="not a number"):
+        modelfit.card_values(".model fit scabgr_model\n+ vg0=abc")
+    with pytest.raises(ValueError, match="not finite"):
+        modelfit.card_values(".model fit scabgr_model\n+ vg0=nan")
+    with pytest.raises(ValueError, match="no parameters"):
+        modelfit.card_values(".model fit scabgr_model\n")
+
+
 def test_model_deck_one_instance_a_part():
     deck = modelfit.model_deck(".model scabgr_fit scabgr_model", 3.3, "op", ["part_offset=0.001", "part_offset=-0.002"])
     lines = deck.splitlines()
