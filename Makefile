@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup top test pytest signoff netlists layout pictures sim crossings trim-record tc-mismatch clean
+.PHONY: setup top test pytest signoff netlists layout pictures sim crossings trim-record tc-mismatch knee-record clean
 
 # tools that the benches call
 setup:
@@ -53,6 +53,10 @@ trim-record: netlists layout
 # tc bench over 30 mismatch samples a corner, each trimmed to its own code, outside CI; writes doc/tc_mismatch.md
 tc-mismatch: netlists layout
 	$(PYTHON) benches/tc_mismatch.py
+
+# knee shifts of mode 1 over the same samples at tt, outside CI; writes doc/knee_spread.toml
+knee-record: netlists layout
+	$(PYTHON) benches/knee_record.py
 
 # the datasheet's plots from signoff sim runs, outside CI; writes doc/plot_*.png and doc/plots.md
 .PHONY: plots

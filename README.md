@@ -132,7 +132,7 @@ make top     # the whole macro at typical, with its controller in d_cosim
 make test    # installs the Python packages, runs pytest, then signoff run on every configuration in signoff/
 ```
 
-Either command builds what it reads first, the generated netlists and the GDS of the drawn cells, so both work first on a fresh clone. `make test` took 14.5 minutes on 8 cores (871 s, .ci/run on a clean clone). While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`. Longer records stay outside CI: `make tc-mismatch` (the trimmed TC over 30 samples a corner, about two hours on seven cores), `make trim-record`, `make crossings` and `make plots`. `make ctrl-sim` and `make ctrl-flow` run the controller's bench and flow without signoff.
+Either command builds what it reads first, the generated netlists and the GDS of the drawn cells, so both work first on a fresh clone. `make test` took 14.5 minutes on 8 cores (871 s, .ci/run on a clean clone). While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`. Longer records stay outside CI: `make tc-mismatch` (the trimmed TC over 30 samples a corner, about two hours on seven cores), `make knee-record` (the same samples at tt for the curvature mode's knees, under two hours on two cores), `make trim-record`, `make crossings` and `make plots`. `make ctrl-sim` and `make ctrl-flow` run the controller's bench and flow without signoff.
 
 ## Layout of the repository
 
@@ -143,11 +143,11 @@ Either command builds what it reads first, the generated netlists and the GDS of
 | model/ | scabgr_model.va, the Verilog-A model |
 | flow/ | flow/ctrl: config.mk, SDC and timing script of the controller in the stock OpenROAD flow |
 | layout/ | Magic scripts of the drawn cells (ptat_core.tcl, startup.tcl, vref_buffer.tcl, bias_out.tcl), their shared drawing helpers (draw.tcl), and png.py, which draws their pictures |
-| benches/ | ngspice decks, the command benches (trim.py, tc.py, noise.py, model.py with its block decks in benches/model), the records outside CI (tc_mismatch.py, trim_record.py), the controller's bench (ctrl_sim) and flow runner (ctrl_flow.sh), the stimulus generators with their generated .inc files, and the crossings (crossings.toml, crossings.py) |
+| benches/ | ngspice decks, the command benches (trim.py, tc.py, noise.py, model.py with its block decks in benches/model), the records outside CI (tc_mismatch.py, knee_record.py, trim_record.py), the controller's bench (ctrl_sim) and flow runner (ctrl_flow.sh), the stimulus generators with their generated .inc files, and the crossings (crossings.toml, crossings.py) |
 | scabgr/ | measurements (box TC, settling, overshoot, phase margin, trim search), the figures of the benches' waveforms (post.py), the model's fits (modelfit.py), the flow's figures (ctrl_flow.py), the area estimate (area.py), the wrdata reader and the deck builder of the command benches |
 | tests/ | pytest tests of the measurements and of the crossings script; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff/ | scabgr.toml (the whole macro), scabgr_core.toml, scabgr_buffer.toml and scabgr_bias.toml (the drawn cells alone), the locked limits of these and of the blocks still to be drawn, and the pending list |
-| doc/ | datasheet.md with its plots, design_review.rst, notes.md, the records crossings.md, tc_mismatch.md and trim_record.md, and the pictures of the drawn cells |
+| doc/ | datasheet.md with its plots, design_review.rst, notes.md, the records crossings.md, tc_mismatch.md, knee_spread.toml and trim_record.md, and the pictures of the drawn cells |
 
 ## Pins
 
