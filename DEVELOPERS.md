@@ -48,15 +48,17 @@ The nominal VREF in benches/nominal.spice is the tc bench's vref_code0_v at tt, 
 
 ## Model
 
-model/scabgr_model.va is the macro's Verilog-A model, compiled by OpenVAF into each run folder. The model bench (benches/model.py) runs the core with the output branch at code 0 and a copy of the mirror, then the core with the buffer on a fixed input, over -40 to 125 C at the corner. It fits VBE, the string's drop, I0, the buffer's offset and the curvature mode's difference from mode 0 at code 0 (a line and two smooth hinges), compiles the model, and sweeps the model and the whole macro in both modes at code 0 and at the model's own trim code. The fitted card is left in the run folder as scabgr_fit.spice. OpenVAF has no discrete events, so the trim pins are read through tanh steps and the model has no state.
+model/scabgr_model.va is the macro's Verilog-A model, compiled by OpenVAF into each run folder. The model bench (benches/model.py) runs the core with the output branch at code 0 and a copy of the mirror, then the core with the buffer on a fixed input, over -40 to 125 C at the corner. It fits VBE, the string's drop, I0, the buffer's offset and the curvature mode's difference from mode 0 at code 0 (a line and two smooth hinges), compiles the model, and sweeps the model and the whole macro in both modes at code 0 and at the model's own trim code. The fitted card is left in the run folder as scabgr_fit.spice. OpenVAF has no discrete events, so the trim pins are read through tanh steps and the model has no state. A virtual part of a record takes its own errors as instance parameters: part_offset at VREF, part_scale of the PTAT drop, and part_knee0 and part_knee1, which move the hinges' knees in kelvin.
 
 ## Records outside CI
 
 `make tc-mismatch` runs the tc bench over 30 mismatch samples at each corner (signoff's fixed seeds), each sample trimmed at 27 C to its own code in both modes, and writes doc/tc_mismatch.md with every sample's code, trimmed error and box TC. It also splits each sample's untrimmed error into a constant and a PTAT part (scabgr/tcrecord.py) and writes the spread of the two into doc/tc_mismatch.toml. It took about two hours on seven cores, beside other runs; `JOBS=N` sets how many runs go at once.
 
-`make trim-record` runs the model bench at the three corners, draws 1000 parts a corner and mode from that split (so run `make tc-mismatch` first), trims each on the model and writes doc/trim_record.md.
+`make knee-record` runs the tc bench again over the same 30 samples at tt only, two at a time (1 h 48 min beside other runs), since mismatch does not follow the process corner. It takes each sample's code-0 curve of mode 1 less that of mode 0, against the same difference of the nominal part, and fits it with a line and the model's two hinges with their knees free (knee_shifts in scabgr/tcrecord.py). The spread of the knee shifts goes into doc/knee_spread.toml.
 
-`make crossings` is the third record, described under Benches.
+`make trim-record` runs the model bench at the three corners, draws 1000 parts a corner and mode from the split, gives every mode-1 part its own knee shifts from doc/knee_spread.toml (so run `make tc-mismatch` and `make knee-record` first), trims each on the model and writes doc/trim_record.md.
+
+`make crossings` is the fourth record, described under Benches.
 
 ## Controller
 

@@ -223,7 +223,7 @@ The procedure below is for a part that runs with CURV low, which is held low thr
 9. Release. Shift 00h and time VREF from the latching edge. It must be within 1 % of its final value after at most 50 us and must not overshoot its final value by more than 5 %. ATEST can be released once 00h is latched.
 10. Reset. Shift 1Ch (an override of +3), then pull RST_N low for 1 us and release it. VREF must return to the value of step 7 within 0.2 %, since the reset clears the override.
 
-In step 6, code -8 is 44h, -1 is 7Ch, 0 is 04h and +7 is 3Ch. The model's trim record (doc/trim_record.md, `make trim-record`) runs this search on 1000 virtual parts a corner and mode, whose constant and PTAT errors are drawn from the split of run B. It gives codes from -5 to +5 and at most 0.21 % of error after trim. Its box TC has a mean + 3 sigma of 46.8 to 47.9 ppm/C in mode 0 and 43.3 to 45.8 ppm/C in mode 1, and 8 of its 6000 parts, at codes of +2 to +5 and -3, end between 60.3 and 75.7 ppm/C, because a code adds a PTAT slope along with its step. The model holds no spread of delta-VBE's slope, so these figures differ from run B's.
+In step 6, code -8 is 44h, -1 is 7Ch, 0 is 04h and +7 is 3Ch. The model's trim record (doc/trim_record.md, `make trim-record`) runs this search on 1000 virtual parts a corner and mode, whose constant and PTAT errors are drawn from the split of run B. A part with CURV high also moves the knees of its two hinges. Their spread comes from the knee record (doc/knee_spread.toml, `make knee-record`, 2026-12-26), which ran run B's 30 samples again at tt with the same cells extracted: a sigma of 2.4 K for the knee near 0 C and 4.1 K for the one near 58 C, correlated with each other and with the constant error, and drawn at every corner. The record's figures are the model's. It gives codes from -5 to +5 and at most 0.21 % of error after trim. Its box TC has a mean + 3 sigma of 46.8 to 47.9 ppm/C in mode 0 and 43.9 to 46.6 ppm/C in mode 1, and 8 of its 6000 parts, at codes of +2 to +5 and -3, end between 60.3 and 75.7 ppm/C, because a code adds a PTAT slope along with its step. The model holds no spread of delta-VBE's slope, so these figures differ from run B's.
 
 ## Curves
 
