@@ -263,7 +263,7 @@ The production bench (benches/production.py) runs steps 1, 2, 3 and 6 through th
 
 The code that step 6 picks is the trim bench's at every corner in both modes, which the rows production_trim_code and curv_production_trim_code hold. A part with CURV high that was tested against the figures of CURV low would fail step 3 (700.4 mV against 712 to 732 mV at tt), and step 6 would pick code +4 against 1.2287 V at every corner. That would leave VREF at the level of mode 0 with four codes' PTAT slope added to the mode's flat curve.
 
-The model's trim record (doc/trim_record.md, `make trim-record`) runs this search on 1000 virtual parts a corner and mode, whose constant and PTAT errors are drawn from the split of run B. It gives codes from -5 to +5 and at most 0.21 % of error after trim. Its box TC has a mean + 3 sigma of 46.8 to 47.9 ppm/C in mode 0 and 43.3 to 45.8 ppm/C in mode 1, and 8 of its 6000 parts, at codes of +2 to +5 and -3, end between 60.3 and 75.7 ppm/C, because a code adds a PTAT slope along with its step. The model holds no spread of delta-VBE's slope, so these figures differ from run B's.
+The model's trim record (doc/trim_record.md, `make trim-record`) runs this search on 1000 virtual parts a corner and mode, whose constant and PTAT errors are drawn from the split of run B. A part with CURV high also moves the knees of its two hinges. Their spread comes from the knee record (doc/knee_spread.toml, `make knee-record`, 2026-12-26), which ran run B's 30 samples again at tt with the same cells extracted: a sigma of 2.4 K for the knee near 0 C and 4.1 K for the one near 58 C, correlated with each other and with the constant error, and drawn at every corner. The record's figures are the model's. It gives codes from -5 to +5 and at most 0.21 % of error after trim. Its box TC has a mean + 3 sigma of 46.8 to 47.9 ppm/C in mode 0 and 43.9 to 46.6 ppm/C in mode 1, and 8 of its 6000 parts, at codes of +2 to +5 and -3, end between 60.3 and 75.7 ppm/C, because a code adds a PTAT slope along with its step. The model holds no spread of delta-VBE's slope, so these figures differ from run B's.
 
 ## Curves
 
