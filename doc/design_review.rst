@@ -348,8 +348,13 @@ the remaining blocks are drawn; until then their rows point at the records that 
      - The TC record over mismatch was not committed, and the model's trim record could not show
        the spread of the hinge knees.
      - medium
-     - ``doc/tc_mismatch.md`` holds both modes at three corners. KNEE_FIX
-     - ``doc/tc_mismatch.md`` and ``doc/trim_record.md``.
+     - ``doc/tc_mismatch.md`` holds both modes at three corners. A knee record runs the 30
+       samples again at tt and fits each sample's mode-1 difference with the model's two
+       hinges: 2.4 K and 4.1 K of knee spread (1 sigma), correlated with each other and with
+       the constant error. The trim record draws each mode-1 part's knees from that, given its
+       constant and PTAT parts, and gives 43.9 to 46.6 ppm/C at mean + 3 sigma in mode 1.
+     - ``doc/tc_mismatch.md``, ``doc/knee_spread.toml`` (``make knee-record``) and
+       ``doc/trim_record.md``.
    * - 31
      - The crossings had not been rerun with the mode.
      - low
@@ -382,7 +387,7 @@ the remaining blocks are drawn; until then their rows point at the records that 
      - ``doc/tc_mismatch.md``, both modes at three corners; the second core's record later.
    * - 35
      - A process shift of VBE at the sf crossings is trimmed with a PTAT step, which takes the
-       nominal part's mode-1 TC to about 15 ppm/C there.
+       nominal part's mode-1 TC from 3.4 ppm/C at code 0 to 15.2 at code +1 at sf_cold.
      - high
      - Not repaired yet, as finding 34.
      - ``doc/crossings.md``, which gives both modes' code and TC at every crossing; the second

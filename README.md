@@ -1,6 +1,6 @@
 # scabgr
 
-scabgr is a trimmed bandgap bias macro for a processor die in SKY130. It gives a buffered reference of 1.2287 V into 10 pF, four 5 uA PTAT bias currents for constant-gm biasing, a 4-bit trim in 0.4 % steps, and a serial test port on the 1.8 V logic rail. A static pin, CURV, selects a curvature-corrected mode in which the reference sits at 1.2080 V and the nominal part's box TC falls from about 19 ppm/C to 2.4 to 5.3 ppm/C. It runs from a 2.7 to 3.6 V rail over -40 to 125 C and feeds the PLL, the thermal-sense ADC and the I/O calibration blocks.
+scabgr is a trimmed bandgap bias macro for a processor die in SKY130. It gives a buffered reference of 1.2287 V into 10 pF, four 5 uA PTAT bias currents for constant-gm biasing, a 4-bit trim in 0.4 % steps, and a serial test port on the 1.8 V logic rail. A static pin, CURV, selects a curvature-corrected mode in which the reference sits at 1.2078 V and the nominal part's box TC falls from about 19 ppm/C to 2.4 to 5.2 ppm/C. It runs from a 2.7 to 3.6 V rail over -40 to 125 C and feeds the PLL, the thermal-sense ADC and the I/O calibration blocks.
 
 A self-biased delta-VBE cell makes I0 = VT ln(8)/R with no op-amp. A copy of I0 flows through a string of 109 resistor units over a diode-connected pnp (Q3), so a tap 102 units up sits at VBE + I0 Rcor, where the slopes of VBE and of the PTAT drop cancel. The trim tree picks one of sixteen taps around it, and a two-stage Miller buffer drives the tap onto VREF. R, Rcor and the trim steps are all the same res_high_po unit, so their ratio holds over process and temperature. With CURV high, two rectified hinge currents (a PTAT copy of I0 less VBE over a resistor) enter the bottom of the string and two more pnp units join Q3, which bends the tap against the bow of VBE.
 
@@ -33,7 +33,7 @@ A self-biased delta-VBE cell makes I0 = VT ln(8)/R with no op-amp. A copy of I0 
 
 ## Results
 
-The figures below come from run A, `signoff sim signoff/scabgr.toml` of every bench at its rows' own corners (`-j 8 --out build/sim/datasheet`, 2026-12-26), which runs the same decks, corners and fixed seeds as the sign-off run that `make test` starts. The PTAT cell, its start-up, the VREF buffer and the bias outputs are drawn and simulated as extracted from their layouts (capacitance only). The output branch, the test multiplexer, the level shifters, vddl_detect and trim_select are schematic with estimated wire loads. signoff labels every row of this configuration "on the schematic", although its netlists folder shows the four drawn cells as extracted by Magic. Rows with samples come from 30 fixed-seed mismatch samples a corner, and the worst end of the 3 sigma range is given. The other rows are nominal. The model rows are figures of the Verilog-A model, and the ctrl rows come from the controller's RTL in Icarus and from its routed layout.
+The figures below come from run A, `signoff sim signoff/scabgr.toml` of every bench at its rows' own corners (`-j 3 --out build/sim/datasheet`, 2026-12-26), which runs the same decks, corners and fixed seeds as the sign-off run that `make test` starts. The PTAT cell, its start-up, the VREF buffer and the bias outputs are drawn and simulated as extracted from their layouts (capacitance only). The output branch, the CURV receiver, the test multiplexer, the level shifters, vddl_detect and trim_select are schematic with estimated wire loads. signoff labels every row of this configuration "on the schematic", although its netlists folder shows the four drawn cells as extracted by Magic. Rows with samples come from 30 fixed-seed mismatch samples a corner, and the worst end of the 3 sigma range is given. The other rows are nominal. The model rows are figures of the Verilog-A model, and the ctrl rows come from the controller's RTL in Icarus and from its routed layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -61,42 +61,49 @@ The figures below come from run A, `signoff sim signoff/scabgr.toml` of every be
 | trim_pins_span (codes) | 7.8 to 8.2 | 8.000 | 8.001 | 8.001 | top |
 | vref_code0_nominal, at 27 C (%) | -0.2 to 0.2 | -0.001 | 0.017 | -0.011 | untrimmed |
 | control_lines (wrong levels) | 0 | 0 | 0 | 0 | ctrl_path |
-| vddl_threshold (V) | 0.5 to 1.2 | 1.05 | 1.15 | 0.93 | ctrl_path |
-| release_order (mV) | at least 50 | 130.7 | 91.7 | 154.5 | release_order |
+| vddl_threshold (V) | 0.5 to 1.2 | 1.08 | 1.15 | 0.93 | ctrl_path |
+| release_order (mV) | at least 50 | 130.7 | 91.7 | 155.9 | release_order |
 | release_order_mismatch, mean less 3 sigma (mV) | at least 50 | 103.0 | | | release_order |
 | vref_noise_rms, 10 Hz to 100 kHz (uV) | at most 135 | 115.9 | 110.5 | 121.9 | noise |
 | vref_noise_1khz (nV/rtHz) | at most 1010 | 917 | 913 | 905 | noise |
-| model_agreement (mV, -40 to 125 C) | at most 2 | 0.087 | 0.106 | 0.080 | model |
+| model_agreement (mV, -40 to 125 C) | at most 2 | 0.087 | 0.103 | 0.077 | model |
 | model_vref_code0 (mV, model at 27 C against 1.2287 V) | -2 to 2 | -0.01 | 0.21 | -0.14 | model |
 | model_tc (ppm/C, model at its trim code) | at most 60 | 19.1 | 20.1 | 20.1 | model |
 | ctrl_bench, ctrl_reset (failures, unknown outputs) | 0 | 0, 0 | | | ctrl_sim |
 | ctrl_setup_slack, ctrl_hold_slack (ns, slow and fast) | at least 0 | 38.3, 0.31 | | | ctrl_flow |
 | ctrl_route (violations) | 0 | 0 | | | ctrl_flow |
+| production_trim_code, test's code less the trim bench's, 27 C | 0 | 0 | 0 | 0 | production |
+| production_vbe, VBE on ATEST at 27 C (mV) | 712 to 732 | 722.3 | 723.1 | 721.5 | production |
 
 With CURV high, the same run gives:
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| curv_tc_box, nominal part (ppm/C) | at most 10 | 2.42 | 4.13 | 5.34 | tc |
-| curv_tc_box_typical, stretch (ppm/C) | at most 5 | 2.42 | | | tc |
+| curv_tc_box, nominal part (ppm/C) | at most 10 | 2.44 | 4.19 | 5.24 | tc |
+| curv_tc_box_typical, stretch (ppm/C) | at most 5 | 2.44 | | | tc |
 | curv_trim_step, each of the 15 steps (%) | 0.36 to 0.44 | 0.401 to 0.425 | 0.401 to 0.424 | 0.402 to 0.426 | tc |
-| curv_vref_untrimmed, 3 sigma (%) | -2.5 to 2.5 | 1.61 | 1.53 | 1.78 | untrimmed |
+| curv_vref_untrimmed, 3 sigma (%) | -2.5 to 2.5 | 1.61 | 1.54 | 1.78 | untrimmed |
 | curv_vref_trimmed at 27 C, 3 sigma (%) | -0.6 to 0.6 | 0.34 | -0.35 | -0.34 | trim |
-| curv_vref_code0_nominal, at -40, 27 and 125 C (%) | -0.2 to 0.2 | -0.029 | -0.041 | -0.053 | untrimmed |
-| curv_line (mV, 2.7 to 3.6 V, pin at the corner's VDD) | at most 3 | 0.16 | 0.22 | 0.14 | line |
-| curv_supply_current, added (uA) | at most 5, tt | 2.42 | | | top |
-| curv_startup, 10 us ramp (us) | at most 50 | 21.4 | 31.9 | 18.9 | startup |
+| curv_vref_code0_nominal, at -40, 27 and 125 C (%) | -0.2 to 0.2 | -0.029 | -0.041 | -0.056 | untrimmed |
+| curv_line (mV, 2.7 to 3.6 V, pin at the corner's VDD) | at most 3 | 0.16 | 0.20 | 0.14 | line |
+| curv_supply_current, added, with the pin's pull-down (uA) | at most 5, tt | 3.63 | | | top |
+| curv_startup, 10 us ramp (us) | at most 50 | 21.4 | 31.8 | 18.9 | startup |
 | curv_buffer_pm (deg) | at least 55 | 73.6 | 77.5 | 68.7 | loop |
-| curv_vref_noise_rms (uV) | at most 134 | 118.0 | 110.5 | 126.0 | noise |
-| curv_vref_noise_1khz (nV/rtHz) | at most 1008 | 933 | 912 | 936 | noise |
+| curv_vref_noise_rms, against mode 0 | at most 1.10 | 1.018 | 0.999 | 1.034 | noise |
+| curv_vref_noise_1khz, against mode 0 | at most 1.10 | 1.018 | 0.999 | 1.034 | noise |
+| curv_production_trim_code, test's code less the trim bench's, 27 C | 0 | 0 | 0 | 0 | production |
+| curv_production_vbe, VBE on ATEST at 27 C (mV) | 690 to 710 | 700.2 | 701.0 | 699.5 | production |
+| curv_pin_open, curv_pin_low_level, curv_pin_high_level, curv_pin_held (mV) | at most 0.1 | below 0.00001 | below 0.00001 | below 0.00001 | curv_pin |
+| curv_pin_threshold_rise (% of VDD) | at most 70 | 53.3 | 56.3 | 52.5 | curv_pin |
+| curv_pin_threshold_fall (% of VDD) | at least 30 | 41.2 | 37.9 | 42.9 | curv_pin |
 
 The other test-port rows of `signoff/scabgr.toml` (clamps, channels, the VDDL cycle, the dropout and the reset) are met at every corner with wide margins. Each drawn cell is also judged alone, with DRC, LVS and extraction, in a configuration of its own (the sign-off run of .ci/run on the final version, at tt, ss_cold and ff_hot). The core in `signoff/scabgr_core.toml` gives a core current of +1.7 %, -8.2 % and +13.2 % against 5 uA scaled by absolute temperature (row core_current, -20 to 20 %). The buffer in `signoff/scabgr_buffer.toml`, biased by the core's schematic, has a phase margin of 73.5, 77.3 and 68.6 degrees into 10 pF (at least 55). The bias outputs in `signoff/scabgr_bias.toml`, fed by the core's schematic, read +1.7 %, -8.0 % and +13.1 % against 5 uA scaled by absolute temperature at mid-compliance (-20 to 20 %).
 
-The PSRR stretch row is missed. Its loss is the core's gate line pg, whose impedance of about 49 kohm meets the capacitance of the lines and junctions on it, and three recorded attempts in doc/notes.md did not come within 8 dB of it. `make crossings` runs each block's shortest bench at twelve crossings of the ranges outside CI (doc/crossings.md). Two rows miss there, ibias_ptat where low resistors meet -40 C and vddl_threshold at fs_cold, and both stand listed in `signoff/pending`, which CI prints.
+The PSRR stretch row is missed. Its loss is the core's gate line pg, whose impedance of about 49 kohm meets the capacitance of the lines and junctions on it, and three recorded attempts in doc/notes.md did not come within 8 dB of it. `make crossings` runs each block's shortest bench at twelve crossings of the ranges outside CI (doc/crossings.md). Rows miss there at a few crossings: ibias_ptat where low resistors meet -40 C, vddl_threshold at fs_cold and ss_cold_3v6, and at the two sf crossings vref_code0_nominal, curv_vref_code0_nominal and curv_tc_box, where a process shift of VBE is trimmed with a PTAT step (15.2 ppm/C in mode 1 at code +1). Each stands listed in `signoff/pending`, which CI prints.
 
 The box TC rows above are for the nominal part. `make tc-mismatch` (run B, doc/tc_mismatch.md, 2026-12-26) trims each of 30 fixed-seed samples a corner at 27 C to its own code and sweeps it from -40 to 125 C, with the same four cells extracted. In mode 0 the mean is 26.9 to 28.2 ppm/C at the three corners and mean + 3 sigma 41.2 to 44.4 ppm/C (worst sample 37.1). With CURV high the mean falls to 15.0 to 16.3 ppm/C, but mean + 3 sigma stays at 40.0 to 41.7 ppm/C (worst sample 33.9), since a trim at 27 C turns a constant error into a slope and cannot see the spread of delta-VBE's slope. Every sample meets the specification's 60 ppm/C, and none of the three recorded attempts in doc/notes.md brought mode 0 to the project's aim of 30 ppm/C at mean + 3 sigma with the specification's 3x3 array.
 
-The noise bench (`.noise` with the sparse solver, run A) gives VREF 8.3 to 8.7 uV/rtHz at 10 Hz, 905 to 917 nV/rtHz at 1 kHz, 111 to 122 uV rms from 10 Hz to 100 kHz and 369 to 387 uV peak to peak from 0.1 to 10 Hz (6.6 sigma) in mode 0 at the three corners. Q1, the eight Q2 units, the core's PMOS mirror and its NMOS pair make about 80 % of the power, each multiplied by about Rcor/R on its way to VREF. Mode 1 adds 0 to 3.4 % of rms. The datasheet has the table by device group.
+The noise bench (`.noise` with the sparse solver, run A) gives VREF 8.3 to 8.7 uV/rtHz at 10 Hz, 905 to 917 nV/rtHz at 1 kHz, 111 to 122 uV rms from 10 Hz to 100 kHz and 369 to 387 uV peak to peak from 0.1 to 10 Hz (6.6 sigma) in mode 0 at the three corners. Q1, the eight Q2 units, the core's PMOS mirror and its NMOS pair make about 80 % of the power, each multiplied by about Rcor/R on its way to VREF. Mode 1's rms is 0.999 to 1.034 times mode 0's on the same part. The datasheet has the table by device group.
 
 The Verilog-A model (model/scabgr_model.va) is fitted to the blocks at each corner by the model bench and agrees with the macro's transistors within 0.11 mV from -40 to 125 C in both modes. `make trim-record` runs the trim search on it over 1000 virtual parts a corner and mode (doc/trim_record.md). The controller passes its own self-checking bench in Icarus (ctrl_sim) and goes through the stock OpenROAD flow on sky130hd (ctrl_flow, flow/ctrl/). The sign-off run plants six faults, which it must catch: a slip in the control wiring, one in the layout of the core, one in the output branch that moves the nominal part's code-0 VREF, one in the wiring of the curvature mode, a CURV receiver without its pull-down, and one in the logic. doc/datasheet.md describes the macro for an integrator, with its area, noise and production test.
 
@@ -155,7 +162,7 @@ Either command builds what it reads first, the generated netlists and the GDS of
 |---|---|---|---|
 | VDD, VSS | supply | 2.7 to 3.6 V | Analog rail |
 | VDDL | supply | 1.62 to 1.98 V, may be 0 | Logic rail of the controller and the shifter inputs |
-| VREF | output | VDD | Buffered reference, 1.2287 V at code 0, 1.2080 V with CURV high |
+| VREF | output | VDD | Buffered reference, 1.2287 V at code 0, 1.2078 V with CURV high |
 | IBIAS[3:0] | output | VDD | 5 uA at 27 C, PTAT, sourced; compliance 0.3 V to VDD - 0.7 V |
 | ATEST | analog | VDD | Test channel, released in normal mode |
 | TRIM[3:0] | input | VDD | Trim code, two's complement, 0000 is the untrimmed centre; static |

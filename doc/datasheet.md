@@ -1,6 +1,6 @@
 # scabgr datasheet
 
-scabgr is a trimmed bandgap bias macro for SKY130. From a 2.7 to 3.6 V rail it gives a buffered reference of 1.2287 V at code 0 into 10 pF, four sourced 5 uA PTAT bias currents for constant-gm stages, and a 4-bit trim in 0.40 % steps. A static pin, CURV, selects a curvature-corrected mode in which VREF sits at 1.2080 V at code 0 and bows by a few ppm/C instead of about 19. A serial test port on the 1.8 V logic rail selects a test channel onto ATEST, overrides the trim and can hold the core at zero current. It works from -40 to 125 C.
+scabgr is a trimmed bandgap bias macro for SKY130. From a 2.7 to 3.6 V rail it gives a buffered reference of 1.2287 V at code 0 into 10 pF, four sourced 5 uA PTAT bias currents for constant-gm stages, and a 4-bit trim in 0.40 % steps. A static pin, CURV, selects a curvature-corrected mode in which VREF sits at 1.2078 V at code 0 and bows by a few ppm/C instead of about 19. A serial test port on the 1.8 V logic rail selects a test channel onto ATEST, overrides the trim and can hold the core at zero current. It works from -40 to 125 C.
 
 A self-biased delta-VBE cell with a 1:8 pnp array makes I0 = VT ln(8)/R, 5 uA at 27 C. A copy of I0 runs through a string of res_high_po units over a diode-connected pnp (Q3). At the tap 102 units up, the falling VBE and the rising drop across the string cancel, and a 16:1 tree of transmission gates picks one of sixteen taps around it. A two-stage Miller buffer drives the tap onto VREF. Four more copies of I0 leave the macro on IBIAS[3:0], and a fifth, the test copy, flows into an on-chip 4R or onto ATEST. A state-sensing start-up lifts the core out of its zero-current state and then turns itself off.
 
@@ -80,9 +80,10 @@ The pins are meant to be driven by the die's own logic. SCK runs at up to 10 MHz
 
 The three corners are tt (typical, 3.3 V, 27 C), ss_cold (slow, 2.7 V, -40 C, high resistors and capacitors) and ff_hot (fast, 3.6 V, 125 C, low resistors and capacitors). Rows marked with mismatch take the worst end of the 3 sigma range of 30 fixed-seed samples a corner. All circuit figures come from ngspice with the four drawn cells (ptat_core, startup, vref_buffer and bias_out) extracted from their layouts, capacitance only, and the rest of the macro as schematic with estimated wire loads. Each figure names its run in the last column:
 
-- A: `signoff sim signoff/scabgr.toml` of every bench at its rows' own corners (`-j 8 --out build/sim/datasheet`, 2026-12-26), the same decks, corners and seeds as the sign-off run of .ci/run. Its model bench fits and checks the Verilog-A model, and its ctrl_flow bench routes and times the controller.
+- A: `signoff sim signoff/scabgr.toml` of every bench at its rows' own corners (`-j 3 --out build/sim/datasheet`, 2026-12-26), the same decks, corners and seeds as the sign-off run of .ci/run. Its model bench fits and checks the Verilog-A model, and its ctrl_flow bench routes and times the controller.
 - B: `make tc-mismatch`, the tc bench over 30 fixed-seed samples a corner, each trimmed at 27 C to its own code, outside CI (doc/tc_mismatch.md, 2026-12-26).
-- C: `signoff sim signoff/scabgr.toml production --corner C --at temp=27 -j 1` at tt, ss_cold and ff_hot (2026-12-26), the production test below through the controller in both modes, with the corners' own supplies.
+
+Run B and the knee record came before the CURV receiver took its present form. Mode 0 and every mismatch draw are unchanged by it, and in mode 1 it moves VREF by -0.19 to -0.21 mV from -40 to 125 C at tt, so the records stand for both modes.
 
 The kit's pnp has no corner section of its own, but its card reads two of the corners' switches, so VBE of a unit moves by a few millivolts between corners, mostly with the resistor corner (doc/notes.md). The untrimmed figures hold no wafer-to-wafer spread of the pnp's saturation current beyond that, which only silicon can give.
 
@@ -110,17 +111,17 @@ A settling time of 0 means that VREF was within 1 % of its final value before th
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| VREF | code 0, 27 C, corners | 1.2080 | 1.2080 | 1.2081 | V | extracted cells | A |
-| VREF at code 0 against 1.2080 V | -40, 27 and 125 C, corners, nominal part | -0.053 | | 0.023 | % | extracted cells | A |
+| VREF | code 0, 27 C, corners | 1.2078 | 1.2078 | 1.2079 | V | extracted cells | A |
+| VREF at code 0 against 1.2078 V | -40, 27 and 125 C, corners, nominal part | -0.056 | | 0.017 | % | extracted cells | A |
 | VREF error before trim | code 0, corners and mismatch | -1.65 | | 1.78 | % | extracted cells | A |
 | VREF error after trim | best code at 27 C, corners and mismatch | -0.35 | | 0.34 | % | extracted cells | A |
 | Trim step | each of the 15 steps, 27 C | 0.401 | | 0.426 | % | extracted cells | A |
-| Box TC after trim, nominal part | -40 to 125 C | 2.4 | 2.4 | 5.3 | ppm/C | extracted cells | A |
+| Box TC after trim, nominal part | -40 to 125 C | 2.4 | 2.4 | 5.2 | ppm/C | extracted cells | A |
 | Box TC after trim, over mismatch | -40 to 125 C, mean and mean + 3 sigma | | 15.0 | 41.7 | ppm/C | extracted cells | B |
-| Line regulation | 2.7 to 3.6 V, CURV at the corner's VDD | 0.14 | 0.16 | 0.22 | mV | extracted cells | A |
+| Line regulation | 2.7 to 3.6 V, CURV at the corner's VDD | 0.14 | 0.16 | 0.20 | mV | extracted cells | A |
 | Buffer phase margin | 10 pF | 68.7 | 73.6 | 77.5 | deg | extracted cells | A |
 | Settling after VDD reaches 2.7 V | 10 us ramp, within 1 % | 18.9 | 21.4 | 31.9 | us | extracted cells | A |
-| Supply current added | 3.3 V, 27 C | | 2.4 | | uA | extracted cells | A |
+| Supply current added | 3.3 V, 27 C, with the pin's pull-down | | 3.6 | | uA | extracted cells | A |
 
 Over 30 fixed-seed samples a corner, each trimmed at 27 C to its own code (run B, doc/tc_mismatch.md), the box TC in mode 0 averages 26.9 to 28.2 ppm/C at the three corners with a sigma of 4.8 to 5.4, so mean + 3 sigma is 41.2 to 44.4 ppm/C and the worst sample reaches 37.1. With CURV high the mean falls to 15.0 to 16.3 ppm/C, but the sigma grows to 8.1 to 8.9, so mean + 3 sigma is 40.0 to 41.7 ppm/C and the worst sample reaches 33.9. Every sample is inside the specification's 60 ppm/C. Two errors of a real part survive a trim at one temperature. A constant error at 27 C is cancelled by a PTAT step, and each code adds a slope of about 13.5 ppm/C (2.7 mV from -40 to 125 C). The spread of delta-VBE's slope, from the pnp units' own temperature exponents, cannot be seen at 27 C at all. The curvature mode flattens the nominal part's bow, which is smaller than either, so on real parts it gains little at mean + 3 sigma. doc/notes.md splits this error into the parts of VREF that cause it.
 
@@ -148,8 +149,8 @@ VREF's output noise at code 0, from `.noise` against the supply source with the 
 | tt | 0 | 8,592 | 917 | 222 | 115.9 | 383 |
 | ss_cold | 0 | 8,663 | 913 | 200 | 110.5 | 387 |
 | ff_hot | 0 | 8,293 | 905 | 249 | 121.9 | 369 |
-| tt | 1 | 8,749 | 933 | 227 | 118.0 | 390 |
-| ss_cold | 1 | 8,651 | 912 | 201 | 110.5 | 386 |
+| tt | 1 | 8,748 | 933 | 226 | 118.0 | 390 |
+| ss_cold | 1 | 8,651 | 912 | 201 | 110.4 | 386 |
 | ff_hot | 1 | 8,580 | 936 | 257 | 126.0 | 382 |
 
 Each device group's share of the power from 10 Hz to 100 kHz, in mode 0 (run A). The groups below 1 % at every corner (Q3, the cascodes and their bias, Rb, the trim tree, the start-up, the curvature devices, the bias outputs and the logic) add up to less than 0.6 %:
@@ -198,10 +199,10 @@ Over the crossings of the ranges in doc/crossings.md, the release overshoot is a
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Model VREF against the transistors | -40 to 125 C, code 0 and the trimmed code, both modes | 0.071 | 0.087 | 0.106 | mV | model and extracted cells | A |
+| Model VREF against the transistors | -40 to 125 C, code 0 and the trimmed code, both modes | 0.071 | 0.087 | 0.103 | mV | model and extracted cells | A |
 | Model VREF at code 0 and 27 C against 1.2287 V | corners | -0.14 | -0.01 | 0.21 | mV | model | A |
 | Model box TC at its own trim code | corners | 19.1 | 19.1 | 20.1 | ppm/C | model | A |
-| Model box TC at its own trim code, CURV high | corners | 2.6 | 2.6 | 5.7 | ppm/C | model | A |
+| Model box TC at its own trim code, CURV high | corners | 2.6 | 2.6 | 5.6 | ppm/C | model | A |
 | Controller setup slack | SCK at 10 MHz, slow and fast, 5 % derate | 38.3 | | | ns | routed controller | A |
 | Controller hold slack | slow and fast, 5 % derate | 0.31 | | | ns | routed controller | A |
 | Routing and KLayout DRC violations | | | 0 | | | routed controller | A |
@@ -219,8 +220,9 @@ Over the crossings of the ranges in doc/crossings.md, the release overshoot is a
 | level_shift, nine | 3,962 | 2.27 | estimate |
 | vddl_detect | 859 | 2.27 | estimate |
 | trim_select | 649 | 2.27 | estimate |
+| curv_input | 760 | 2.27 | estimate |
 | scabgr_ctrl | 2,753 | | routed die of 50.6 x 54.4 um, 812 um2 of cells (ctrl_flow in run A) |
-| Total | 120,333 | | about 0.12 mm2, before the top-level wiring |
+| Total | 121,093 | | about 0.12 mm2, before the top-level wiring |
 
 The four drawn cells are placed as their matching needs. The core keeps its 3x3 pnp array, its p-well over deep n-well and its resistor units far apart and so takes 4.3 times its device footprint. The buffer and the bias outputs are placed closely, with their MIMs over the devices. The blocks that are not drawn yet are estimates from `python3 -m scabgr.area`, which adds up each device's footprint (the gate with a 0.6 um contacted strip on each side of every finger, each resistor with its heads, each MIM with its margin and the kit's 6.7 um pnp cell) and scales the sum by 2.27, the ratio of all four drawn cells together.
 
@@ -234,12 +236,12 @@ The targets and windows that depend on the mode are these. The nominals are thos
 |---|---|---|---|
 | 2 | Untrimmed VREF, within 2.5 % of the nominal | 1.198 to 1.259 V | 1.178 to 1.238 V |
 | 3 | VBE on ATEST, within 10 mV of the typical reading | 712 to 732 mV | 690 to 710 mV |
-| 6 | Target of the trim search, the nominal | 1.2287 V | 1.2080 V |
-| 7 | Trimmed VREF, within 0.6 % of the nominal | 1.2213 to 1.2360 V | 1.2008 to 1.2152 V |
+| 6 | Target of the trim search, the nominal | 1.2287 V | 1.2078 V |
+| 7 | Trimmed VREF, within 0.6 % of the nominal | 1.2213 to 1.2360 V | 1.2006 to 1.2151 V |
 
 1. Power up. With CURV at its level, bring up VDD, then VDDL, with RST_N low, and release RST_N at least 1 us after VDDL is up. The controller is in normal mode (test register 00h).
 2. Untrimmed reference. Read VREF. It must lie inside the mode's window of step 2. A part outside is rejected, since the trim cannot reach it.
-3. VBE. Shift 01h and read ATEST, which carries the emitter of Q3 within 2 mV. It must lie inside the mode's window of step 3. With CURV high two more pnp units join Q3, and the reading is about 22 mV lower. Each window is 10 mV either side of a whole millivolt in the middle of the readings at 27 C over tt, ss_cold and ff_hot, to screen gross faults. With CURV low the model bench's fits give 721.6 to 723.2 mV (run A), and with CURV high the production bench reads 699.8 to 701.2 mV (run C). The kit's pnp moves only a few millivolts between the corners and has no spread from wafer to wafer, so the window for production has to come from silicon.
+3. VBE. Shift 01h and read ATEST, which carries the emitter of Q3 within 2 mV. It must lie inside the mode's window of step 3. With CURV high two more pnp units join Q3, and the reading is about 22 mV lower. Each window is 10 mV either side of a whole millivolt in the middle of the readings at 27 C over tt, ss_cold and ff_hot, to screen gross faults. With CURV low the model bench's fits give 721.6 to 723.2 mV (run A), and with CURV high the production bench reads 699.5 to 701.0 mV (run A). The kit's pnp moves only a few millivolts between the corners and has no spread from wafer to wafer, so the window for production has to come from silicon.
 4. PTAT node. Shift 02h and read ATEST, which is the test copy across 4R, four times the core's I0 R. It is 218.4 mV at 27 C (tt), that is, 4 VT ln(8) and the 1.5 % that the kit's pnp adds to the ideal delta-VBE. The untrimmed spread (sigma 0.51 % of VREF, or 1.24 % of the PTAT drop if it all lies there) sets a window of 218.4 mV ± 4 % (209.7 to 227.1 mV).
 5. Bias copy. Shift 00h, force ATEST to 1 V, then shift 03h and read the ATEST current, which equals an IBIAS output within 0.01 %. It must lie within ±20 % of 5 uA at 27 C (4.0 to 6.0 uA). The model bench's fits give 4.48 to 5.94 uA over the process corners. Shift 00h before ATEST is released. The bias channel steers the test copy into ATEST, so the pin must be held at 1 V for as long as the channel is selected. Into an open pin the copy falls out of saturation and upsets the bias outputs.
 6. Trim search. For each code c from -8 to +7, shift the word with trim_ovr = 1 and trim_val = c, which is 04h + 8 (c mod 16), and read VREF. Take the code whose VREF is nearest the mode's target. Each code moves VREF by 0.40 %, so the best code leaves at most ±0.20 % plus the noise of the reading. Shift 00h to return the trim to the pins.
@@ -250,18 +252,18 @@ The targets and windows that depend on the mode are these. The nominals are thos
 
 Steps 4, 5 and 8 to 10 have the same windows in both modes, since CURV switches only devices of the output branch and leaves the core, the test copy and the bias outputs alone. The testmode bench runs those steps with CURV low only. In step 6, code -8 is 44h, -1 is 7Ch, 0 is 04h and +7 is 3Ch.
 
-The production bench (benches/production.py) runs steps 1, 2, 3 and 6 through the controller in both modes, with CURV strapped from power-up, and then finds each mode's code for the same part with the trim bench's search on the static macro. Its figures come from the four drawn cells extracted from their layouts and the rest of the macro from its schematics, as `signoff sim` reports. It reads each word 10 us after its latch instead of 100 us. The first override word moves VREF by eight codes at once, and its reading lies within 1.6 uV of its value 50 us after the latch, which is 0.03 % of a trim step. At 27 C (run C):
+The production bench (benches/production.py) runs steps 1, 2, 3 and 6 through the controller in both modes, with CURV strapped from power-up, and then finds each mode's code for the same part with the trim bench's search on the static macro. Its figures come from the four drawn cells extracted from their layouts and the rest of the macro from its schematics, as `signoff sim` reports (run A). It reads each word 10 us after its latch instead of 100 us. The first override word moves VREF by eight codes at once, and its reading lies within 1.6 uV of its value 50 us after the latch, which is 0.03 % of a trim step. At 27 C (run A):
 
 | Corner | Mode | Step 2 VREF (V) | Step 3 VBE (mV) | Step 6 code | Error at that code (%) | Trim bench's code |
 |---|---|---|---|---|---|---|
 | tt | 0 | 1.228667 | 722.26 | 0 | -0.0007 | 0 |
 | ss_cold | 0 | 1.228888 | 723.07 | 0 | 0.0173 | 0 |
 | ff_hot | 0 | 1.228535 | 721.52 | 0 | -0.0115 | 0 |
-| tt | 1 | 1.208004 | 700.43 | 0 | 0.0000 | 0 |
-| ss_cold | 1 | 1.208082 | 701.18 | 0 | 0.0065 | 0 |
-| ff_hot | 1 | 1.208019 | 699.77 | 0 | 0.0012 | 0 |
+| tt | 1 | 1.207812 | 700.24 | 0 | 0.0000 | 0 |
+| ss_cold | 1 | 1.207911 | 701.01 | 0 | 0.0083 | 0 |
+| ff_hot | 1 | 1.207777 | 699.53 | 0 | -0.0029 | 0 |
 
-The code that step 6 picks is the trim bench's at every corner in both modes, which the rows production_trim_code and curv_production_trim_code hold. A part with CURV high that was tested against the figures of CURV low would fail step 3 (700.4 mV against 712 to 732 mV at tt), and step 6 would pick code +4 against 1.2287 V at every corner. That would leave VREF at the level of mode 0 with four codes' PTAT slope added to the mode's flat curve.
+The code that step 6 picks is the trim bench's at every corner in both modes, which the rows production_trim_code and curv_production_trim_code hold. A part with CURV high that was tested against the figures of CURV low would fail step 3 (700.2 mV against 712 to 732 mV at tt), and step 6 would pick code +4 against 1.2287 V at every corner. That would leave VREF at the level of mode 0 with four codes' PTAT slope added to the mode's flat curve.
 
 The model's trim record (doc/trim_record.md, `make trim-record`) runs this search on 1000 virtual parts a corner and mode, whose constant and PTAT errors are drawn from the split of run B. A part with CURV high also moves the knees of its two hinges. Their spread comes from the knee record (doc/knee_spread.toml, `make knee-record`, 2026-12-26), which ran run B's 30 samples again at tt with the same cells extracted: a sigma of 2.4 K for the knee near 0 C and 4.1 K for the one near 58 C, correlated with each other and with the constant error, and drawn at every corner. The record's figures are the model's. It gives codes from -5 to +5 and at most 0.21 % of error after trim. Its box TC has a mean + 3 sigma of 46.8 to 47.9 ppm/C in mode 0 and 43.9 to 46.6 ppm/C in mode 1, and 8 of its 6000 parts, at codes of +2 to +5 and -3, end between 60.3 and 75.7 ppm/C, because a code adds a PTAT slope along with its step. The model holds no spread of delta-VBE's slope, so these figures differ from run B's.
 
