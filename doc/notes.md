@@ -181,6 +181,8 @@ At the twelve crossings of benches/crossings.toml the release_order bench gives 
 
 The ctrl_path bench ran with steps of up to 500 ns. On a falling VDDL at tt the hold latch then set at 0.95 V, while vddl_low only rose at 0.86 V, and the release on the rising VDDL read 24 mV low. Steps of 100 and 50 ns agree within 5 mV on both, so the bench now holds its step to 100 ns, which takes it from 30 to about 95 s at tt.
 
+With the CURV receiver in the macro, vddl_threshold at tt read 1.080 V against 1.053 V before, although nothing on the VDDL side changed. At 50 ns steps the bench gives 1.080 V with and without the receiver, so the 27 mV was the 100 ns step landing differently once the netlist changed. The row's margin is 120 mV at tt, and the 100 ns step stays.
+
 ## Noise analysis in ngspice
 
 The plots of a noise run are not always named noise1 and noise2: in the noise bench, after two operating points, they came out as noise2 (spectrum) and noise3 (integrated). Right after `noise` the integrated plot is the current one, and `setplot previous` reaches the spectrum, so the bench relies on that order instead of a name. With `set sqrnoise` every figure is a power and the per-device list is signed. The kit's fully-on nfet_g5v0d10v5 then shows a tiny negative power instead of the nan that it gives as a density. At tt there are eight such devices, four NMOS of vddl_detect (xmb1n, xmhn1 to xmhn3) and the NMOS of the four inverters in trim_select that hold the trim lines. They reach VREF at most through the gates of the trim tree, and together they give -5.4e-10 of the total power from 10 Hz to 100 kHz, so the totals stand. The res_high_po unit makes thermal noise only, from its body and its two heads.
