@@ -281,4 +281,6 @@ CPU time of each bench from the run folders of one sign-off run, the last file w
 
 In S2 the longest fault is rstn_force_tied_high on the ctrl_path bench (149 s in two waves), then the curvature fault (40 s) and the code-0 fault (22 s). The spec check's longest runs are the model and tc benches, 279 and 265 s. The model bench's runs start only once the trim samples are done, in the order of the rows, and they end the spec check. Every row, sample, corner and fault of S1 is in S2, and S2's values.csv holds every figure of S1's unchanged, besides the two new rows.
 
+The production test, the CURV receiver and its fault then took .ci/run on a clean clone to 1214 s on 8 cores: the spec check from 676 to 891 s and the faults from 150 to 264 s (S3, with 67 spec items and 5 faults in signoff/scabgr.toml). The production bench is about 150 s a corner, nearly all of it in its two transients through the serial port, and the curv_pin bench about 50 s. That leaves about 5 minutes of the 25 for the drawn blocks, so the estimate below is tight.
+
 The five blocks still to be drawn each add a configuration of kind analog with DRC, LVS, extraction and one row at three corners. In S1 scabgr_buffer took 8 s, scabgr_bias 8 s and scabgr_core 16 s. The branch bench solves 32 operating points of the core, the string and the buffer's input a corner, which at the 0.5 s a point of the model bench's deck of the core and the branch is about 16 s a corner. The others are small decks, so the five add about 2 minutes. Once every block is extracted in signoff/scabgr.toml, each operating point of the macro carries the string's parasitics as well, which may add a fifth to the spec check. With both the run stays near 20 minutes, under 25. If it does not, the next to cut are the model and tc benches, whose temperature sweeps of the whole macro (up to 136 operating points each) are the spec check's longest runs.
