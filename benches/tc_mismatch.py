@@ -4,7 +4,6 @@
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -26,14 +25,6 @@ MODES = {
     "mode 0": {"tc": "tc_ppm", "code": "trim_code", "error": "trim_err_pct", "curve": "tc_0_08.txt"},
     "mode 1": {"tc": "curv_tc_ppm", "code": "curv_trim_code", "error": "curv_trim_err_pct", "curve": "tc_1_08.txt"},
 }
-
-
-def simulated_blocks():
-    """Which cells signoff simulates extracted and which from their schematics."""
-    config = tomllib.loads((ROOT / "signoff/scabgr.toml").read_text())
-    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
-    schematic = [cell for cell in config["library"]["cells"] if cell not in drawn]
-    return f"{', '.join(drawn)} extracted from their layouts, {', '.join(schematic)} from their schematics"
 
 
 def run_corner(corner):
@@ -105,7 +96,7 @@ def report(records):
              f"whose VREF lies nearest the nominal {nominal_v:.4f} V, then sweeps it from -40 to 125 C at that code",
              "and at code 0, and gives the box TC at its code. The nominal part is the same run without mismatch.",
              f"The aim is a mean + 3 sigma of at most {TARGET_PPM:g} ppm/C at every corner; the specification's limit",
-             f"is {LIMIT_PPM:g} ppm/C. Blocks as simulated: {simulated_blocks()}.",
+             f"is {LIMIT_PPM:g} ppm/C. Blocks as simulated: {deck.simulated_blocks()}.",
              "",
              "## Box TC after trim", "",
              "| Corner | Mode | Nominal part (ppm/C) | Samples | Mean (ppm/C) | Sigma (ppm/C) | Mean + 3 sigma (ppm/C) "

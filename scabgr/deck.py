@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 from scabgr.measure import trim_search_next
@@ -10,6 +11,14 @@ from scabgr.measure import trim_search_next
 ROOT = Path(__file__).resolve().parent.parent
 FAILURES = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                       r"unable to open|undefined parameter|too (few|many) parameters|could not find a valid modelname", re.I | re.M)
+
+
+def simulated_blocks(config="signoff/scabgr.toml"):
+    """Which cells of a configuration signoff simulates extracted and which from their schematics, as text."""
+    data = tomllib.loads((ROOT / config).read_text())
+    drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    schematic = [cell for cell in data["library"]["cells"] if cell not in drawn]
+    return f"{', '.join(drawn)} extracted from their layouts, {', '.join(schematic)} from their schematics"
 
 
 def environment_path(name):

@@ -147,3 +147,10 @@ def test_search_trim_gives_up(monkeypatch):
     fake_runs(monkeypatch, flat, [1.0] * 4)
     with pytest.raises(SystemExit, match="had not ended"):
         deck.search_trim("bench", {0: {0: 1.0, 1: 1.0}}, 3.3, "op", "trim", start=1.0)
+
+
+def test_simulated_blocks_names_drawn_and_schematic_cells():
+    text = deck.simulated_blocks()
+    drawn, schematic = text.split(" extracted from their layouts, ")
+    assert "ptat_core" in drawn and "out_branch" not in drawn
+    assert "out_branch" in schematic and "curv_input" in schematic and "ptat_core" not in schematic
