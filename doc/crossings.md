@@ -7,7 +7,7 @@ The crossings below pull them apart to the other ends of the specification's ran
 to 1.98 V, -40 to 125 C, resistors and capacitors low or high against the transistors). `make crossings` runs each
 block's shortest bench once at each of them, outside CI, through `signoff sim` on benches/crossings.toml, which includes
 signoff/scabgr.toml and adds the crossings as corners. Every figure is from one nominal run without mismatch, with
-ptat_core, startup, vref_buffer, bias_out extracted from their layouts and out_branch, test_mux, level_shift, level_shift_rstn, vddl_detect, trim_select, curv_input from their schematics, and signoff judges each row at the crossing as it would at a corner.
+ptat_core, startup, vref_buffer, bias_out extracted from their layouts, out_branch, test_mux, level_shift, level_shift_rstn, vddl_detect, trim_select, curv_input from their schematics, and signoff judges each row at the crossing as it would at a corner.
 
 The kit's pnp has no corner section of its own, but its card reads the diffusion and well switches of the corner
 files, so its saturation current follows the resistor corner and its beta the transistor corner. One unit at 5 uA and
