@@ -25,12 +25,13 @@ xmsp1 cb curv sp vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xmsp2 sp curv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsp3 vss cb sp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* full-swing line for the base drive
+* full-swing line for the base drive, the kit's small inverter since it drives two gates only
 xmi1 ci cb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xmi2 ci cb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 * bases of Q5 in out_branch: low in mode 1, vdd in mode 0. Their base current, up to about
-* 0.5 uA, crosses this NMOS, which at 40 um drops about 20 uV and moves VREF by less.
+* 0.5 uA, crosses this NMOS, which at 40 um drops about 20 uV and moves VREF by less. The PMOS
+* only holds the bases at vdd against leakage in mode 0, so it is the small inverter's.
 xmq1 qb ci vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xmq2 qb ci vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 

@@ -27,9 +27,13 @@ With CURV high, two hinge currents, each a PTAT copy of I0 less VBE over a resis
    | Rcor string,  |      | PMOS pair,    |   10 pF   | test copy leg |--+
    | Q3, 16:1 tree |      | Miller        |           +---------------+  |
    +---------------+      +---------------+                              v
-          | VBE                                            +--------------------+
-          +----------------------------------------------->| test_mux (TGs, 4R) |--> ATEST
-                                                           +--------------------+
+      ^   | VBE                                            +--------------------+
+      |   +----------------------------------------------->| test_mux (TGs, 4R) |--> ATEST
+      | cb, qb                                             +--------------------+
+   +------------------------+
+   | curv_input: pull-down, |<-- CURV
+   | Schmitt, Q5 base drive |
+   +------------------------+
 ```
 
 ## Pins
