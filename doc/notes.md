@@ -240,6 +240,18 @@ The first CURV input was two inverters in out_branch, the switches on the second
 
 The receiver is now a block of its own, curv_input: a chain of ten w = 0.42, l = 8 NMOS devices with their gates at vdd as a pull-down (0.80 to 1.21 uA at the CI corners and 0.45 to 2.38 uA at the crossings, curv_pin bench), a Schmitt trigger with L = 4 input stacks, and an inverter of their own for Q5's bases at w = 40, which drops 13 to 21 uV. The trigger was sized on a hand-made deck of the receiver alone (not kept), over the five process corners, -40, 27 and 125 C and 2.7 and 3.6 V, where it switched at 51 to 58 % of VDD rising and 37 to 45 % falling. Short input stacks (L = 1) gave the same points but drew 11 to 107 uA with the pin at VDD/2, and at L = 4 that deck gave 2 to 13 uA. Through the whole macro the curv_pin bench gives 52 to 56 % rising and 36 to 45 % falling at the twelve crossings (doc/crossings.md), and 2.3 to 8.9 uA more supply current with the pin at VDD/2 at the CI corners. The block is placed last in scabgr.spice, since a block drawn before vref_buffer would move every later block's mismatch draw; with it last, the untrimmed bench's 3 sigma in mode 0 is the same to seven digits. Removing the old inverter's drop moved mode 1's VREF at code 0 and 27 C by -0.19 mV at tt, so the mode's nominal went from 1.208004 to 1.207812 V (tc bench at tt).
 
+## An open pin driven by a current source
+
+The first curv_pin bench modelled an open pin as the pin's 10 kohm lifted to 1e12 ohm with 100 nA of leakage into it. Without the pull-down that pin has no DC path, so the operating point put it near 100 kV, and VREF did not move at all, so the planted missing pull-down went uncaught. The leakage is now 100 Mohm to vdd, which takes an open pin without a pull-down to the rail (VREF 20.9 mV lower at tt) and leaves it at 17 to 46 mV with one.
+
+## Block decks that place out_branch alone
+
+When the receiver became its own block, out_branch's port curv became cb and qb. The macro's top was changed, but core_loads.spice (under the loop and core_loop benches), the model bench's branch.spice and buffer.sp still placed out_branch with the old port, and ngspice stopped with too few parameters. The plots run found it through the loop bench. Each of those decks now places curv_input after its other blocks. Grep benches/ for every instance of a subcircuit whose ports change.
+
+## Crossings script and the mode's rows
+
+`make crossings` failed on three forms of signoff's output that came with the mode's rows. The startup bench printed a figure line for each --at variant (curv_b = 0 and 1), a row with several values (curv_trim_step) printed a range low..high, and that row's line ends in "; 15 values", which the row pattern took as part of the corner's name. The script now reads each variant's figures under a tag, keeps a range as a pair, and ends the corner at the semicolon. It saves what signoff printed for each case, so `--from-logs` writes the document again without a rerun.
+
 ## Sign-off time
 
 A clean clone's .ci/run of 41cfabc took 2561 s on 8 cores (run S1 below, with a few single-bench runs of this note beside it), of which the scabgr configuration's spec check took 1627 s and its faults 882 s. Two things set it.
