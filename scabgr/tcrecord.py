@@ -141,10 +141,9 @@ def line_rms(temps_c, departure):
     """The rms of what the line a + b T/TNOM leaves of a departure, in its units."""
     temps = _vector("temps_c", temps_c, min_length=3)
     departure = _vector("departure", departure, min_length=3)
-    _same_length("temps_c", temps, "departure", departure)
-    line = np.column_stack([np.ones_like(temps), (temps + 273.15) / TNOM])
-    coefficients, *_ = np.linalg.lstsq(line, departure, rcond=None)
-    return float(np.sqrt(np.mean((departure - line @ coefficients)**2)))
+    constant, ptat = error_split(temps, np.zeros_like(departure), departure)
+    left = departure - constant - ptat * (temps + 273.15) / TNOM
+    return float(np.sqrt(np.mean(left**2)))
 
 
 def correlation_significant(correlation, count):
