@@ -399,3 +399,9 @@ the remaining blocks are drawn; until then their rows point at the records that 
      - The receiver of finding 29 holds the mode at any fixed level above its switching point.
      - Row ``curv_line`` at every corner and at the crossings (``doc/crossings.md``); row
        ``curv_pin_held``.
+   * - 37
+     - The testswitch rows, the VBE channel's offset and VREF's load were stated without their
+       conditions.
+     - low
+     - The README and the datasheet give the conditions; no circuit changed.
+     - None run; documents only.

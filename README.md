@@ -60,8 +60,8 @@ The figures below come from run A, `signoff sim signoff/scabgr.toml` of every be
 | release_overshoot (%) | at most 5 | 0 | 0 | 0 | testmode |
 | release_settle (us) | at most 50 | 19.6 | 29.7 | 17.3 | testmode |
 | dnw_above_pwell, ramps and release (mV) | at least 0 | 10.5 | 10.5 | 11.1 | startup, testmode |
-| testswitch_vref (%) | at most 1 | 0.05 | 0.03 | 0.09 | testswitch |
-| testswitch_bias (%) | at most 2 | 0.82 | 0.84 | 0.69 | testswitch |
+| testswitch_vref, PTAT and bias channels, ATEST open or held at 1 V (%) | at most 1 | 0.05 | 0.03 | 0.09 | testswitch |
+| testswitch_bias, PTAT and bias channels, ATEST open or held at 1 V (%) | at most 2 | 0.82 | 0.84 | 0.69 | testswitch |
 | trim_pins_span (codes) | 7.8 to 8.2 | 8.000 | 8.001 | 8.001 | top |
 | vref_code0_nominal, at 27 C (%) | -0.2 to 0.2 | -0.001 | 0.017 | -0.011 | untrimmed |
 | control_lines (wrong levels) | 0 | 0 | 0 | 0 | ctrl_path |
@@ -100,6 +100,8 @@ With CURV high, the same run gives:
 | curv_pin_open, curv_pin_low_level, curv_pin_high_level, curv_pin_held (mV) | at most 0.1 | below 0.00001 | below 0.00001 | below 0.00001 | curv_pin |
 | curv_pin_threshold_rise (% of VDD) | at most 70 | 53.3 | 56.3 | 52.5 | curv_pin |
 | curv_pin_threshold_fall (% of VDD) | at least 30 | 41.2 | 37.9 | 42.9 | curv_pin |
+
+The testswitch rows hold for the PTAT and bias channels. Selecting the VBE channel charges ATEST's load from Q3, so VREF can fail testswitch_vref and the bias outputs are disturbed until that load has charged; nothing on the die should rely on VREF or IBIAS while the test channel is switched.
 
 The other test-port rows of `signoff/scabgr.toml` (clamps, channels, the VDDL cycle, the dropout and the reset) are met at every corner with wide margins. Each drawn cell is also judged alone, with DRC, LVS and extraction, in a configuration of its own (the sign-off run of .ci/run on the final version, at tt, ss_cold and ff_hot). The core in `signoff/scabgr_core.toml` gives a core current of +1.7 %, -8.2 % and +13.2 % against 5 uA scaled by absolute temperature (row core_current, -20 to 20 %). The buffer in `signoff/scabgr_buffer.toml`, biased by the core's schematic, has a phase margin of 73.5, 77.3 and 68.6 degrees into 10 pF (at least 55). The bias outputs in `signoff/scabgr_bias.toml`, fed by the core's schematic, read +1.7 %, -8.0 % and +13.1 % against 5 uA scaled by absolute temperature at mid-compliance (-20 to 20 %).
 
@@ -166,7 +168,7 @@ Either command builds what it reads first, the generated netlists and the GDS of
 |---|---|---|---|
 | VDD, VSS | supply | 2.7 to 3.6 V | Analog rail |
 | VDDL | supply | 1.62 to 1.98 V, may be 0 | Logic rail of the controller and the shifter inputs |
-| VREF | output | VDD | Buffered reference, 1.2287 V at code 0, 1.2078 V with CURV high |
+| VREF | output | VDD | Buffered reference, 1.2287 V at code 0, 1.2078 V with CURV high; drives capacitive loads up to 10 pF and no DC current, since its output stage sources only 2.4 I0 |
 | IBIAS[3:0] | output | VDD | 5 uA at 27 C, PTAT, sourced; compliance 0.3 V to VDD - 0.7 V |
 | ATEST | analog | VDD | Test channel, released in normal mode |
 | TRIM[3:0] | input | VDD | Trim code, two's complement, 0000 is the untrimmed centre; static |

@@ -42,7 +42,7 @@ With CURV high, two hinge currents, each a PTAT copy of I0 less VBE over a resis
 |---|---|---|---|
 | VDD, VSS | supply | 2.7 to 3.6 V | Analog rail |
 | VDDL | supply | 1.62 to 1.98 V, may be 0 | Logic rail of the controller and the level shifter inputs |
-| VREF | output | VDD | Buffered reference, 1.2287 V at code 0 and 27 C, for 10 pF |
+| VREF | output | VDD | Buffered reference, 1.2287 V at code 0 and 27 C; drives capacitive loads up to 10 pF and no DC current, since its output stage sources only 2.4 I0 |
 | IBIAS[3:0] | output | VDD | 5 uA at 27 C, PTAT, sourced into the load; compliance 0.3 V to VDD - 0.7 V |
 | ATEST | analog | VDD | Test channel, released while sel = 00 |
 | TRIM[3:0] | input | VDD | Trim code, two's complement, 0000 is the untrimmed centre; static |
@@ -75,7 +75,7 @@ The pins are meant to be driven by the die's own logic. SCK runs at up to 10 MHz
 | VDD | 2.7 | 3.6 | V |
 | VDDL, when up | 1.62 | 1.98 | V |
 | Junction temperature | -40 | 125 | C |
-| VREF load | | 10 | pF |
+| VREF load, capacitive only: no DC current, since the output stage sources only 2.4 I0 | | 10 | pF |
 | IBIAS pin voltage | 0.3 | VDD - 0.7 | V |
 | SCK frequency | | 10 | MHz |
 | Source impedance of the supply in the benches | | 10 | ohm |
@@ -186,7 +186,7 @@ I0 follows VT ln(8)/R, so it carries the res_high_po spread and its temperature 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| ATEST on VBE against the emitter of Q3 | sel = 01 | 0.018 | 0.022 | 0.037 | mV | extracted cells | A |
+| ATEST on VBE against the emitter of Q3 | sel = 01, ATEST into 100 Mohm | 0.018 | 0.022 | 0.037 | mV | extracted cells | A |
 | VBE on ATEST | sel = 01, at the corner's temperature | 549.0 | 722.3 | 833.3 | mV | extracted cells | A |
 | ATEST on PTAT against 4 I0 R | sel = 10 | -0.035 | -0.030 | -0.001 | % | extracted cells | A |
 | ATEST on the bias copy against IBIAS | sel = 11, ATEST at 1 V | -0.008 | -0.001 | 0 | % | extracted cells | A |
@@ -196,6 +196,8 @@ I0 follows VT ln(8)/R, so it carries the res_high_po spread and its temperature 
 | Overshoot after su_off is released | | 0 | 0 | 0 | % | extracted cells | A |
 | VDDL level that releases the control lines | rising, where hold falls | 0.93 | 1.05 | 1.15 | V | extracted cells | A |
 | VDDL from the last data shifter's flip to the release | rising, 10 us ramp | 91.7 | 130.7 | 154.5 | mV | extracted cells | A |
+
+Selecting the VBE channel charges ATEST's load from Q3, so VREF can move by more than testswitch_vref's 1 % and the bias outputs are disturbed until that load has charged. Nothing on the die should rely on VREF or IBIAS while the test channel is switched; the testswitch rows (README) hold for the PTAT and bias channels with ATEST open or held at 1 V.
 
 Over the crossings of the ranges in doc/crossings.md, the release overshoot is at most 0.36 % and the release settles within 31 us.
 
