@@ -93,13 +93,15 @@ def model_run(parameters, vdd, folder, mode):
 
 
 def macro_run(codes, vdd, folder):
-    """The whole macro's sweeps at each mode's codes, as {(mode, code): (temps, volts)}."""
+    """The whole macro's sweeps at each mode's codes, as {(mode, code): (temps, volts)}, each point started
+    from the macro's operating point at the corner (deck.nodesets)."""
+    _, warm = deck.warm_start("benches/macro_static.spice", vdd, "macro_start")
     control = ["set wr_singlescale", "set wr_vecnames"]
     for mode in MODES:
         control.append(deck.set_mode(mode, vdd))
         for code in codes[mode]:
             control += [deck.set_code(code, vdd), SWEEP, f"wrdata macro_{mode}_{code + 8:02d}.txt v(vref)"]
-    deck.run(deck.build("benches/macro_static.spice", "\n".join(control), "model check, whole macro"), "macro")
+    deck.run(deck.build("benches/macro_static.spice", "\n".join(control), "model check, whole macro", warm), "macro")
     return {(mode, code): read_wrdata(folder / f"macro_{mode}_{code + 8:02d}.txt", ["v(vref)"])
             for mode in MODES for code in codes[mode]}
 

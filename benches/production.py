@@ -89,8 +89,7 @@ def tester_run(mode, vdd):
 
 def trim_codes(vdd):
     """The trim bench's code of each mode, found the same way on the static macro."""
-    start, (curv_code0,) = deck.trim_points(STATIC, [(1, 0)], vdd, "op", "trim_0")
-    points, _ = deck.search_trim(STATIC, {0: {0: start}, 1: {0: curv_code0}}, vdd, "op", "trim", start)
+    points = deck.trim_both_modes(STATIC, vdd)
     return {mode: best_trim(list(points[mode]), list(points[mode].values()), deck.nominal(mode))[0] for mode in MODES}
 
 

@@ -19,23 +19,25 @@ BENCH = "benches/macro_static.spice"
 AT_27C = "dc temp 27 27 1"
 
 
-def trim_at_27c(vdd):
+def trim_at_27c(vdd, start, warm):
     """VREF at 27 C as {mode: {code: volts}}: every code of mode 1, for its steps, and the codes of mode 0 that
-    the trim search needs, since every operating point starts from scratch."""
+    the trim search needs, each started from the nodesets of warm."""
     requests = [(0, 0)] + [(1, code) for code in CODES]
-    start, volts = deck.trim_points(BENCH, requests, vdd, AT_27C, "tc_trim")
+    first, volts = deck.trim_points(BENCH, requests, vdd, AT_27C, "tc_trim", warm)
+    deck.same_sample(first, start, "tc_trim")
     points = {0: {0: volts[0]}, 1: dict(zip(CODES, volts[1:]))}
-    return deck.search_trim(BENCH, points, vdd, AT_27C, "tc_trim", start)[0]
+    return deck.search_trim(BENCH, points, vdd, AT_27C, "tc_trim", start, warm)[0]
 
 
-def sweeps(codes, vdd, folder):
-    """Temperature sweeps of each mode at its codes, as {(mode, code): (temps, volts)}."""
+def sweeps(codes, vdd, folder, warm):
+    """Temperature sweeps of each mode at its codes, as {(mode, code): (temps, volts)}, each point started
+    from the nodesets of warm."""
     control = ["set wr_singlescale", "set wr_vecnames"]
     for mode in MODES:
         control.append(deck.set_mode(mode, vdd))
         for code in codes[mode]:
             control += [deck.set_code(code, vdd), "dc temp -40 125 5", f"wrdata tc_{mode}_{code + 8:02d}.txt v(vref)"]
-    deck.run(deck.build(BENCH, "\n".join(control), "tc sweeps"), "tc_sweeps")
+    deck.run(deck.build(BENCH, "\n".join(control), "tc sweeps", warm), "tc_sweeps")
     curves = {(mode, code): read_wrdata(folder / f"tc_{mode}_{code + 8:02d}.txt", ["v(vref)"])
               for mode in MODES for code in codes[mode]}
 
@@ -51,9 +53,10 @@ def sweeps(codes, vdd, folder):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    points = trim_at_27c(vdd)
+    start, warm = deck.warm_start(BENCH, vdd, "tc_start")
+    points = trim_at_27c(vdd, start, warm)
     trimmed = {mode: best_trim(list(points[mode]), list(points[mode].values()), deck.nominal(mode)) for mode in MODES}
-    curves = sweeps({mode: sorted({trimmed[mode][0], 0}) for mode in MODES}, vdd, folder)
+    curves = sweeps({mode: sorted({trimmed[mode][0], 0}) for mode in MODES}, vdd, folder, warm)
 
     for mode in MODES:
         code, error = trimmed[mode]

@@ -16,10 +16,8 @@ PREFIX = {0: "", 1: "curv_"}
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # Every operating point starts from scratch, so VREF rising with the code lets a few codes
-    # stand for the sweep. The run's first point is mode 0 at code 0 already.
-    start, (curv_code0,) = deck.trim_points(BENCH, [(1, 0)], vdd, "op", "trim_0")
-    points, _ = deck.search_trim(BENCH, {0: {0: start}, 1: {0: curv_code0}}, vdd, "op", "trim", start)
+    # VREF rises with the code, so a few codes stand for the sweep.
+    points = deck.trim_both_modes(BENCH, vdd)
 
     for mode in (0, 1):
         code, error = best_trim(list(points[mode]), list(points[mode].values()), deck.nominal(mode))

@@ -122,16 +122,47 @@ TRIM_STEP_V = 0.00496
 TRIM_ROUNDS = 8
 
 
-def trim_points(bench_file, requests, vdd, analysis, name):
+def save_operating_point(name):
+    """Control lines that write every vector of the operating point just solved to NAME.raw in the run folder."""
+    return ["set filetype=ascii", f"write {name}.raw"]
+
+
+def nodesets(name, folder=None):
+    """.nodeset lines for every node voltage of an operating point that save_operating_point wrote.
+
+    signoff starts ngspice in HSPICE compatibility mode, in which every operating point and every point of
+    a DC sweep is solved from scratch, through gmin stepping for the whole macro. Started from a solved point
+    of the same corner and sample, a solve takes a few Newton steps and ends at the same solution within
+    the run's tolerances.
+    """
+    path = Path(folder or os.environ.get("SIGNOFF_DIR", ".")) / f"{name}.raw"
+    if not path.is_file():
+        raise SystemExit(f"no operating point was saved in {path}")
+    header, _, values = path.read_text().partition("\nValues:\n")
+    variables = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+(\S+)\s*$", header.partition("\nVariables:\n")[2])
+    numbers = values.split()
+    # the point's index, then one value a variable
+    if not variables or len(numbers) != len(variables) + 1:
+        raise SystemExit(f"{path}: {len(variables)} variables against {len(numbers)} numbers of one point")
+    lines = [f".nodeset {vector}={float(value):.15g}"
+             for (_, vector, kind), value in zip(variables, numbers[1:]) if kind == "voltage"]
+    if not lines:
+        raise SystemExit(f"{path} holds no node voltage")
+    return lines
+
+
+def trim_points(bench_file, requests, vdd, analysis, name, lines=(), save=None):
     """VREF at each (mode, code) of requests, one operating point each by analysis, in one run.
 
     Returns VREF at the run's first operating point (mode 0 and code 0, from benches/core_on.spice) and
-    the list of the requests' VREF.
+    the list of the requests' VREF. lines are added to the netlist (nodesets); save names the file into
+    which the first operating point is written (see nodesets).
     """
-    control = ["let trim_start = v(vref)", "print trim_start"]
+    control = save_operating_point(save) if save else []
+    control += ["let trim_start = v(vref)", "print trim_start"]
     for mode, code in requests:
         control += [set_mode(mode, vdd), set_code(code, vdd), analysis, "let trim_vref = v(vref)", "print trim_vref"]
-    log = run(build(bench_file, "\n".join(control), f"{name}: trim points"), name)
+    log = run(build(bench_file, "\n".join(control), f"{name}: trim points", lines), name)
     start = printed(log, "trim_start")
     volts = printed(log, "trim_vref") if requests else []
     if len(start) != 1 or len(volts) != len(requests):
@@ -139,21 +170,42 @@ def trim_points(bench_file, requests, vdd, analysis, name):
     return start[0], volts
 
 
-def search_trim(bench_file, points, vdd, analysis, name, start=None):
+def same_sample(first, start, name):
+    """A run draws its sample from the seed, so it must start from the VREF of the sample's earlier runs."""
+    if start is not None and abs(first - start) > 1e-6:
+        raise SystemExit(f"{name} started from {first:.6f} V against {start:.6f} V, so the sample was redrawn")
+
+
+def warm_start(bench_file, vdd, name):
+    """VREF at the bench's first operating point, solved from scratch and saved as NAME.raw, and its nodesets."""
+    start, _ = trim_points(bench_file, [], vdd, "op", name, save=name)
+    return start, nodesets(name)
+
+
+def search_trim(bench_file, points, vdd, analysis, name, start=None, lines=()):
     """Adds trim points to points ({mode: {code: VREF}}) until each mode's code nearest its nominal is known.
 
     Each round is a run of its own, and a run draws its sample from the same seed, so every run must start
-    from the same VREF (start, if an earlier run gave it).
+    from the same VREF (start, if an earlier run gave it). lines are added to each run's netlist.
     """
     for round_number in range(1, TRIM_ROUNDS + 1):
         wanted = [(mode, code) for mode, known in points.items()
                   for code in (trim_search_next(known, nominal(mode), TRIM_STEP_V) if known else [0])]
         if not wanted:
             return points, start
-        first, volts = trim_points(bench_file, wanted, vdd, analysis, f"{name}_{round_number}")
-        if start is not None and abs(first - start) > 1e-6:
-            raise SystemExit(f"{name}: run {round_number} started from {first:.6f} V against {start:.6f} V, so the sample was redrawn")
+        first, volts = trim_points(bench_file, wanted, vdd, analysis, f"{name}_{round_number}", lines)
+        same_sample(first, start, f"{name}_{round_number}")
         start = first
         for (mode, code), value in zip(wanted, volts):
             points[mode][code] = value
     raise SystemExit(f"{name}: the trim search had not ended after {TRIM_ROUNDS} runs")
+
+
+def trim_both_modes(bench_file, vdd):
+    """Each mode's trim points ({mode: {code: VREF}}) by op at the run's temperature, until each mode's code
+    nearest its nominal is known. The first run solves code 0 of both modes and saves its starting point,
+    from which the search's runs start."""
+    start, (curv_code0,) = trim_points(bench_file, [(1, 0)], vdd, "op", "trim_0", save="trim_0")
+    points, _ = search_trim(bench_file, {0: {0: start}, 1: {0: curv_code0}}, vdd, "op", "trim", start,
+                            nodesets("trim_0"))
+    return points

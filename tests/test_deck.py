@@ -103,7 +103,7 @@ def fake_runs(monkeypatch, curves, starts):
     """trim_points answered from curves ({mode: {code: volts}}), each run starting from the next of starts."""
     runs = []
 
-    def trim_points(bench_file, requests, vdd, analysis, name):
+    def trim_points(bench_file, requests, vdd, analysis, name, lines=()):
         runs.append(list(requests))
         return starts[len(runs) - 1], [curves[mode][code] for mode, code in requests]
 
@@ -154,3 +154,75 @@ def test_simulated_blocks_names_drawn_and_schematic_cells():
     drawn, schematic = text.split(" extracted from their layouts, ")
     assert "ptat_core" in drawn and "out_branch" not in drawn
     assert "out_branch" in schematic and "curv_input" in schematic and "ptat_core" not in schematic
+
+
+RAW = """Title: * op
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(xdut.pg)\tvoltage
+\t1\tcore_drop_mv\tnotype
+\t2\ti(vsrc)\tcurrent
+\t3\tv(vref)\tvoltage
+Values:
+ 0\t2.067132227200000e+00
+\t5.460401077400000e+01
+\t-3.850000000000000e-05
+\t1.228700000000000e+00
+"""
+
+
+def test_nodesets_take_only_node_voltages(tmp_path):
+    (tmp_path / "start.raw").write_text(RAW)
+    assert deck.nodesets("start", tmp_path) == [".nodeset v(xdut.pg)=2.0671322272", ".nodeset v(vref)=1.2287"]
+
+
+def test_nodesets_missing_file_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no operating point"):
+        deck.nodesets("start", tmp_path)
+
+
+def test_nodesets_short_values_fail(tmp_path):
+    (tmp_path / "start.raw").write_text(RAW.rsplit("\t", 1)[0] + "\n")
+    with pytest.raises(SystemExit, match="4 variables against 4 numbers"):
+        deck.nodesets("start", tmp_path)
+
+
+def test_nodesets_garbled_value_fails(tmp_path):
+    (tmp_path / "start.raw").write_text(RAW.replace("1.228700000000000e+00", "1.2287.0"))
+    with pytest.raises(ValueError):
+        deck.nodesets("start", tmp_path)
+
+
+def test_nodesets_without_voltages_fail(tmp_path):
+    (tmp_path / "start.raw").write_text(RAW.replace("\tvoltage", "\tnotype"))
+    with pytest.raises(SystemExit, match="no node voltage"):
+        deck.nodesets("start", tmp_path)
+
+
+def test_same_sample_refuses_a_redrawn_start():
+    deck.same_sample(1.2287004, 1.2287, "run")
+    deck.same_sample(1.2287, None, "run")
+    with pytest.raises(SystemExit, match="redrawn"):
+        deck.same_sample(1.2287, 1.2297, "run")
+    with pytest.raises(SystemExit, match="redrawn"):
+        deck.same_sample(1.2297, 1.2287, "run")
+
+
+def test_trim_both_modes_starts_the_search_from_the_first_run(monkeypatch, tmp_path):
+    # the first run saves its start; every later run gets its nodesets
+    curves = {0: ramp(deck.nominal(0) - 2.4 * 0.00496), 1: ramp(deck.nominal(1) + 1.3 * 0.00496)}
+    runs = []
+
+    def trim_points(bench_file, requests, vdd, analysis, name, lines=(), save=None):
+        runs.append((name, list(requests), list(lines), save))
+        return curves[0][0], [curves[mode][code] for mode, code in requests]
+
+    monkeypatch.setattr(deck, "trim_points", trim_points)
+    monkeypatch.setattr(deck, "nodesets", lambda name: [f".nodeset v(vref)=1 * {name}"])
+    points = deck.trim_both_modes("bench", 3.3)
+    assert runs[0] == ("trim_0", [(1, 0)], [], "trim_0")
+    assert runs[1] == ("trim_1", [(0, 2), (0, 3), (1, -2), (1, -1)], [".nodeset v(vref)=1 * trim_0"], None)
+    assert sorted(points[0]) == [0, 2, 3] and sorted(points[1]) == [-2, -1, 0]
