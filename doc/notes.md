@@ -296,3 +296,7 @@ In S2 the longest fault is rstn_force_tied_high on the ctrl_path bench (149 s in
 The production test, the CURV receiver and its fault then took .ci/run on a clean clone to 1214 s on 8 cores: the spec check from 676 to 891 s and the faults from 150 to 264 s (S3, with 67 spec items and 5 faults in signoff/scabgr.toml). The production bench is about 150 s a corner, nearly all of it in its two transients through the serial port, and the curv_pin bench about 50 s. That leaves about 5 minutes of the 25 for the drawn blocks, so the estimate below is tight.
 
 The five blocks still to be drawn each add a configuration of kind analog with DRC, LVS, extraction and one row at three corners. In S1 scabgr_buffer took 8 s, scabgr_bias 8 s and scabgr_core 16 s. The branch bench solves 32 operating points of the core, the string and the buffer's input a corner, which at the 0.5 s a point of the model bench's deck of the core and the branch is about 16 s a corner. The others are small decks, so the five add about 2 minutes. Once every block is extracted in signoff/scabgr.toml, each operating point of the macro carries the string's parasitics as well, which may add a fifth to the spec check. With both the run stays near 20 minutes, under 25. If it does not, the next to cut are the model and tc benches, whose temperature sweeps of the whole macro (up to 136 operating points each) are the spec check's longest runs.
+
+A clean clone's .ci/run of eccd67f, with the same benches as S3, took 1960 s on 8 cores (S4): the spec check 1477 s, the faults 399 s. Every bench was about 1.7 times slower than in S3, tc 516 to 577 s a corner and model 384 to 467 s, and tc alone at tt on the idle machine afterwards took 421 s against about 310 s before, so the machine was slower. That is over the 25 minutes. The cost of a solve comes from the HSPICE compatibility mode that signoff's .spiceinit selects (ngbehavior=hsa): in it ngspice solves every point of a DC sweep from scratch as well. A current source into a diode swept over temperature in 34 points takes 490 Newton iterations with the mode and 127 without, which is why a DC sweep gained nothing above. A nodeset on the core's nets alone still does little for the whole macro (a 9-point sweep of the tc deck at tt, 58 s against 60 s), but one on every node voltage of an operating point of the same corner and sample does: the tc bench's two 34-point sweeps at ss_cold took 52 s against 260 s, with VREF at most 1.3 uV apart (at -25 C).
+
+The command benches now write their first operating point as an ASCII raw file (deck.save_operating_point) and start their later runs of the same sample from it (deck.nodesets): the tc bench's trim points and sweeps, the model bench's sweeps of the whole macro, and the search runs of the trim and production benches (deck.trim_both_modes, which the two benches had each typed out). Every later run must still start from the first run's VREF within 1 uV (deck.same_sample). At one corner each, `signoff sim` printed the same figures to the last digit as S4's run folders: tc at ss_cold (85 s against 577 s), model at ss_cold (its macro sweeps 42 s against 364 s), production at ff_hot, and trim's 30 samples at tt. The deck benches (untrimmed, line, release_order and the transients) are single runs, which have no earlier point to start from.
