@@ -144,8 +144,9 @@ def nodesets(name, folder=None):
     # the point's index, then one value a variable
     if not variables or len(numbers) != len(variables) + 1:
         raise SystemExit(f"{path}: {len(variables)} variables against {len(numbers)} numbers of one point")
+    # a name with '#' is a node inside a device model, which a .nodeset cannot reach
     lines = [f".nodeset {vector}={float(value):.15g}"
-             for (_, vector, kind), value in zip(variables, numbers[1:]) if kind == "voltage"]
+             for (_, vector, kind), value in zip(variables, numbers[1:]) if kind == "voltage" and "#" not in vector]
     if not lines:
         raise SystemExit(f"{path} holds no node voltage")
     return lines

@@ -159,17 +159,19 @@ def test_simulated_blocks_names_drawn_and_schematic_cells():
 RAW = """Title: * op
 Plotname: Operating Point
 Flags: real
-No. Variables: 4
+No. Variables: 5
 No. Points: 1
 Variables:
 \t0\tv(xdut.pg)\tvoltage
 \t1\tcore_drop_mv\tnotype
 \t2\ti(vsrc)\tcurrent
-\t3\tv(vref)\tvoltage
+\t3\tv(m.xdut.x0.msky130_fd_pr__pfet_g5v0d10v5#body)\tvoltage
+\t4\tv(vref)\tvoltage
 Values:
  0\t2.067132227200000e+00
 \t5.460401077400000e+01
 \t-3.850000000000000e-05
+\t2.699587423411570e+00
 \t1.228700000000000e+00
 """
 
@@ -186,7 +188,7 @@ def test_nodesets_missing_file_fails(tmp_path):
 
 def test_nodesets_short_values_fail(tmp_path):
     (tmp_path / "start.raw").write_text(RAW.rsplit("\t", 1)[0] + "\n")
-    with pytest.raises(SystemExit, match="4 variables against 4 numbers"):
+    with pytest.raises(SystemExit, match="5 variables against 5 numbers"):
         deck.nodesets("start", tmp_path)
 
 
