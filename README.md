@@ -145,7 +145,7 @@ make top     # the whole macro at typical, with its controller in d_cosim
 make test    # installs the Python packages, runs pytest, then signoff run on every configuration in signoff/
 ```
 
-Either command builds what it reads first, the generated netlists and the GDS of the drawn cells, so both work first on a fresh clone. `make test` took 20.2 minutes on 8 cores (1214 s, .ci/run on a clean clone with an empty HOME). While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`. Longer records stay outside CI: `make tc-mismatch` (the trimmed TC over 30 samples a corner, about two hours on seven cores), `make knee-record` (the same samples at tt for the curvature mode's knees, under two hours on two cores), `make trim-record`, `make crossings` and `make plots`. `make ctrl-sim` and `make ctrl-flow` run the controller's bench and flow without signoff.
+Either command builds what it reads first, the generated netlists and the GDS of the drawn cells, so both work first on a fresh clone. `make test` took 20.5 minutes on 8 cores (1228 s, .ci/run of 6c9f076 on a clean clone with an empty HOME, S5 in doc/notes.md). While designing, one bench at one corner is `make sim BENCH=line CORNER=ss_cold`. Longer records stay outside CI: `make tc-mismatch` (the trimmed TC over 30 samples a corner, about two hours on seven cores), `make knee-record` (the same samples at tt for the curvature mode's knees, under two hours on two cores), `make trim-record`, `make crossings` and `make plots`. `make ctrl-sim` and `make ctrl-flow` run the controller's bench and flow without signoff.
 
 ## Layout of the repository
 

@@ -300,3 +300,5 @@ The five blocks still to be drawn each add a configuration of kind analog with D
 A clean clone's .ci/run of eccd67f, with the same benches as S3, took 1960 s on 8 cores (S4): the spec check 1477 s, the faults 399 s. Every bench was about 1.7 times slower than in S3, tc 516 to 577 s a corner and model 384 to 467 s, and tc alone at tt on the idle machine afterwards took 421 s against about 310 s before, so the machine was slower. That is over the 25 minutes. The cost of a solve comes from the HSPICE compatibility mode that signoff's .spiceinit selects (ngbehavior=hsa): in it ngspice solves every point of a DC sweep from scratch as well. A current source into a diode swept over temperature in 34 points takes 490 Newton iterations with the mode and 127 without, which is why a DC sweep gained nothing above. A nodeset on the core's nets alone still does little for the whole macro (a 9-point sweep of the tc deck at tt, 58 s against 60 s), but one on every node voltage of an operating point of the same corner and sample does: the tc bench's two 34-point sweeps at ss_cold took 52 s against 260 s, with VREF at most 1.3 uV apart (at -25 C).
 
 The command benches now write their first operating point as an ASCII raw file (deck.save_operating_point) and start their later runs of the same sample from it (deck.nodesets): the tc bench's trim points and sweeps, the model bench's sweeps of the whole macro, and the search runs of the trim and production benches (deck.trim_both_modes, which the two benches had each typed out). Every later run must still start from the first run's VREF within 1 uV (deck.same_sample). At one corner each, `signoff sim` printed the same figures to the last digit as S4's run folders: tc at ss_cold (85 s against 577 s), model at ss_cold (its macro sweeps 42 s against 364 s), production at ff_hot, and trim's 30 samples at tt. The deck benches (untrimmed, line, release_order and the transients) are single runs, which have no earlier point to start from.
+
+.ci/run of 6c9f076 on a clean clone with an empty HOME then took 1228 s on 8 cores (S5): the spec check 828 s, the faults 332 s. Over all corners and samples the run folders of tc, model, trim and production spanned 603, 749, 1126 and 553 s, against 1652, 1297, 2802 and 773 s in S4. The untrimmed and line benches, which did not change, spanned 749 and 476 s against 1230 and 579 s, so the machine was faster again than in S4 and part of the gain is the machine's. S5's values.csv holds every figure of S4's unchanged but tc_box and tc_box_typical at tt, 18.717 against 18.734 ppm/C. At tt the nodesets help less: in the tc sweeps 31 of the 69 solves still fell back to gmin stepping (44 at ff_hot, 2 at ss_cold), and in a run of tc alone at tt the sweep points from 15 to 60 C ended up to 4.4 uV from their solution from scratch, within the run's reltol of 1e-5 (12 uV at VREF). The README and the datasheet quote 18.7 from run A, to which both round.
